@@ -1,0 +1,84 @@
+detector: body preset, release and settling of the body loop
+* ==============================================================================
+* detector.spice    Body preset, release and loop settling
+* ==============================================================================
+
+.include circuit/vco_coil.spice
+.include circuit/hebvco_core.spice
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+vsup     sup     0      {vdd}
+rvdd     sup     vdd    1
+vsupd    supd    0      {vddd}
+rvddd    supd    vddd   10
+
+vvtune   vtsrc   0      {vdd/2}
+rvtune   vtsrc   vtune  1k
+cvtune   vtune   0      20p
+
+* ------------------------------------------------------------------------------
+* Logic inputs
+* ------------------------------------------------------------------------------
+* Band code 4. ON and PRESET rise together at 40 ns and PRESET falls at
+* 300 ns, as at REF edges 2 and 10.
+
+vb2      b2src   0      {vddd}
+vb1      b1src   0      0
+vb0      b0src   0      0
+von      onsrc   0      pwl(0 0 40n 0 40.2n {vddd})
+vpreset  presrc  0      pwl(0 0 40n 0 40.2n {vddd} 300n {vddd} 300.2n 0)
+rb2      b2src   b2     100
+rb1      b1src   b1     100
+rb0      b0src   b0     100
+ron      onsrc   on     100
+rpreset  presrc  preset 100
+
+* ------------------------------------------------------------------------------
+* Core and coil
+* ------------------------------------------------------------------------------
+
+xcore    tankp tankn vtune b2 b1 b0 on preset outp outn vdd vddd 0   hebvco_core
+cload_p  outp    0      20f
+cload_n  outn    0      20f
+
+rroute_p tankp   coilp  0.25
+rroute_n tankn   coiln  0.25
+xcoil    coilp coiln vdd                                             vco_coil
+
+* ------------------------------------------------------------------------------
+* Start-up noise
+* ------------------------------------------------------------------------------
+* Gaussian current held for 10 ps, sigma = sqrt(4 k T / Rp / (2 x 10 ps))
+* with Rp 700 ohm at 300 K, which is 1.09 uA.
+
+inoise   tankp   tankn  dc 0 trrandom(2 10p 0 1.09u 0)
+
+* ------------------------------------------------------------------------------
+* Run and figures
+* ------------------------------------------------------------------------------
+* The loop time constant is taken from the body's distance to its final
+* value at the release (300.2 ns) and 59.8 ns later, as for a single pole.
+
+.save v(tankp) v(tankn) v(xcore.body) v(sup) v(vdd)
+.tran 10p 1200n 0 10p
+
+.meas tran body_max_v      max v(xcore.body)   from=0 to=1200n
+.meas tran body_preset_v   find v(xcore.body)  at=300n
+.meas tran body_final_v    avg v(xcore.body)   from=1100n to=1200n
+.meas tran body_360_v      find v(xcore.body)  at=360n
+.meas tran body_tau_ns     param='59.8/ln((body_preset_v-body_final_v)/(body_360_v-body_final_v))'
+.meas tran body_ripple_v   pp  v(xcore.body)   from=1100n to=1200n
+.meas tran body_700_v      find v(xcore.body)  at=700n
+.meas tran body_1000_v     find v(xcore.body)  at=1000n
+
+.meas tran swing_preset_vpp  pp  par('v(tankp)-v(tankn)')  from=280n to=300n
+.meas tran swing_700_vpp     pp  par('v(tankp)-v(tankn)')  from=680n to=700n
+.meas tran swing_1000_vpp    pp  par('v(tankp)-v(tankn)')  from=980n to=1000n
+.meas tran swing_final_vpp   pp  par('v(tankp)-v(tankn)')  from=1180n to=1200n
+.meas tran idd_a             avg par('(v(sup)-v(vdd))')    from=1100n to=1200n
+.meas tran idd_ma            param='idd_a*1000'
+
+.end

@@ -1,0 +1,67 @@
+hebvco power-down current
+* ==============================================================================
+* powerdown.spice    Supply current with EN low, REF running
+* ==============================================================================
+* The sequencer is the synthesised netlist of kit cells on VDDD, so the
+* current of its REF gate and flops is in the figure. The idle current is
+* taken from a transient, because a failed operating point would be replaced
+* silently by a transient one.
+
+.include circuit/hebvco.spice
+.include build/rtl/hebvco_sequencer_gates.spice
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+Vvdd        vdd_src     0           {vdd}
+Rvdd        vdd_src     vdd         1
+Vvddd       vddd_src    0           {vddd}
+Rvddd       vddd_src    vddd        10
+
+* ------------------------------------------------------------------------------
+* Static inputs, code 3, mid VTUNE
+* ------------------------------------------------------------------------------
+
+Vvtune      vtune_src   0           {vdd/2}
+Rvtune      vtune_src   vtune       1k
+Cvtune      vtune       0           20p
+
+Vb2         b2_src      0           0
+Rb2         b2_src      b2          100
+Vb1         b1_src      0           {vddd}
+Rb1         b1_src      b1          100
+Vb0         b0_src      0           {vddd}
+Rb0         b0_src      b0          100
+
+* ------------------------------------------------------------------------------
+* Reference running, enable low
+* ------------------------------------------------------------------------------
+
+Vref        ref_src     0           pulse(0 {vddd} 5n 200p 200p 15.425n 31.25n)
+Rref        ref_src     ref         100
+Ven         en_src      0           0
+Ren         en_src      en          100
+
+* ------------------------------------------------------------------------------
+* Macro and its loads
+* ------------------------------------------------------------------------------
+
+xdut        vdd vddd 0 vtune b2 b1 b0 en ref outp outn ready    hebvco
+Coutp       outp        0           20f
+Coutn       outn        0           20f
+xready_load ready 0 0 vddd vddd ready_in                        sky130_fd_sc_hd__buf_1
+
+.save i(vvdd) i(vvddd)
+
+.control
+tran 10p 1u 0 50p
+
+* mean over 16 REF periods after the first start-up settling
+meas tran idd_vdd avg i(vvdd) from=0.5u to=1u
+meas tran idd_vddd avg i(vvddd) from=0.5u to=1u
+let idd_ua = -(idd_vdd + idd_vddd)*1e6
+print idd_ua
+.endc
+
+.end

@@ -1,0 +1,84 @@
+hebvco tuning range over the 16 band settings
+* ==============================================================================
+* tune.spice    Band codes and VTUNE ends in one transient
+* ==============================================================================
+* One noise start at code 3 and mid VTUNE, then the 16 settings (codes 0 to 7
+* at VTUNE 0.1 V and VDD - 0.1 V) stepped every 300 ns from 0.9 us in falling
+* frequency order, so each step moves the carrier by about one LSB:
+* 0H 1H 0L 2H 1L 3H 2L 4H 3L 5H 4L 6H 5L 7H 6L 7L.
+
+.include circuit/hebvco.spice
+.include circuit/hebvco_sequencer_cosim.spice
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+Vvdd        vdd_src     0           {vdd}
+Rvdd        vdd_src     vdd         1
+Vvddd       vddd_src    0           {vddd}
+Rvddd       vddd_src    vddd        10
+
+* ------------------------------------------------------------------------------
+* Setting schedule
+* ------------------------------------------------------------------------------
+
+Vvtune      vtune_src   0           pwl(0 {vdd/2} 900n {vdd/2} 900.2n {vdd-0.1}
++ 1500n {vdd-0.1} 1500.2n 0.1 1800n 0.1 1800.2n {vdd-0.1} 2100n {vdd-0.1} 2100.2n 0.1
++ 2400n 0.1 2400.2n {vdd-0.1} 2700n {vdd-0.1} 2700.2n 0.1 3000n 0.1 3000.2n {vdd-0.1}
++ 3300n {vdd-0.1} 3300.2n 0.1 3600n 0.1 3600.2n {vdd-0.1} 3900n {vdd-0.1} 3900.2n 0.1
++ 4200n 0.1 4200.2n {vdd-0.1} 4500n {vdd-0.1} 4500.2n 0.1 4800n 0.1 4800.2n {vdd-0.1}
++ 5100n {vdd-0.1} 5100.2n 0.1)
+Rvtune      vtune_src   vtune       1k
+Cvtune      vtune       0           20p
+
+Vb2         b2_src      0           pwl(0 0 3000n 0 3000.2n {vddd} 3300n {vddd} 3300.2n 0
++ 3600n 0 3600.2n {vddd})
+Rb2         b2_src      b2          100
+Vb1         b1_src      0           pwl(0 {vddd} 900n {vddd} 900.2n 0 1800n 0 1800.2n {vddd}
++ 2100n {vddd} 2100.2n 0 2400n 0 2400.2n {vddd} 3000n {vddd} 3000.2n 0 3300n 0 3300.2n {vddd}
++ 3600n {vddd} 3600.2n 0 4200n 0 4200.2n {vddd} 4500n {vddd} 4500.2n 0 4800n 0 4800.2n {vddd})
+Rb1         b1_src      b1          100
+Vb0         b0_src      0           pwl(0 {vddd} 900n {vddd} 900.2n 0 1200n 0 1200.2n {vddd}
++ 1500n {vddd} 1500.2n 0 2100n 0 2100.2n {vddd} 2700n {vddd} 2700.2n 0 3300n 0 3300.2n {vddd}
++ 3900n {vddd} 3900.2n 0 4500n 0 4500.2n {vddd} 5100n {vddd} 5100.2n 0 5400n 0 5400.2n {vddd})
+Rb0         b0_src      b0          100
+
+* ------------------------------------------------------------------------------
+* Reference and enable
+* ------------------------------------------------------------------------------
+
+Vref        ref_src     0           pulse(0 {vddd} 5n 200p 200p 15.425n 31.25n)
+Rref        ref_src     ref         100
+Ven         en_src      0           pwl(0 0 50n 0 50.2n {vddd})
+Ren         en_src      en          100
+
+* ------------------------------------------------------------------------------
+* Macro and its loads
+* ------------------------------------------------------------------------------
+
+xdut        vdd vddd 0 vtune b2 b1 b0 en ref outp outn ready    hebvco
+Coutp       outp        0           20f
+Coutn       outn        0           20f
+xready_load ready 0 0 vddd vddd ready_in                        sky130_fd_sc_hd__buf_1
+
+.save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.body) v(b2) v(b1) v(b0) v(vtune)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 5.7u 0 10p
+
+* waveform for the post script
+let vdiff = v(xdut.tankp) - v(xdut.tankn)
+let tankp = v(xdut.tankp)
+let tankn = v(xdut.tankn)
+let body = v(xdut.xcore.body)
+let b2 = v(b2)
+let b1 = v(b1)
+let b0 = v(b0)
+let vtune = v(vtune)
+wrdata tune.dat vdiff tankp tankn body b2 b1 b0 vtune
+.endc
+
+.end

@@ -1,0 +1,85 @@
+hebvco wake-up from power-down
+* ==============================================================================
+* wake.spice    Whole-macro wake-up transient from EN
+* ==============================================================================
+* EN rises at 50 ns while REF is high, the phase in which a plain AND clock
+* gate would count one edge early. Settled figures are taken 2.0 to 2.2 us
+* after EN, so the run ends at 2.26 us.
+
+.include circuit/hebvco.spice
+.include circuit/hebvco_sequencer_cosim.spice
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+Vvdd        vdd_src     0           {vdd}
+Rvdd        vdd_src     vdd         1
+Vvddd       vddd_src    0           {vddd}
+Rvddd       vddd_src    vddd        10
+
+* ------------------------------------------------------------------------------
+* Tuning and band code 3
+* ------------------------------------------------------------------------------
+
+Vvtune      vtune_src   0           {vdd/2}
+Rvtune      vtune_src   vtune       1k
+Cvtune      vtune       0           20p
+
+Vb2         b2_src      0           0
+Rb2         b2_src      b2          100
+Vb1         b1_src      0           {vddd}
+Rb1         b1_src      b1          100
+Vb0         b0_src      0           {vddd}
+Rb0         b0_src      b0          100
+
+* ------------------------------------------------------------------------------
+* Reference and enable
+* ------------------------------------------------------------------------------
+
+Vref        ref_src     0           pulse(0 {vddd} 5n 200p 200p 15.425n 31.25n)
+Rref        ref_src     ref         100
+Ven         en_src      0           pwl(0 0 50n 0 50.2n {vddd})
+Ren         en_src      en          100
+
+* ------------------------------------------------------------------------------
+* Macro and its loads
+* ------------------------------------------------------------------------------
+
+xdut        vdd vddd 0 vtune b2 b1 b0 en ref outp outn ready    hebvco
+Coutp       outp        0           20f
+Coutn       outn        0           20f
+xready_load ready 0 0 vddd vddd ready_in                        sky130_fd_sc_hd__buf_1
+
+.save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.body) v(en) v(ready)
+.save v(vdd_src) v(vddd_src) i(vvdd) i(vvddd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 2.26u 0 10p
+
+* waveform for the post script
+let vdiff = v(xdut.tankp) - v(xdut.tankn)
+let en = v(en)
+let ready = v(ready)
+wrdata wake.dat vdiff en ready
+
+* peaks over EN to 2.2 us, start-up included
+meas tran peak_tankp max v(xdut.tankp) from=0 to=2.25u
+meas tran peak_tankn max v(xdut.tankn) from=0 to=2.25u
+let drain_peak_v = peak_tankp
+if peak_tankn > peak_tankp
+    let drain_peak_v = peak_tankn
+end
+print drain_peak_v
+meas tran body_max_v max v(xdut.xcore.body) from=0 to=2.25u
+
+* settled supply power
+let supply_w = -v(vdd_src)*i(vvdd) - v(vddd_src)*i(vvddd)
+meas tran supply_avg_w avg supply_w from=2.05u to=2.25u
+let power_mw = supply_avg_w*1e3
+print power_mw
+.endc
+
+.end

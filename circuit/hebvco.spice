@@ -1,0 +1,26 @@
+* ==============================================================================
+* hebvco.spice    Macro top: core, coil, routes and sequencer
+* ==============================================================================
+* The sequencer subcircuit is not defined here. A bench includes either the
+* co-simulated one (circuit/hebvco_sequencer_cosim.spice) or the synthesised
+* kit cells (build/rtl/hebvco_sequencer_gates.spice); both have the same ports.
+
+.include circuit/vco_coil.spice
+.include circuit/hebvco_core.spice
+
+.subckt hebvco VDD VDDD VSS VTUNE B2 B1 B0 EN REF OUTP OUTN READY
+
+xcore       TANKP TANKN VTUNE B2 B1 B0 ON PRESET OUTP OUTN VDD VDDD VSS   hebvco_core
+xsequencer  REF EN ON PRESET READY VDDD VSS                              hebvco_sequencer
+
+* ------------------------------------------------------------------------------
+* Coil and its feed
+* ------------------------------------------------------------------------------
+* Estimated resistance of the routes from the core edge to the coil
+* terminals: 75 um of stacked met4 and met5, 6 um wide, each side.
+
+Rroute_p    TANKP    COILP    0.25
+Rroute_n    TANKN    COILN    0.25
+xcoil       COILP COILN VDD                                               vco_coil
+
+.ends hebvco

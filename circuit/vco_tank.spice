@@ -1,0 +1,149 @@
+* ==============================================================================
+* vco_tank.spice    Varactor, fixed MIM and 3-bit switched bank
+* ==============================================================================
+* Junctions are drawn as 0.29 um source and drain stripes, one contact row
+* wide, so each stripe has area 0.29 Wf and perimeter 2 (Wf + 0.29), with Wf
+* the finger width.
+
+.subckt vco_tank TANKP TANKN VTUNE B2 B1 B0 VDD VDDD VSS
+
+* ------------------------------------------------------------------------------
+* Varactor
+* ------------------------------------------------------------------------------
+* Inversion-mode nfet_01v8 with the gate on the tank (DC at VDD) and the
+* channel on VTUNE, so a higher VTUNE depletes it and raises the frequency.
+* L 0.5 keeps the overlap share low for a 3:1 ratio, and 16 x 4 um gives at
+* least 1.5 LSB of range at every corner with a full swing.
+
+xvarp   VTUNE TANKP VTUNE VSS  sky130_fd_pr__nfet_01v8  w=64 l=0.5 nf=16
++       ad=9.28 as=10.44 pd=68.64 ps=77.22
+xvarn   VTUNE TANKN VTUNE VSS  sky130_fd_pr__nfet_01v8  w=64 l=0.5 nf=16
++       ad=9.28 as=10.44 pd=68.64 ps=77.22
+
+* ------------------------------------------------------------------------------
+* Fixed capacitance
+* ------------------------------------------------------------------------------
+* 1.19 pF each side tops the pair, detector, buffer, wiring, varactor and
+* off bank up to about 0.72 pF differential at code 0 with VTUNE high. It is
+* the knob that centres the band if the pair is resized.
+
+xfixp   TANKP VSS  sky130_fd_pr__cap_mim_m3_1  w=24.2 l=24.2
+xfixn   TANKN VSS  sky130_fd_pr__cap_mim_m3_1  w=24.2 l=24.2
+
+* ------------------------------------------------------------------------------
+* Bank capacitors
+* ------------------------------------------------------------------------------
+* One unit is 5.83 x 5.83 um (71 fF) on each side of its switch. The off
+* switch's junctions leave about 30 fF differential of step per LSB. Higher
+* bits repeat the unit so that the edge share, and the ratio, stay exact.
+
+xc0p    TANKP BP0  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+xc0n    TANKN BN0  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+
+xc1pa   TANKP BP1  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+xc1pb   TANKP BP1  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+xc1na   TANKN BN1  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+xc1nb   TANKN BN1  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+
+xc2pa   TANKP BP2  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+xc2pb   TANKP BP2  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+xc2pc   TANKP BP2  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+xc2pd   TANKP BP2  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+xc2na   TANKN BN2  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+xc2nb   TANKN BN2  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+xc2nc   TANKN BN2  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+xc2nd   TANKN BN2  sky130_fd_pr__cap_mim_m3_1  w=5.83 l=5.83
+
+* ------------------------------------------------------------------------------
+* Bank switches
+* ------------------------------------------------------------------------------
+* Floating switches between the bottom plates, scaled with the bit so every
+* bit has the same Q. The 90 um MSB switch gives its bit a Q of 45 at the
+* slow corner with its gate at VDDD.
+
+xsw0    BP0 G0 BN0 VSS  sky130_fd_pr__nfet_01v8  w=22.5 l=0.15 nf=9
++       ad=3.625 as=3.625 pd=27.9 ps=27.9
+xsw1    BP1 G1 BN1 VSS  sky130_fd_pr__nfet_01v8  w=45 l=0.15 nf=9
++       ad=7.25 as=7.25 pd=52.9 ps=52.9
+xsw2    BP2 G2 BN2 VSS  sky130_fd_pr__nfet_01v8  w=90 l=0.15 nf=18
++       ad=13.05 as=14.5 pd=95.22 ps=105.8
+
+* ------------------------------------------------------------------------------
+* Bottom-plate bias
+* ------------------------------------------------------------------------------
+* The plates of an off bit are held at VDD, not VDDD, so a full tank swing
+* keeps the off switch under 1.8 V from drain to gate and its junctions
+* reverse biased. 47 kohm each is far above the tank's Rp.
+
+xrp0    BP0 NB0 VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
+xrn0    BN0 NB0 VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
+xrp1    BP1 NB1 VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
+xrn1    BN1 NB1 VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
+xrp2    BP2 NB2 VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
+xrn2    BN2 NB2 VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
+
+* ------------------------------------------------------------------------------
+* Switch drivers
+* ------------------------------------------------------------------------------
+* Two inverters on VDDD give the switch gate, and a third on VDD gives the
+* inverted plate bias. Its pfet sees a VDDD-level gate above its own source,
+* which only turns it harder off.
+
+xi0an   BB0 B0 VSS VSS     sky130_fd_pr__nfet_01v8  w=0.65 l=0.15
++       ad=0.189 as=0.189 pd=1.88 ps=1.88
+xi0ap   BB0 B0 VDDD VDDD   sky130_fd_pr__pfet_01v8  w=1.0 l=0.15
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi0bn   G0 BB0 VSS VSS     sky130_fd_pr__nfet_01v8  w=0.65 l=0.15
++       ad=0.189 as=0.189 pd=1.88 ps=1.88
+xi0bp   G0 BB0 VDDD VDDD   sky130_fd_pr__pfet_01v8  w=1.0 l=0.15
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi0cn   NB0 G0 VSS VSS     sky130_fd_pr__nfet_01v8  w=0.65 l=0.15
++       ad=0.189 as=0.189 pd=1.88 ps=1.88
+xi0cp   NB0 G0 VDD VDD     sky130_fd_pr__pfet_01v8  w=1.0 l=0.15
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xi1an   BB1 B1 VSS VSS     sky130_fd_pr__nfet_01v8  w=0.65 l=0.15
++       ad=0.189 as=0.189 pd=1.88 ps=1.88
+xi1ap   BB1 B1 VDDD VDDD   sky130_fd_pr__pfet_01v8  w=1.0 l=0.15
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1bn   G1 BB1 VSS VSS     sky130_fd_pr__nfet_01v8  w=0.65 l=0.15
++       ad=0.189 as=0.189 pd=1.88 ps=1.88
+xi1bp   G1 BB1 VDDD VDDD   sky130_fd_pr__pfet_01v8  w=1.0 l=0.15
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi1cn   NB1 G1 VSS VSS     sky130_fd_pr__nfet_01v8  w=0.65 l=0.15
++       ad=0.189 as=0.189 pd=1.88 ps=1.88
+xi1cp   NB1 G1 VDD VDD     sky130_fd_pr__pfet_01v8  w=1.0 l=0.15
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xi2an   BB2 B2 VSS VSS     sky130_fd_pr__nfet_01v8  w=0.65 l=0.15
++       ad=0.189 as=0.189 pd=1.88 ps=1.88
+xi2ap   BB2 B2 VDDD VDDD   sky130_fd_pr__pfet_01v8  w=1.0 l=0.15
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2bn   G2 BB2 VSS VSS     sky130_fd_pr__nfet_01v8  w=0.65 l=0.15
++       ad=0.189 as=0.189 pd=1.88 ps=1.88
+xi2bp   G2 BB2 VDDD VDDD   sky130_fd_pr__pfet_01v8  w=1.0 l=0.15
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi2cn   NB2 G2 VSS VSS     sky130_fd_pr__nfet_01v8  w=0.65 l=0.15
++       ad=0.189 as=0.189 pd=1.88 ps=1.88
+xi2cp   NB2 G2 VDD VDD     sky130_fd_pr__pfet_01v8  w=1.0 l=0.15
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Estimated wiring capacitance
+* ------------------------------------------------------------------------------
+
+Cwire_bp0   BP0    VSS  2f
+Cwire_bn0   BN0    VSS  2f
+Cwire_bp1   BP1    VSS  3f
+Cwire_bn1   BN1    VSS  3f
+Cwire_bp2   BP2    VSS  4f
+Cwire_bn2   BN2    VSS  4f
+Cwire_g0    G0     VSS  3f
+Cwire_g1    G1     VSS  3f
+Cwire_g2    G2     VSS  4f
+Cwire_nb0   NB0    VSS  2f
+Cwire_nb1   NB1    VSS  2f
+Cwire_nb2   NB2    VSS  2f
+Cwire_vt    VTUNE  VSS  8f
+
+.ends vco_tank

@@ -1,0 +1,181 @@
+# ==============================================================================
+# leeson.py    Leeson phase-noise estimate from the noise bench
+# ==============================================================================
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from measure.carrier import MeasureError, cycles, print_figures, run, span_mean
+
+BOLTZMANN    = 1.380649e-23
+OFFSET       = 1e6
+SETTLED_SPAN = 20e-9
+
+TANK_FILE    = "noise_tank.dat"
+DENSITY_FILE = "noise_density.dat"
+CARRIER_FILE = "noise_carrier.dat"
+TEMP_FILE    = "noise_temp.txt"
+
+
+# ------------------------------------------------------------------------------
+# Bench files
+# ------------------------------------------------------------------------------
+
+def read_table(path, first):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            if not header:
+                raise MeasureError(f"{path}: file is empty")
+            if header[0] != first:
+                raise MeasureError(f"{path}: header must start with '{first}', found '{header[0]}'")
+            try:
+                table = np.loadtxt(handle, dtype=float, ndmin=2)
+            except ValueError as error:
+                raise MeasureError(f"{path}: garbled data ({error})") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    if table.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    if table.shape[1] != len(header):
+        raise MeasureError(f"{path}: {table.shape[1]} values a row against {len(header)} names")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: data holds nan or inf")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: {first} does not rise")
+    return header, table
+
+
+def read_temperature(path):
+    try:
+        with open(path) as handle:
+            fields = handle.read().split()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    if len(fields) != 2 or fields[0] != "temp_c":
+        raise MeasureError(f"{path}: expected 'temp_c VALUE'")
+    try:
+        celsius = float(fields[1])
+    except ValueError:
+        raise MeasureError(f"{path}: temperature '{fields[1]}' is not a number") from None
+    if not -60 <= celsius <= 200:
+        raise MeasureError(f"{path}: temperature {celsius} C is out of range")
+    return celsius + 273.15
+
+
+# ------------------------------------------------------------------------------
+# Tank
+# ------------------------------------------------------------------------------
+
+def tank_resonance(frequency, real, imaginary):
+    # Below resonance a parallel tank is inductive, so the first fall of the
+    # reactance through zero is the resonance.
+    falling = np.flatnonzero((imaginary[:-1] > 0) & (imaginary[1:] <= 0))
+    if falling.size == 0:
+        raise MeasureError("the tank reactance never falls through zero")
+    k = falling[0]
+    share = imaginary[k] / (imaginary[k] - imaginary[k + 1])
+    f0 = frequency[k] + share * (frequency[k + 1] - frequency[k])
+    rp = real[k] + share * (real[k + 1] - real[k])
+    if rp <= 0:
+        raise MeasureError(f"the tank resistance at resonance is {rp:.4g} ohm")
+
+    # Q from the phase slope, (f0 / 2) |d phase / d f|, which holds for a
+    # loaded parallel tank without knowing its L or C.
+    phase = np.unwrap(np.arctan2(imaginary, real))
+    slope = np.gradient(phase, frequency)
+    q = 0.5 * f0 * abs(np.interp(f0, frequency, slope))
+    return f0, rp, q
+
+
+# ------------------------------------------------------------------------------
+# Noise at the tank
+# ------------------------------------------------------------------------------
+
+def active_density(header, table, f0):
+    # Each device column is its output noise density in V/sqrt(Hz); the
+    # ratio of the total output to the input-referred total gives the
+    # transimpedance that refers it back to a current across the tank.
+    for name in ("inoise_spectrum", "onoise_spectrum"):
+        if name not in header:
+            raise MeasureError(f"{DENSITY_FILE}: missing column {name}")
+    devices = [k for k, name in enumerate(header) if name.startswith("onoise.")]
+    if not devices:
+        raise MeasureError(f"{DENSITY_FILE}: no device contributions")
+
+    frequency = table[:, 0]
+    if not frequency[0] <= f0 <= frequency[-1]:
+        raise MeasureError(f"{DENSITY_FILE}: resonance {f0 / 1e9:.4f} GHz lies outside the noise sweep")
+    total_in = table[:, header.index("inoise_spectrum")]
+    total_out = table[:, header.index("onoise_spectrum")]
+    if np.any(total_in <= 0) or np.any(total_out <= 0):
+        raise MeasureError(f"{DENSITY_FILE}: total noise is not positive")
+
+    gain = np.interp(f0, frequency, total_out / total_in)
+    active_out = sum(np.interp(f0, frequency, table[:, k] ** 2) for k in devices)
+    total = np.interp(f0, frequency, total_in ** 2)
+    return active_out / gain ** 2, total
+
+
+# ------------------------------------------------------------------------------
+# Leeson
+# ------------------------------------------------------------------------------
+
+def phase_noise_dbc(noise_factor, temperature, power, carrier, q, offset):
+    if power <= 0 or q <= 0 or offset <= 0 or noise_factor < 1:
+        raise MeasureError("Leeson needs positive power, Q and offset and F of at least 1")
+    spread = (carrier / (2 * q * offset)) ** 2
+    return 10 * math.log10(2 * noise_factor * BOLTZMANN * temperature / power * (1 + spread))
+
+
+def estimate(folder):
+    header, table = read_table(os.path.join(folder, TANK_FILE), "frequency")
+    if header[1:] != ["zre", "zim"]:
+        raise MeasureError(f"{TANK_FILE}: expected columns zre zim")
+    f_open, rp, q = tank_resonance(table[:, 0], table[:, 1], table[:, 2])
+
+    header, table = read_table(os.path.join(folder, DENSITY_FILE), "frequency")
+    active, total = active_density(header, table, f_open)
+
+    header, table = read_table(os.path.join(folder, CARRIER_FILE), "time")
+    if header[1:] != ["vdiff"]:
+        raise MeasureError(f"{CARRIER_FILE}: expected column vdiff")
+    time = table[:, 0]
+    carrier = cycles(time, table[:, 1])
+    frequency, swing, _ = span_mean(carrier, time[-1] - SETTLED_SPAN, time[-1])
+
+    temperature = read_temperature(os.path.join(folder, TEMP_FILE))
+    noise_factor = 1 + active * rp / (4 * BOLTZMANN * temperature)
+    power = (swing / 2) ** 2 / (2 * rp)
+    pn = phase_noise_dbc(noise_factor, temperature, power, frequency, q, OFFSET)
+
+    return [
+        ("estimate_tank_ghz",        f_open / 1e9),
+        ("estimate_tank_rp_ohm",     rp),
+        ("estimate_tank_q",          q),
+        ("estimate_active_pa2_hz",   active * 1e24),
+        ("estimate_total_pa2_hz",    total * 1e24),
+        ("estimate_noise_factor",    noise_factor),
+        ("estimate_carrier_ghz",     frequency / 1e9),
+        ("estimate_carrier_vpp",     swing),
+        ("estimate_carrier_mw",      power * 1e3),
+        ("pn_1mhz_dbc",              pn),
+    ]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("no folder given and SIGNOFF_DIR is not set")
+    figures = estimate(folder)
+    print("pn_1mhz_dbc is a Leeson estimate from .noise and the tank Q, not a simulated phase noise")
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    run(main)
