@@ -15,6 +15,16 @@ xtank       TANKP TANKN VTUNE B2 B1 B0 VDD VDDD VSS          vco_tank
 xbuffer     TANKP TANKN OUTP OUTN ON VDD VDDD VSS            vco_buffer
 
 * ------------------------------------------------------------------------------
+* Deep n-well of the pair's island
+* ------------------------------------------------------------------------------
+* The island's deep n-well (272 um2, 66 um around) sits on VDD over the
+* substrate. The p-well to deep n-well junction is not modelled, because the
+* kit's diode gives BODY a false leak in ngspice (design note "Island
+* junction on the body node").
+
+xdnw        VSS VDD     sky130_fd_pr__model__parasitic__diode_ps2dn  area=272 perim=66
+
+* ------------------------------------------------------------------------------
 * Estimated wiring capacitance
 * ------------------------------------------------------------------------------
 * Placeholders until the core is drawn: about 0.1 fF/um of met3 to met5 over
