@@ -7,6 +7,17 @@ detector: body preset, release and settling of the body loop
 .include circuit/hebvco_core.spice
 
 * ------------------------------------------------------------------------------
+* Band setting
+* ------------------------------------------------------------------------------
+* Code 4 at mid VTUNE by default. The band ends are run by overriding these,
+* for example code 7 with VTUNE at 0.1 V at the slow corner.
+
+.param bit2    = 1
+.param bit1    = 0
+.param bit0    = 0
+.param vtune_v = {vdd/2}
+
+* ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
 
@@ -15,19 +26,19 @@ rvdd     sup     vdd    1
 vsupd    supd    0      {vddd}
 rvddd    supd    vddd   10
 
-vvtune   vtsrc   0      {vdd/2}
+vvtune   vtsrc   0      {vtune_v}
 rvtune   vtsrc   vtune  1k
 cvtune   vtune   0      20p
 
 * ------------------------------------------------------------------------------
 * Logic inputs
 * ------------------------------------------------------------------------------
-* Band code 4. ON and PRESET rise together at 40 ns and PRESET falls at
-* 300 ns, as at REF edges 2 and 10.
+* ON and PRESET rise together at 40 ns and PRESET falls at 300 ns, as at
+* REF edges 2 and 10.
 
-vb2      b2src   0      {vddd}
-vb1      b1src   0      0
-vb0      b0src   0      0
+vb2      b2src   0      {bit2*vddd}
+vb1      b1src   0      {bit1*vddd}
+vb0      b0src   0      {bit0*vddd}
 von      onsrc   0      pwl(0 0 40n 0 40.2n {vddd})
 vpreset  presrc  0      pwl(0 0 40n 0 40.2n {vddd} 300n {vddd} 300.2n 0)
 rb2      b2src   b2     100

@@ -5,7 +5,8 @@ hebvco power-down current
 * The sequencer is the synthesised netlist of kit cells on VDDD, so the
 * current of its REF gate and flops is in the figure. The idle current is
 * taken from a transient, because a failed operating point would be replaced
-* silently by a transient one.
+* silently by a transient one. The coil's noise is held for 1 ns, because
+* nothing starts here and its breakpoints would only cost time.
 
 .include circuit/hebvco.spice
 .include build/rtl/hebvco_sequencer_gates.spice
@@ -47,7 +48,7 @@ Ren         en_src      en          100
 * Macro and its loads
 * ------------------------------------------------------------------------------
 
-xdut        vdd vddd 0 vtune b2 b1 b0 en ref outp outn ready    hebvco
+xdut        vdd vddd 0 vtune b2 b1 b0 en ref outp outn ready    hebvco  coil_noise_step=1n
 Coutp       outp        0           20f
 Coutn       outn        0           20f
 xready_load ready 0 0 vddd vddd ready_in                        sky130_fd_sc_hd__buf_1
@@ -55,11 +56,11 @@ xready_load ready 0 0 vddd vddd ready_in                        sky130_fd_sc_hd_
 .save i(vvdd) i(vvddd)
 
 .control
-tran 10p 1u 0 50p
+tran 10p 630n 0 97p
 
-* mean over 16 REF periods after the first start-up settling
-meas tran idd_vdd avg i(vvdd) from=0.5u to=1u
-meas tran idd_vddd avg i(vvddd) from=0.5u to=1u
+* mean over ten REF periods, after ten for settling
+meas tran idd_vdd avg i(vvdd) from=312.5n to=625n
+meas tran idd_vddd avg i(vvddd) from=312.5n to=625n
 let idd_ua = -(idd_vdd + idd_vddd)*1e6
 print idd_ua
 .endc

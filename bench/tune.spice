@@ -67,7 +67,7 @@ xready_load ready 0 0 vddd vddd ready_in                        sky130_fd_sc_hd_
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 5.7u 0 10p
+tran 5p 5.7u 0 9.9p
 
 * waveform for the post script
 let vdiff = v(xdut.tankp) - v(xdut.tankn)

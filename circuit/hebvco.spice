@@ -8,7 +8,7 @@
 .include circuit/vco_coil.spice
 .include circuit/hebvco_core.spice
 
-.subckt hebvco VDD VDDD VSS VTUNE B2 B1 B0 EN REF OUTP OUTN READY
+.subckt hebvco VDD VDDD VSS VTUNE B2 B1 B0 EN REF OUTP OUTN READY  coil_noise_step=50p
 
 xcore       TANKP TANKN VTUNE B2 B1 B0 ON PRESET OUTP OUTN VDD VDDD VSS   hebvco_core
 xsequencer  REF EN ON PRESET READY VDDD VSS                              hebvco_sequencer
@@ -21,6 +21,6 @@ xsequencer  REF EN ON PRESET READY VDDD VSS                              hebvco_
 
 Rroute_p    TANKP    COILP    0.25
 Rroute_n    TANKN    COILN    0.25
-xcoil       COILP COILN VDD                                               vco_coil
+xcoil       COILP COILN VDD                                               vco_coil  noise_step={coil_noise_step}
 
 .ends hebvco

@@ -15,7 +15,9 @@
 * sigma by under 8 %. It is the only thing that starts the oscillator, and it
 * is a zero-valued source in .op, .ac and .noise. Each new value is a
 * breakpoint, so a 50 ps hold (white up to 10 GHz) is used rather than a
-* shorter one, which tripled the step count of the wake bench.
+* shorter one, which tripled the step count of the wake bench. The noise
+* grid starts 0.3461 of a hold late, so that it never falls on the bench's
+* edges, which lie on a 50 ps grid.
 
 .subckt vco_coil TANKP TANKN VDD noise_step=50p
 
@@ -31,6 +33,6 @@ L2      tapn    TANKN   1.6667n
 K12     L1      L2      0.5
 
 * thermal noise in transient
-Inoise  TANKP   TANKN   dc 0 trrandom(2 {noise_step} 0 {sqrt(4*1.380649e-23*300/920/(2*noise_step))} 0)
+Inoise  TANKP   TANKN   dc 0 trrandom(2 {noise_step} {0.3461*noise_step} {sqrt(4*1.380649e-23*300/920/(2*noise_step))} 0)
 
 .ends vco_coil
