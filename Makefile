@@ -10,7 +10,7 @@ BUILD    := build/rtl
 
 SEQUENCER_RTL := rtl/hebvco_sequencer.sv
 
-.PHONY: all rtl wake bench-% crossings unit test clean
+.PHONY: all rtl sequencer-tb wake bench-% unit test clean
 
 all: rtl
 
@@ -31,21 +31,28 @@ $(BUILD)/hebvco_sequencer_gates.spice: $(SEQUENCER_RTL) scripts/synth_sequencer.
 	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
 	$(PYTHON) scripts/gates_to_spice.py $(BUILD)/hebvco_sequencer_synth.json $@
 
+$(BUILD)/hebvco_sequencer_tb.vvp: rtl/hebvco_sequencer_tb.sv $(SEQUENCER_RTL)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $^
+
+sequencer-tb: $(BUILD)/hebvco_sequencer_tb.vvp
+	vvp -N $<
+
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
 wake: rtl
-	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --samples 0
 
 bench-%: rtl
-	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-unit:
+unit: sequencer-tb
 	$(PYTHON) -m pytest -q tests
 
 test: rtl unit

@@ -53,3 +53,28 @@ testbench at the slow and fast corners with 16 um and 18 um pair devices,
 the fast swing with BODY at 0 V fell only to 2.57 and 2.66 V p-p, while the
 slow swing with BODY at 0.40 V fell to 0.82 and 1.15 V p-p. No pair width
 alone meets both bounds with this footer.
+
+4 Band ends
+-----------
+
+The same testbench was run at the two band ends where the tank's Rp is
+lowest and highest, with the settings of the table below overriding code 4
+and VTUNE at VDD / 2. The figures come from the schematic. At the fast end
+BODY was stepped to 0.31 V instead of 0.40 V, which is where the detector
+holds it there.
+
+=====================  ======  =================  ==============  ===============
+Setting                BODY    Swing (V p-p)      Pair current    Drain peak (V)
+                                                  (mA)
+=====================  ======  =================  ==============  ===============
+slow, code 7, 0.1 V    0       0.001              0.299           0.719
+slow, code 7, 0.1 V    0.20 V  0.223              0.465           0.773
+slow, code 7, 0.1 V    0.40 V  0.795              0.960           0.903
+fast, code 0, 0.78 V   0       2.997              2.537           1.625
+fast, code 0, 0.78 V   0.20 V  3.012              2.572           1.631
+fast, code 0, 0.78 V   0.31 V  3.022              2.603           1.634
+=====================  ======  =================  ==============  ===============
+
+Both ends miss the specification's 0.9 to 2.8 V p-p at every body voltage,
+by 0.11 V p-p at the slow end with BODY at 0.40 V and by 0.20 V p-p at the
+fast end with BODY at 0 V. The drain peak stays below 1.8 V.

@@ -23,9 +23,9 @@ footer raised both.
 Fix
 ---
 
-Not yet made. The pair stays at 20 um, which keeps the slow corner and the
-typical current (2.13 to 2.35 mA) inside their bounds, and the fast corner
-misses by 0.10 V p-p. Candidates are a footer and pair sized together
-for a higher trough floor at the fast corner, and the tune testbench's
-band-end figures, which decide whether the specification's 2.8 V p-p row
-is at risk.
+Not yet made. The pair stays at 20 um, which keeps the slow corner at code 4
+and the typical current (2.13 to 2.35 mA) inside their bounds. At code 4 the
+fast corner misses the sizing bound by 0.10 V p-p, and at code 0 with VTUNE
+at VDD - 0.1 V it reaches 3.00 V p-p even with BODY at 0 V, over the
+specification's 2.8 V p-p. The band ends are followed up in
+swing_window.rst.
