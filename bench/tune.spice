@@ -6,6 +6,11 @@ hebvco tuning range over the 16 band settings
 * at VTUNE 0.1 V and VDD - 0.1 V) stepped every 300 ns from 0.9 us in falling
 * frequency order, so each step moves the carrier by about one LSB:
 * 0H 1H 0L 2H 1L 3H 2L 4H 3L 5H 4L 6H 5L 7H 6L 7L.
+*
+* The band bits change 0.5 ns after VTUNE, and every PWL source carries a
+* point at the end of the run. With coinciding corners and VTUNE's last
+* corner at 5.1 us, the run stopped there with "timestep too small" at every
+* corner.
 
 .include circuit/hebvco.spice
 .include circuit/hebvco_sequencer_cosim.spice
@@ -28,20 +33,20 @@ Vvtune      vtune_src   0           pwl(0 {vdd/2} 900n {vdd/2} 900.2n {vdd-0.1}
 + 2400n 0.1 2400.2n {vdd-0.1} 2700n {vdd-0.1} 2700.2n 0.1 3000n 0.1 3000.2n {vdd-0.1}
 + 3300n {vdd-0.1} 3300.2n 0.1 3600n 0.1 3600.2n {vdd-0.1} 3900n {vdd-0.1} 3900.2n 0.1
 + 4200n 0.1 4200.2n {vdd-0.1} 4500n {vdd-0.1} 4500.2n 0.1 4800n 0.1 4800.2n {vdd-0.1}
-+ 5100n {vdd-0.1} 5100.2n 0.1)
++ 5100n {vdd-0.1} 5100.2n 0.1 5700n 0.1)
 Rvtune      vtune_src   vtune       1k
 Cvtune      vtune       0           20p
 
-Vb2         b2_src      0           pwl(0 0 3000n 0 3000.2n {vddd} 3300n {vddd} 3300.2n 0
-+ 3600n 0 3600.2n {vddd})
+Vb2         b2_src      0           pwl(0 0 3000.5n 0 3000.7n {vddd} 3300.5n {vddd} 3300.7n 0
++ 3600.5n 0 3600.7n {vddd} 5700n {vddd})
 Rb2         b2_src      b2          100
-Vb1         b1_src      0           pwl(0 {vddd} 900n {vddd} 900.2n 0 1800n 0 1800.2n {vddd}
-+ 2100n {vddd} 2100.2n 0 2400n 0 2400.2n {vddd} 3000n {vddd} 3000.2n 0 3300n 0 3300.2n {vddd}
-+ 3600n {vddd} 3600.2n 0 4200n 0 4200.2n {vddd} 4500n {vddd} 4500.2n 0 4800n 0 4800.2n {vddd})
+Vb1         b1_src      0           pwl(0 {vddd} 900.5n {vddd} 900.7n 0 1800.5n 0 1800.7n {vddd}
++ 2100.5n {vddd} 2100.7n 0 2400.5n 0 2400.7n {vddd} 3000.5n {vddd} 3000.7n 0 3300.5n 0 3300.7n {vddd}
++ 3600.5n {vddd} 3600.7n 0 4200.5n 0 4200.7n {vddd} 4500.5n {vddd} 4500.7n 0 4800.5n 0 4800.7n {vddd} 5700n {vddd})
 Rb1         b1_src      b1          100
-Vb0         b0_src      0           pwl(0 {vddd} 900n {vddd} 900.2n 0 1200n 0 1200.2n {vddd}
-+ 1500n {vddd} 1500.2n 0 2100n 0 2100.2n {vddd} 2700n {vddd} 2700.2n 0 3300n 0 3300.2n {vddd}
-+ 3900n {vddd} 3900.2n 0 4500n 0 4500.2n {vddd} 5100n {vddd} 5100.2n 0 5400n 0 5400.2n {vddd})
+Vb0         b0_src      0           pwl(0 {vddd} 900.5n {vddd} 900.7n 0 1200.5n 0 1200.7n {vddd}
++ 1500.5n {vddd} 1500.7n 0 2100.5n 0 2100.7n {vddd} 2700.5n {vddd} 2700.7n 0 3300.5n 0 3300.7n {vddd}
++ 3900.5n {vddd} 3900.7n 0 4500.5n 0 4500.7n {vddd} 5100.5n {vddd} 5100.7n 0 5400.5n 0 5400.7n {vddd} 5700n {vddd})
 Rb0         b0_src      b0          100
 
 * ------------------------------------------------------------------------------
@@ -50,7 +55,7 @@ Rb0         b0_src      b0          100
 
 Vref        ref_src     0           pulse(0 {vddd} 5n 200p 200p 15.425n 31.25n)
 Rref        ref_src     ref         100
-Ven         en_src      0           pwl(0 0 50n 0 50.2n {vddd})
+Ven         en_src      0           pwl(0 0 50n 0 50.2n {vddd} 5700n {vddd})
 Ren         en_src      en          100
 
 * ------------------------------------------------------------------------------

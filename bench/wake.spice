@@ -39,7 +39,7 @@ Rb0         b0_src      b0          100
 
 Vref        ref_src     0           pulse(0 {vddd} 5n 200p 200p 15.425n 31.25n)
 Rref        ref_src     ref         100
-Ven         en_src      0           pwl(0 0 50n 0 50.2n {vddd})
+Ven         en_src      0           pwl(0 0 50n 0 50.2n {vddd} 2260n {vddd})
 Ren         en_src      en          100
 
 * ------------------------------------------------------------------------------

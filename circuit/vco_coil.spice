@@ -13,11 +13,12 @@
 * variance is 4kT/Rp / (2 noise_step). T is fixed at 300 K because a brace
 * expression cannot read the simulation temperature; over 0 to 70 C that moves
 * sigma by under 8 %. It is the only thing that starts the oscillator, and it
-* is a zero-valued source in .op, .ac and .noise. Each new value is a
-* breakpoint, so a 50 ps hold (white up to 10 GHz) is used rather than a
-* shorter one, which tripled the step count of the wake bench. The noise
-* grid starts 0.3461 of a hold late, so that it never falls on the bench's
-* edges, which lie on a 50 ps grid.
+* is a zero-valued source in .op, .ac and .noise. Each new value is a jump
+* that the time-step control has to follow, so a 50 ps hold (white up to
+* 10 GHz) is used rather than a shorter one, which tripled the step count of
+* the wake bench. The noise grid starts 0.3461 of a hold late, off the 50 ps
+* grid of the bench's edges, which cut the steps of a shortened slow wake
+* deck by a third.
 
 .subckt vco_coil TANKP TANKN VDD noise_step=50p
 
