@@ -14,8 +14,9 @@ hebvco phase-noise estimate inputs from .noise, AC and the settled carrier
 * KLU gives wrong .noise results, so the sparse solver is forced here.
 .options sparse
 
-* BODY is held at its settled value instead of being driven by the detector.
-.param body_settled = 0.20
+* BODY is held at its settled value instead of being driven by the detector:
+* 0.31 V, from the detector bench at typical on the schematic.
+.param body_settled = 0.31
 
 * ------------------------------------------------------------------------------
 * Supplies

@@ -16,9 +16,8 @@
 * is a zero-valued source in .op, .ac and .noise. Each new value is a jump
 * that the time-step control has to follow, so a 50 ps hold (white up to
 * 10 GHz) is used rather than a shorter one, which tripled the step count of
-* the wake bench. The noise grid starts 0.3461 of a hold late, off the 50 ps
-* grid of the bench's edges, which cut the steps of a shortened slow wake
-* deck by a third.
+* the wake bench. Note that trrandom with a non-zero delay gives no output
+* at all in ngspice 45, so the delay is left at zero.
 
 .subckt vco_coil TANKP TANKN VDD noise_step=50p
 
@@ -34,6 +33,6 @@ L2      tapn    TANKN   1.6667n
 K12     L1      L2      0.5
 
 * thermal noise in transient
-Inoise  TANKP   TANKN   dc 0 trrandom(2 {noise_step} {0.3461*noise_step} {sqrt(4*1.380649e-23*300/920/(2*noise_step))} 0)
+Inoise  TANKP   TANKN   dc 0 trrandom(2 {noise_step} 0 {sqrt(4*1.380649e-23*300/920/(2*noise_step))} 0)
 
 .ends vco_coil

@@ -13,6 +13,7 @@ from measure.carrier import MeasureError, cycles, print_figures, run, span_mean
 BOLTZMANN    = 1.380649e-23
 OFFSET       = 1e6
 SETTLED_SPAN = 20e-9
+CARRIER_BAND = 0.10
 
 TANK_FILE    = "noise_tank.dat"
 DENSITY_FILE = "noise_density.dat"
@@ -147,6 +148,13 @@ def estimate(folder):
     time = table[:, 0]
     carrier = cycles(time, table[:, 1])
     frequency, swing, _ = span_mean(carrier, time[-1] - SETTLED_SPAN, time[-1])
+
+    # A copy that never started still crosses zero on numerical noise, far
+    # from the tank's resonance, and must not give a figure.
+    if abs(frequency / f_open - 1) > CARRIER_BAND:
+        raise MeasureError(f"{CARRIER_FILE}: the carrier runs at {frequency / 1e9:.4g} GHz, "
+                           f"not near the tank's resonance at {f_open / 1e9:.4g} GHz, "
+                           f"so the oscillator copy did not start")
 
     temperature = read_temperature(os.path.join(folder, TEMP_FILE))
     noise_factor = 1 + active * rp / (4 * BOLTZMANN * temperature)

@@ -15,6 +15,8 @@ JUDGED         = 100e-9
 BAND_LOW_MHZ   = 2380.0
 BAND_HIGH_MHZ  = 2500.0
 CODES          = 8
+CARRIER_LOW    = 1.0e9
+CARRIER_HIGH   = 5.0e9
 
 
 @dataclass
@@ -92,6 +94,9 @@ def judge(data, carrier, windows, begin, end, code):
                            f"the carrier does not oscillate in its last 100 ns")
 
     setting.frequency = float(np.mean(windows.frequency[inside]))
+    if not CARRIER_LOW < setting.frequency < CARRIER_HIGH:
+        raise MeasureError(f"code {code} at VTUNE {setting.vtune:.3f} V: the carrier runs at "
+                           f"{setting.frequency / 1e9:.4g} GHz, so the oscillator is not running")
     setting.swing = float(np.mean(carrier.peak_to_peak[cycle_inside]))
     setting.drain_peak = float(max(np.max(data["tankp"][span]), np.max(data["tankn"][span])))
     setting.body = float(np.trapezoid(data["body"][span], time[span]) / (time[span][-1] - time[span][0]))

@@ -12,6 +12,8 @@ SETTLED_TO   = 2.2e-6
 SWING_BAND   = 0.10
 FREQ_BAND    = 1e-3
 START_LEVEL  = 0.90
+CARRIER_LOW  = 1.0e9
+CARRIER_HIGH = 5.0e9
 
 
 def measure(path):
@@ -37,6 +39,11 @@ def measure(path):
     windows = sliding_windows(carrier)
     settled_frequency, settled_swing, settled_cycles = span_mean(
         carrier, en_time + SETTLED_FROM, en_time + SETTLED_TO)
+
+    # Numerical noise on a stopped tank still crosses zero, far off the band.
+    if not CARRIER_LOW < settled_frequency < CARRIER_HIGH:
+        raise MeasureError(f"the settled carrier runs at {settled_frequency / 1e9:.4g} GHz, "
+                           f"so the oscillator did not start")
 
     swing_error = np.abs(windows.swing / settled_swing - 1)
     freq_error = np.abs(windows.frequency / settled_frequency - 1)

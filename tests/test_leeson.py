@@ -40,7 +40,7 @@ def write_table(path, columns):
     np.savetxt(path, table, fmt="%.12e", header=" ".join(names), comments="")
 
 
-def bench_folder(folder, active=ACTIVE, amplitude=AMPLITUDE):
+def bench_folder(folder, active=ACTIVE, amplitude=AMPLITUDE, carrier=F0):
     frequency = np.arange(2.0e9, 3.0e9, 0.5e6)
     impedance = tank_impedance(frequency)
     write_table(folder / "noise_tank.dat",
@@ -60,7 +60,7 @@ def bench_folder(folder, active=ACTIVE, amplitude=AMPLITUDE):
 
     time = np.arange(0, 60e-9, 2e-12)
     write_table(folder / "noise_carrier.dat",
-                {"time": time, "vdiff": amplitude * np.sin(2 * np.pi * F0 * time + 0.3)})
+                {"time": time, "vdiff": amplitude * np.sin(2 * np.pi * carrier * time + 0.3)})
 
     (folder / "noise_temp.txt").write_text(f"temp_c {CELSIUS:g}\n")
     return folder
@@ -112,6 +112,17 @@ def test_more_noise_and_less_swing_both_raise_the_estimate(tmp_path):
     small = figures_of(tmp_path / "small", amplitude=AMPLITUDE / 2)
     assert noisy["pn_1mhz_dbc"] > base["pn_1mhz_dbc"] + 2.5
     assert small["pn_1mhz_dbc"] == pytest.approx(base["pn_1mhz_dbc"] + 6.02, abs=0.1)
+
+
+def test_carrier_away_from_the_tank_fails(tmp_path):
+    # a copy that did not start crosses zero on femtovolt noise near 30 GHz
+    with pytest.raises(MeasureError, match="did not start"):
+        figures_of(tmp_path / "dead", amplitude=2.5e-15, carrier=12 * F0)
+
+
+def test_carrier_within_the_band_is_accepted(tmp_path):
+    figures = figures_of(tmp_path / "near", carrier=1.05 * F0)
+    assert figures["estimate_carrier_ghz"] == pytest.approx(1.05 * 2.45, rel=1e-4)
 
 
 # ------------------------------------------------------------------------------

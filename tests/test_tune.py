@@ -133,6 +133,14 @@ def test_gap_in_band(tmp_path):
     assert values["overlap_pct"][0] == pytest.approx(-20.0, abs=0.1)
 
 
+def test_setting_off_the_band_fails(tmp_path):
+    # code 5 at 500 MHz stands for a tank that stopped and rings on noise
+    ends = band([15] * 7)
+    ends[5] = (500.0, 520.0)
+    with pytest.raises(MeasureError, match="not running"):
+        measure(tune_file(tmp_path / "tune.dat", schedule(ends)))
+
+
 def test_band_edges_uncovered(tmp_path):
     # Code 7 ends at 2415 MHz, so 2380 to 2415 MHz is out of reach.
     ends = band([15] * 7, top=2415.0 + WIDTH_MHZ + 7 * (WIDTH_MHZ - 15))

@@ -43,7 +43,7 @@ def bump(time, begin, end):
 
 
 def wake_file(path, swing_bumps=(), freq_bumps=(), ready_time=READY_TIME, stop=STOP,
-              carrier=True):
+              carrier=True, noise_only=False):
     # Logistic envelope from EN (exponential growth, then flat), a 0.5 %
     # frequency step that sets the settling time, bumps after READY, and a
     # 1 % p-p ripple from 2.0 us after EN. EN and READY fall at the end so
@@ -57,6 +57,8 @@ def wake_file(path, swing_bumps=(), freq_bumps=(), ready_time=READY_TIME, stop=S
     for begin, end, size in freq_bumps:
         frequency = frequency * (1 + size * bump(time, begin, end))
     vdiff = envelope * np.sin(phase(time, frequency)) if carrier else np.zeros(time.size)
+    if noise_only:
+        vdiff = 1e-15 * np.random.default_rng(5).standard_normal(time.size)
 
     fall = stop - 20e-9
     columns = {"time": time, "vdiff": vdiff,
@@ -130,6 +132,12 @@ def test_short_run_fails(tmp_path):
 def test_silent_carrier_fails(tmp_path):
     path = wake_file(tmp_path / "wake.dat", carrier=False)
     with pytest.raises(MeasureError, match="never oscillates"):
+        measure(path)
+
+
+def test_noise_on_a_stopped_tank_fails(tmp_path):
+    path = wake_file(tmp_path / "wake.dat", noise_only=True)
+    with pytest.raises(MeasureError, match="did not start"):
         measure(path)
 
 
