@@ -53,9 +53,12 @@ Rb0         b0_src      b0          100
 * Reference and enable
 * ------------------------------------------------------------------------------
 
-Vref        ref_src     0           pulse(0 {vddd} 5n 200p 200p 15.425n 31.25n)
+* REF and EN are smooth (tanh) edges with 200 ps from 10 % to 90 %, because
+* the corners of PULSE and PWL sources stopped long runs with "timestep too
+* small" on a REF edge. REF rises through mid-level at 5.1 ns + k 31.25 ns.
+Bref        ref_src     0           V = {vddd}*0.5*(1 + tanh(55*sin(2*pi*32e6*(time - 5.1n))))
 Rref        ref_src     ref         100
-Ven         en_src      0           pwl(0 0 50n 0 50.2n {vddd} 5700n {vddd})
+Ben         en_src      0           V = {vddd}*0.5*(1 + tanh((time - 50.1n)/91p))
 Ren         en_src      en          100
 
 * ------------------------------------------------------------------------------

@@ -16,7 +16,9 @@ The coil's trrandom source had been given a start delay of 0.3461 of its
 hold time. ngspice 45 gives no output at all from trrandom with a non-zero
 delay, so the noise bench's oscillator copy never started. The wake and
 tune runs made with that coil started from numerical noise alone, and their
-figures were discarded. The noise post script printed an estimate from
+figures were discarded. Some detector bench runs of the same period started
+the same way. Their settled figures stand, because the settled state does not
+depend on what started it, but their start-up times do not. The noise post script printed an estimate from
 the zero crossings of numerical noise instead of failing.
 
 Fix

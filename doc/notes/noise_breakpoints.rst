@@ -25,18 +25,21 @@ REF held at DC or with a maximum step of 10.1 ps, and a deck of the bench
 sources alone ran through.
 
 The tune stop at 5.1 us sat on the last corner of the VTUNE source, which
-coincided with a corner of B0. It was the same time at every corner, so it
-follows from the source schedule and not from the circuit. A relative
-tolerance of 1e-4 did not remove it.
+coincided with a corner of B0. Once that was moved, the tune bench stopped at
+5.3802 us, the end of a REF edge, at every corner. Both stops came at the same
+time at every corner, so they follow from the source schedule and not from
+the circuit. A relative tolerance of 1e-4 did not remove the first one.
 
 Fix
 ---
 
-The noise is held for 50 ps, which keeps it white up to 10 GHz, and its grid
-starts 0.3461 of a hold late (in the shortened slow deck that took 9959
-steps for 100 ns against 16018 with the grid on zero). The transient benches
+The noise is held for 50 ps, which keeps it white up to 10 GHz. A start
+delay on the noise grid was tried and dropped, because trrandom then gives
+no output (design note "Start-up noise source with a delay"). The transient benches
 use a maximum step that is no divisor of the edge grid (9.9 ps, and 97 ps in
 the power-down bench). In the tune bench the band bits change 0.5 ns after
-VTUNE, and every PWL source carries a final point at the end of the run. A
-copy of the tune deck changed in those two ways ran the whole 5.7 us at
-typical.
+VTUNE, and every PWL source carries a final point at the end of the run. REF
+and EN are smooth tanh edges from behavioural sources in every transient
+bench, with the same 200 ps from 10 % to 90 %, so they set no breakpoints.
+The tune bench then ran the whole 5.7 us at all three corners, and the wake
+bench at typical gave the same figures as with PULSE and PWL sources.
