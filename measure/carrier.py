@@ -30,14 +30,14 @@ def data_path(name, argv=None):
     return os.path.join(folder, name)
 
 
-def read_wrdata(path, columns):
+def read_table(path, first):
     try:
         with open(path) as handle:
             header = handle.readline().split()
             if not header:
                 raise MeasureError(f"{path}: file is empty")
-            if header[0] != "time":
-                raise MeasureError(f"{path}: header must start with 'time', found '{header[0]}'")
+            if header[0] != first:
+                raise MeasureError(f"{path}: header must start with '{first}', found '{header[0]}'")
             try:
                 table = np.loadtxt(handle, dtype=float, ndmin=2)
             except ValueError as error:
@@ -51,14 +51,16 @@ def read_wrdata(path, columns):
         raise MeasureError(f"{path}: {table.shape[1]} values a row against {len(header)} names")
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: data holds nan or inf")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path}: {first} goes backwards")
+    return header, table
 
+
+def read_wrdata(path, columns):
+    header, table = read_table(path, "time")
     missing = [name for name in columns if name not in header]
     if missing:
         raise MeasureError(f"{path}: missing column {', '.join(missing)}")
-
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time goes backwards")
     return {name: table[:, header.index(name)] for name in ["time", *columns]}
 
 

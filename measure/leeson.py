@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from measure.carrier import MeasureError, cycles, print_figures, run, span_mean
+from measure.carrier import read_table as read_shared_table
 
 BOLTZMANN    = 1.380649e-23
 OFFSET       = 1e6
@@ -26,26 +27,7 @@ TEMP_FILE    = "noise_temp.txt"
 # ------------------------------------------------------------------------------
 
 def read_table(path, first):
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            if not header:
-                raise MeasureError(f"{path}: file is empty")
-            if header[0] != first:
-                raise MeasureError(f"{path}: header must start with '{first}', found '{header[0]}'")
-            try:
-                table = np.loadtxt(handle, dtype=float, ndmin=2)
-            except ValueError as error:
-                raise MeasureError(f"{path}: garbled data ({error})") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-
-    if table.shape[0] < 2:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    if table.shape[1] != len(header):
-        raise MeasureError(f"{path}: {table.shape[1]} values a row against {len(header)} names")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: data holds nan or inf")
+    header, table = read_shared_table(path, first)
     if np.any(np.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path}: {first} does not rise")
     return header, table
