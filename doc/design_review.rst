@@ -31,7 +31,7 @@ fix, and the bench or test that now covers it.
      - Pair sized near current-limited operation (1.5 to 2 times at slow with
        BODY preset), footer on-resistance as a designed trough floor, pair
        current from that sizing.
-     - bracket bench (section 2), rows swing, power_enabled, drain_peak,
+     - bracket bench (pair bracket figures), rows swing, power_enabled, drain_peak,
        body_band
    * - R2
      - In power-down the trough sampler conducts from the tank into the
@@ -99,19 +99,21 @@ of each in this design.
      - hebvco_core is to be drawn as a cell of its own with DRC, LVS and
        extraction, and the binding benches are to run on its extracted
        netlist.
-     - not built yet; listed in signoff/pending
+     - not built yet; listed in signoff/pending (core_cell)
    * - S2
      - With a plain AND clock gate, EN rising while REF is high passes a runt
        edge that the first synchroniser flop captures, so READY comes at
        edge 47 (46.84 periods).
      - serious
      - A clock-gating latch transparent while REF is low replaces the AND.
-     - sequencer testbench with EN in both REF phases; wake bench, whose EN
-       rises while REF is high
+     - sequencer testbench with EN in both REF phases (READY at edge 48,
+       47.02 to 47.98 periods); wake bench, whose EN rises while REF is high,
+       under row ready_time (47.57 periods at every corner)
    * - S3
      - Capacitance-only extraction leaves out the tank routes' resistance,
        about 3.5 ohm in series with 5 nH, which lowers Rp by about 29 %.
      - serious
      - The schematic carries estimated series resistance for the routes to
        the coil; the drawn routes will get resistors from their geometry.
-     - rows swing and startup on the schematic; drawn part not built yet
+     - rows swing and startup on the schematic; drawn routes not built
+       yet, listed in signoff/pending (route_resistance)

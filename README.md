@@ -23,18 +23,58 @@ to 2.50 GHz with a 3-bit MIM bank and a MOS varactor on VTUNE.
 
 ## 1 Results
 
-The figures below come from the schematic (every block as transistors, no
-layout yet), each from one run of the named bench through `signoff sim` at
-the named corner. The sequencer runs in ngspice's d_cosim with Icarus in the
+Every figure below comes from the schematic, with every block as
+transistors and no layout yet. The sequencer runs in ngspice's d_cosim with Icarus in the
 wake and tune benches, and as synthesised kit cells in the power-down bench.
 The phase noise is a Leeson estimate from .noise and the tank Q.
 
-RESULTS_TABLE
+The table below gives each row of the specification with its limit and the
+figure at each corner, from the sign-off run of the whole configuration
+(`make test`) on a clean clone. A dash marks a row that the specification
+states at one corner only. The swing row is not met, and signoff/pending
+lists it with every row whose bench is not built yet.
 
-Each bench's CPU time for one run at typical is listed below, measured on
-this project's 8-core build machine with other runs sharing it.
+| Row | Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|---|
+| wake_typical, wake_corners | wake.settle_ns | at most 1500 ns | 80.4 | 133.9 | 74.1 |
+| wake_mismatch (8 samples) | wake.settle_ns | at most 1500 ns | 76.1 to 78.7 | - | - |
+| startup | wake.start_ns | at most 1500 ns | 63.3 | 119.4 | 57.2 |
+| startup_mismatch (8 samples) | wake.start_ns | at most 1500 ns | 58.3 to 61.2 | - | - |
+| ready_time | wake.ready_cycles | 47 to 48.1 REF periods | 47.573 | 47.575 | 47.572 |
+| ready_swing | wake.ready_swing_error_pct | at most 10 % | 0.003 | 0.024 | 0.003 |
+| ready_frequency | wake.ready_freq_error_ppm | at most 1000 ppm | 4.1 | 4.7 | 5.8 |
+| loop_stability | wake.ripple_pct | at most 2 % | 0.037 | 0.093 | 0.047 |
+| drain_peak_wake | wake.drain_peak_v | at most 1.8 V | 1.363 | 1.050 | 1.563 |
+| body_voltage | wake.body_max_v | at most 0.40 V | 0.327 | 0.321 | 0.361 |
+| power_enabled | wake.power_mw | at most 3.0 mW | 2.211 | - | - |
+| tuning_coverage | tune.uncovered_mhz | at most 0 MHz | 0 | 0 | 0 |
+| swing (16 settings) | tune.swing_vpp | 0.9 to 2.8 V p-p | 2.12 to 2.59 | **0.54** to 1.89 | 2.62 to **2.99** |
+| drain_peak (16 settings) | tune.drain_peak_v | at most 1.8 V | 1.43 | 1.18 | 1.62 |
+| body_band (16 settings) | tune.body_v | at most 0.40 V | 0.329 | 0.321 | 0.343 |
+| body_current | junction.body_ua | at most 1 uA | -0.002 | -0.004 | 0.003 |
+| power_down | powerdown.idd_ua | at most 5 uA | - | - | 0.414 |
+| phase_noise (stretch, estimate) | noise.pn_1mhz_dbc | at most -112 dBc/Hz | -121.1 | - | - |
+| band_overlap (stretch) | tune.overlap_pct | at least 20 % | 48.5 | 35.0 | 57.4 |
 
-CPU_TABLE
+The band runs from 2244 to 2626 MHz at typical, 2141 to 2510 MHz at slow and
+2356 to 2746 MHz at fast. The junction current is numerical residue of the
+junctions' charging current, well under 0.01 uA at every corner. The model,
+logic and flow rows have no bench yet.
+
+Each bench's time for one run at typical is listed below, on an 8-core
+machine.
+
+| Bench | Wall time of one run at typical | Budget |
+|---|---|---|
+| wake (2.26 us) | 4.1 min | 4 min, missed by 0.1 min |
+| tune (5.7 us) | 12.8 min | 12 min, missed by 0.8 min |
+| powerdown (0.63 us, fast) | 1.0 min | 1 min |
+| noise | 0.4 min | 1 min |
+| junction | under 0.1 min | 1 min |
+
+These times come from the same sign-off run, in which eight ngspice runs of
+one thread each shared the machine. Run with five others, the tune bench
+took 11.8 min at typical. The whole sign-off run took 18 minutes.
 
 ## 2 Sign-off
 
