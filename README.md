@@ -66,15 +66,15 @@ machine.
 
 | Bench | Wall time of one run at typical | Budget |
 |---|---|---|
-| wake (2.26 us) | 4.1 min | 4 min, missed by 0.1 min |
-| tune (5.7 us) | 12.8 min | 12 min, missed by 0.8 min |
+| wake (2.26 us) | 4.1 and 4.4 min | 4 min, missed by up to 0.4 min |
+| tune (5.7 us) | 12.8 and 11.9 min | 12 min, missed by up to 0.8 min |
 | powerdown (0.63 us, fast) | 1.0 min | 1 min |
 | noise | 0.4 min | 1 min |
 | junction | under 0.1 min | 1 min |
 
-These times come from the same sign-off run, in which eight ngspice runs of
-one thread each shared the machine. Run with five others, the tune bench
-took 11.8 min at typical. The whole sign-off run took 18 minutes.
+These times come from two sign-off runs of the whole configuration on clean
+clones, in which eight ngspice runs of one thread each shared the machine.
+The spec check of each took 17 to 18 minutes.
 
 ## 2 Sign-off
 
@@ -87,13 +87,14 @@ built, with its best figure.
 ## 3 Build and test
 
 The test command is `make test`. It builds the sequencer's Icarus image and
-gate netlist from the RTL, runs the measurement tests (pytest), then runs
+gate netlist from the RTL, runs the sequencer's self-checking Icarus
+testbench and the measurement tests (pytest), then runs
 `signoff run` on every configuration in signoff/. CI calls it from `.ci/run`,
 which installs what it uses first.
 
 | Command | What it does |
 |---|---|
-| `make test` | build, measurement tests, `signoff run` on each configuration |
+| `make test` | build, sequencer testbench, measurement tests, `signoff run` on each configuration |
 | `make wake` | the main job: the wake-up bench at typical, with its figures |
 | `make bench-NAME CORNER=slow` | one bench at one corner (wake, tune, junction, powerdown, noise, bracket, tank, detector) |
 | `make rtl` | the Icarus image and the gate netlist of the sequencer |
