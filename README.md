@@ -31,7 +31,8 @@ The phase noise is a Leeson estimate from .noise and the tank Q.
 The table below gives each row of the specification with its limit and the
 figure at each corner, from the sign-off run of the whole configuration
 (`make test`) on a clean clone. A dash marks a row that the specification
-states at one corner only. The swing row is not met, and signoff/pending
+states at one corner only, and a figure in parentheses is from a `signoff
+sim` run of that bench at a corner that the row does not judge. The swing row is not met, and signoff/pending
 lists it with every row whose bench is not built yet.
 
 | Row | Figure | Limit | typical | slow | fast |
@@ -52,8 +53,8 @@ lists it with every row whose bench is not built yet.
 | drain_peak (16 settings) | tune.drain_peak_v | at most 1.8 V | 1.43 | 1.18 | 1.62 |
 | body_band (16 settings) | tune.body_v | at most 0.40 V | 0.329 | 0.321 | 0.343 |
 | body_current | junction.body_ua | at most 1 uA | -0.002 | -0.004 | 0.003 |
-| power_down | powerdown.idd_ua | at most 5 uA | - | - | 0.414 |
-| phase_noise (stretch, estimate) | noise.pn_1mhz_dbc | at most -112 dBc/Hz | -121.1 | - | - |
+| power_down | powerdown.idd_ua | at most 5 uA | (0.236) | (0.188) | 0.414 |
+| phase_noise (stretch, estimate) | noise.pn_1mhz_dbc | at most -112 dBc/Hz | -121.1 | (-119.1) | (-120.9) |
 | band_overlap (stretch) | tune.overlap_pct | at least 20 % | 48.5 | 35.0 | 57.4 |
 
 The band runs from 2244 to 2626 MHz at typical, 2141 to 2510 MHz at slow and
