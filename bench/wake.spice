@@ -2,8 +2,8 @@ hebvco wake-up from power-down
 * ==============================================================================
 * wake.spice    Whole-macro wake-up transient from EN
 * ==============================================================================
-* EN rises at 50 ns while REF is high, the phase in which a plain AND clock
-* gate would count one edge early. Settled figures are taken 2.0 to 2.2 us
+* EN crosses mid-level at 50.1 ns while REF is high, the phase in which a plain
+* AND clock gate would count one edge early. Settled figures are taken 2.0 to 2.2 us
 * after EN, so the run ends at 2.26 us.
 
 .include circuit/hebvco.spice
