@@ -61,6 +61,7 @@ Rbody       body_src    body        1k
 * ------------------------------------------------------------------------------
 
 xpair       tankp tankn src body vdd                        vco_pair
+xsegment    tankp tankn body on b2 vddd 0                   vco_segment
 xbias       src vpre on preset vdd vddd 0                   vco_bias
 xtank       tankp tankn vtune b2 b1 b0 vdd vddd 0           vco_tank
 xbuffer     tankp tankn outp outn on vdd vddd 0             vco_buffer
@@ -90,6 +91,8 @@ Cdet_n      tankn       0           5f
 
 xpairp2     tankp2 vdd2 srcp2 body vdd2                     vco_pair
 xpairn2     vdd2 tankn2 srcn2 body vdd2                     vco_pair
+* The segment is off at code 3 and adds only its capacitance.
+xsegment2   tankp2 tankn2 body on b2 vddd 0                 vco_segment
 xbiasp2     srcp2 vprep2 on preset vdd2 vddd 0              vco_bias
 xbiasn2     srcn2 vpren2 on preset vdd2 vddd 0              vco_bias
 Csrcp2      srcp2       0           100p

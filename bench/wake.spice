@@ -19,18 +19,25 @@ Vvddd       vddd_src    0           {vddd}
 Rvddd       vddd_src    vddd        10
 
 * ------------------------------------------------------------------------------
-* Tuning and band code 3
+* Band setting
 * ------------------------------------------------------------------------------
+* Code 3 at mid VTUNE by default. The weakest setting (code 7 at VTUNE
+* 0.1 V) is run by overriding these.
 
-Vvtune      vtune_src   0           {vdd/2}
+.param bit2    = 0
+.param bit1    = 1
+.param bit0    = 1
+.param vtune_v = {vdd/2}
+
+Vvtune      vtune_src   0           {vtune_v}
 Rvtune      vtune_src   vtune       1k
 Cvtune      vtune       0           20p
 
-Vb2         b2_src      0           0
+Vb2         b2_src      0           {bit2*vddd}
 Rb2         b2_src      b2          100
-Vb1         b1_src      0           {vddd}
+Vb1         b1_src      0           {bit1*vddd}
 Rb1         b1_src      b1          100
-Vb0         b0_src      0           {vddd}
+Vb0         b0_src      0           {bit0*vddd}
 Rb0         b0_src      b0          100
 
 * ------------------------------------------------------------------------------

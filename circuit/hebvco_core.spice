@@ -9,6 +9,7 @@
 * ------------------------------------------------------------------------------
 
 xpair       TANKP TANKN SRC BODY VDD                         vco_pair
+xsegment    TANKP TANKN BODY ON B2 VDDD VSS                  vco_segment
 xdetector   TANKP TANKN BODY VPRE PRESET ON VDD VDDD VSS     vco_detector
 xbias       SRC VPRE ON PRESET VDD VDDD VSS                  vco_bias
 xtank       TANKP TANKN VTUNE B2 B1 B0 VDD VDDD VSS          vco_tank

@@ -10,12 +10,13 @@
 * ------------------------------------------------------------------------------
 * Footer
 * ------------------------------------------------------------------------------
-* Sized as a resistor, not a switch. Its on-resistance of about 40 ohm at
-* VDDD puts SRC near 0.1 V at the pair's current, and that floor keeps the
-* trough device out of deep triode so the body can still move the swing.
+* Sized as a resistor, not a switch. With the long pair the footer's drop
+* sets the trough floor at the strong corners, where the body has little
+* authority, and costs little at the weak ones. One um moves the swing by
+* about 0.15 V p-p at both ends of the window.
 
-xfoot   SRC ON VSS VSS  sky130_fd_pr__nfet_01v8  w=20 l=0.15 nf=4
-+       ad=2.9 as=4.35 pd=21.16 ps=31.74
+xfoot   SRC ON VSS VSS  sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=2
++       ad=1.015 as=2.03 pd=7.58 ps=15.16
 
 * ------------------------------------------------------------------------------
 * Preset divider

@@ -23,12 +23,12 @@ xvarn   VTUNE TANKN VTUNE VSS  sky130_fd_pr__nfet_01v8  w=64 l=0.5 nf=16
 * ------------------------------------------------------------------------------
 * Fixed capacitance
 * ------------------------------------------------------------------------------
-* 1.19 pF each side tops the pair, detector, buffer, wiring, varactor and
+* 0.73 pF each side tops the pair, detector, buffer, wiring, varactor and
 * off bank up to about 0.72 pF differential at code 0 with VTUNE high. It is
 * the knob that centres the band if the pair is resized.
 
-xfixp   TANKP VSS  sky130_fd_pr__cap_mim_m3_1  w=24.2 l=24.2
-xfixn   TANKN VSS  sky130_fd_pr__cap_mim_m3_1  w=24.2 l=24.2
+xfixp   TANKP VSS  sky130_fd_pr__cap_mim_m3_1  w=19 l=19
+xfixn   TANKN VSS  sky130_fd_pr__cap_mim_m3_1  w=19 l=19
 
 * ------------------------------------------------------------------------------
 * Bank capacitors

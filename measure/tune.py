@@ -11,6 +11,7 @@ from measure.carrier import (MeasureError, cycles, data_path, print_figures, rea
 
 COLUMNS        = ["vdiff", "tankp", "tankn", "body", "b2", "b1", "b0", "vtune"]
 VTUNE_STEADY   = 5e-3
+VTUNE_AVERAGE  = 2e-9
 JUDGED         = 100e-9
 BAND_LOW_MHZ   = 2380.0
 BAND_HIGH_MHZ  = 2500.0
@@ -45,27 +46,45 @@ def band_code(data):
 
 
 def steady_runs(values, first, stop, tolerance):
-    # Greedy split into runs that stay within the tolerance of their first
-    # sample. The search grows its chunk so long runs cost little.
+    # Greedy split, from the end backwards, into runs that stay within the
+    # tolerance of their last sample. A run measured from its first sample
+    # splits again and again on a settling tail, so the settled end is the
+    # reference. The search grows its chunk so long runs cost little.
     runs = []
-    begin = first
-    while begin < stop:
-        reference = values[begin]
-        position, chunk, end = begin + 1, 1024, stop
-        while position < stop:
-            part = values[position:min(position + chunk, stop)]
+    end = stop
+    while end > first:
+        reference = values[end - 1]
+        position, chunk, begin = end - 1, 1024, first
+        while position > first:
+            low = max(position - chunk, first)
+            part = values[low:position]
             hit = np.flatnonzero(np.abs(part - reference) > tolerance)
             if hit.size:
-                end = position + int(hit[0])
+                begin = low + int(hit[-1]) + 1
                 break
-            position += chunk
+            position = low
             chunk *= 2
         runs.append((begin, end))
-        begin = end
-    return runs
+        end = begin
+    return runs[::-1]
+
+
+# The carrier couples a few mV p-p onto the VTUNE pin through the varactor
+# (5.4 mV p-p at fast_cold with codes 4 to 7), enough to split a setting at a
+# 5 mV tolerance, so the pin is averaged over 2 ns before it is split.
+
+def running_mean(time, values, width):
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))])
+    start = np.maximum(time - width, time[0])
+    span = time - start
+    mean = values.astype(float).copy()
+    inside = span > 0
+    mean[inside] = (area[inside] - np.interp(start[inside], time, area)) / span[inside]
+    return mean
 
 
 def segments(time, code, vtune):
+    vtune = running_mean(time, vtune, VTUNE_AVERAGE)
     change = np.flatnonzero(np.diff(code)) + 1
     bounds = np.concatenate([[0], change, [code.size]])
     found = []

@@ -54,7 +54,7 @@ def schedule(ends, settle=(3, 0.4), drop=None, replace=None):
     return steps
 
 
-def tune_file(path, steps):
+def tune_file(path, steps, vtune_ripple=0.0):
     # Every quantity follows its step through the VTUNE pin's RC, as the
     # carrier follows the pin and not the source.
     stop = sum(step[2] for step in steps)
@@ -80,7 +80,8 @@ def tune_file(path, steps):
                "tankp": VDD + 0.5 * vdiff, "tankn": VDD - 0.5 * vdiff,
                "body": body + 2e-3 * np.sin(2 * np.pi * 50e6 * time),
                "b2": VDDD * ((code >> 2) & 1), "b1": VDDD * ((code >> 1) & 1),
-               "b0": VDDD * (code & 1), "vtune": vtune}
+               "b0": VDDD * (code & 1),
+               "vtune": vtune + vtune_ripple * np.sin(2 * phase(time, frequency))}
     return write_wrdata(path, columns)
 
 
@@ -123,6 +124,16 @@ def test_settings_in_order(tmp_path, order):
 
     assert values["uncovered_mhz"] == [0.0]
     assert values["overlap_pct"][0] == pytest.approx(smallest, abs=0.01)
+
+
+def test_carrier_ripple_on_vtune(tmp_path):
+    # 8 mV p-p of second harmonic on the pin must not split a setting.
+    ends = band([15, 15, 15, 15, 15, 15, 15])
+    printed = measure(tune_file(tmp_path / "tune.dat", schedule(ends), vtune_ripple=4e-3))
+    values = figures_of(printed)
+    for code in range(8):
+        assert values[f"freq_c{code}_lo_mhz"][0] == pytest.approx(ends[code][0], abs=0.05)
+        assert values[f"freq_c{code}_hi_mhz"][0] == pytest.approx(ends[code][1], abs=0.05)
 
 
 def test_gap_in_band(tmp_path):
