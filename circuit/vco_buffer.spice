@@ -1,9 +1,10 @@
 * ==============================================================================
 * vco_buffer.spice    Differential common-source carrier buffer
 * ==============================================================================
-* Junctions are drawn as 0.29 um source and drain stripes, one contact row
-* wide, so each stripe has area 0.29 Wf and perimeter 2 (Wf + 0.29), with Wf
-* the finger width.
+* Junctions are the drawn ones. Every source and drain stripe of the layout
+* is 0.29 um wide with one contact column, so each stripe has area 0.29 Wf and
+* perimeter 2 (Wf + 0.29), with Wf the finger width, and the outer stripes
+* are sources. Wiring capacitance comes from the extraction of the layout.
 
 .subckt vco_buffer TANKP TANKN OUTP OUTN ON VDD VDDD VSS
 
@@ -36,13 +37,5 @@ xen     TAIL ON VSS VSS      sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=1
 
 xloadp  VDD OUTP VSS  sky130_fd_pr__res_high_po  w=1 l=3
 xloadn  VDD OUTN VSS  sky130_fd_pr__res_high_po  w=1 l=3
-
-* ------------------------------------------------------------------------------
-* Estimated wiring capacitance
-* ------------------------------------------------------------------------------
-
-Cwire_outp  OUTP   VSS  4f
-Cwire_outn  OUTN   VSS  4f
-Cwire_tail  TAIL   VSS  3f
 
 .ends vco_buffer

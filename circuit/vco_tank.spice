@@ -1,9 +1,10 @@
 * ==============================================================================
 * vco_tank.spice    Varactor, fixed MIM and 3-bit switched bank
 * ==============================================================================
-* Junctions are drawn as 0.29 um source and drain stripes, one contact row
-* wide, so each stripe has area 0.29 Wf and perimeter 2 (Wf + 0.29), with Wf
-* the finger width.
+* Junctions are the drawn ones. Every source and drain stripe of the layout
+* is 0.29 um wide with one contact column, so each stripe has area 0.29 Wf and
+* perimeter 2 (Wf + 0.29), with Wf the finger width, and the outer stripes
+* are sources. Wiring capacitance comes from the extraction of the layout.
 
 .subckt vco_tank TANKP TANKN VTUNE B2 B1 B0 VDD VDDD VSS
 
@@ -23,12 +24,13 @@ xvarn   VTUNE TANKN VTUNE VSS  sky130_fd_pr__nfet_01v8  w=64 l=0.5 nf=16
 * ------------------------------------------------------------------------------
 * Fixed capacitance
 * ------------------------------------------------------------------------------
-* 1.19 pF each side tops the pair, detector, buffer, wiring, varactor and
+* 0.63 pF each side tops the pair, detector, buffer, wiring, varactor and
 * off bank up to about 0.72 pF differential at code 0 with VTUNE high. It is
-* the knob that centres the band if the pair is resized.
+* the knob that centres the band, and the layout script holds the same side
+* as FIXED_MIM_SIDE, so a change is made in both.
 
-xfixp   TANKP VSS  sky130_fd_pr__cap_mim_m3_1  w=24.2 l=24.2
-xfixn   TANKN VSS  sky130_fd_pr__cap_mim_m3_1  w=24.2 l=24.2
+xfixp   TANKP VSS  sky130_fd_pr__cap_mim_m3_1  w=17.5 l=17.5
+xfixn   TANKN VSS  sky130_fd_pr__cap_mim_m3_1  w=17.5 l=17.5
 
 * ------------------------------------------------------------------------------
 * Bank capacitors
@@ -73,14 +75,22 @@ xsw2    BP2 G2 BN2 VSS  sky130_fd_pr__nfet_01v8  w=90 l=0.15 nf=18
 * ------------------------------------------------------------------------------
 * The plates of an off bit are held at VDD, not VDDD, so a full tank swing
 * keeps the off switch under 1.8 V from drain to gate and its junctions
-* reverse biased. 47 kohm each is far above the tank's Rp.
+* reverse biased. About 50 kohm each is far above the tank's Rp. Each is drawn as
+* two 25 um segments in series, joined at their lower heads, so that it fits
+* beside the switches.
 
-xrp0    BP0 NB0 VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
-xrn0    BN0 NB0 VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
-xrp1    BP1 NB1 VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
-xrn1    BN1 NB1 VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
-xrp2    BP2 NB2 VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
-xrn2    BN2 NB2 VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
+xrp0a   BP0 MP0 VSS  sky130_fd_pr__res_high_po  w=0.35 l=25
+xrp0b   MP0 NB0 VSS  sky130_fd_pr__res_high_po  w=0.35 l=25
+xrn0a   BN0 MN0 VSS  sky130_fd_pr__res_high_po  w=0.35 l=25
+xrn0b   MN0 NB0 VSS  sky130_fd_pr__res_high_po  w=0.35 l=25
+xrp1a   BP1 MP1 VSS  sky130_fd_pr__res_high_po  w=0.35 l=25
+xrp1b   MP1 NB1 VSS  sky130_fd_pr__res_high_po  w=0.35 l=25
+xrn1a   BN1 MN1 VSS  sky130_fd_pr__res_high_po  w=0.35 l=25
+xrn1b   MN1 NB1 VSS  sky130_fd_pr__res_high_po  w=0.35 l=25
+xrp2a   BP2 MP2 VSS  sky130_fd_pr__res_high_po  w=0.35 l=25
+xrp2b   MP2 NB2 VSS  sky130_fd_pr__res_high_po  w=0.35 l=25
+xrn2a   BN2 MN2 VSS  sky130_fd_pr__res_high_po  w=0.35 l=25
+xrn2b   MN2 NB2 VSS  sky130_fd_pr__res_high_po  w=0.35 l=25
 
 * ------------------------------------------------------------------------------
 * Switch drivers
@@ -127,23 +137,5 @@ xi2cn   NB2 G2 VSS VSS     sky130_fd_pr__nfet_01v8  w=0.65 l=0.15
 +       ad=0.189 as=0.189 pd=1.88 ps=1.88
 xi2cp   NB2 G2 VDD VDD     sky130_fd_pr__pfet_01v8  w=1.0 l=0.15
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ------------------------------------------------------------------------------
-* Estimated wiring capacitance
-* ------------------------------------------------------------------------------
-
-Cwire_bp0   BP0    VSS  2f
-Cwire_bn0   BN0    VSS  2f
-Cwire_bp1   BP1    VSS  3f
-Cwire_bn1   BN1    VSS  3f
-Cwire_bp2   BP2    VSS  4f
-Cwire_bn2   BN2    VSS  4f
-Cwire_g0    G0     VSS  3f
-Cwire_g1    G1     VSS  3f
-Cwire_g2    G2     VSS  4f
-Cwire_nb0   NB0    VSS  2f
-Cwire_nb1   NB1    VSS  2f
-Cwire_nb2   NB2    VSS  2f
-Cwire_vt    VTUNE  VSS  8f
 
 .ends vco_tank

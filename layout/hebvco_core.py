@@ -1,0 +1,643 @@
+# ==============================================================================
+# hebvco_core.py    klayout.db layout of the hebvco core cells
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# Fixed tank MIM side. circuit/vco_tank.spice carries the same value on xfixp
+# and xfixn, so a change is made in both files.
+FIXED_MIM_SIDE = 17.5
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":   (64, 20),
+    "dnwell":  (64, 18),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "licon":   (66, 44),
+    "polyres": (66, 13),
+    "npc":     (95, 20),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "lvtn":    (125, 44),
+    "rpm":     (86, 20),
+    "li":      (67, 20),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "via":     (68, 44),
+    "met2":    (69, 20),
+    "via2":    (69, 44),
+    "met3":    (70, 20),
+    "via3":    (70, 44),
+    "met4":    (71, 20),
+    "via4":    (71, 44),
+    "met5":    (72, 20),
+    "capm":    (89, 44),
+}
+
+# text and pin purposes of each metal
+PIN_LAYERS = {
+    "li":   ((67, 5), (67, 16)),
+    "met1": ((68, 5), (68, 16)),
+    "met2": ((69, 5), (69, 16)),
+    "met3": ((70, 5), (70, 16)),
+    "met4": ((71, 5), (71, 16)),
+    "met5": ((72, 5), (72, 16)),
+}
+
+# ------------------------------------------------------------------------------
+# Rules used by the helpers (um)
+# ------------------------------------------------------------------------------
+
+GRID       = 0.005
+STRIPE     = 0.29      # S/D stripe: licon 0.17 with 0.06 either side
+GATE_BAR   = 0.35      # poly bar joining the fingers
+BAR_GAP    = 0.30      # diff edge to gate bar
+IMPLANT    = 0.125     # nsdm / psdm beyond diff and tap
+LVTN_ENC   = 0.18
+NWELL_ENC  = 0.20
+
+CUT_SIZE  = {"licon": 0.17, "mcon": 0.17, "via": 0.15, "via2": 0.20,
+             "via3": 0.20, "via4": 0.80}
+CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via": 0.17, "via2": 0.20,
+             "via3": 0.20, "via4": 0.80}
+
+# via stack: metal order, the cut between two metals, its pad and margin
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+STACK_CUT = {
+    "li":   ("mcon", 0.33, 0.08),
+    "met1": ("via",  0.32, 0.085),
+    "met2": ("via2", 0.50, 0.15),
+    "met3": ("via3", 0.50, 0.15),
+    "met4": ("via4", 1.60, 0.40),
+}
+
+# res_high_po: the head holds 0.19 x 2.0 licon slots, 0.08 from the body
+# marker, which Magic takes as the drawn length
+RES_SLOT   = (0.19, 2.0)
+RES_HEAD   = 2.08
+RES_RPM    = 0.20
+RES_PSDM   = 0.11
+RES_NPC    = 0.10
+
+# cap_mim_m3_1
+CAPM_M3    = 0.20      # met3 plate beyond capm
+CAPM_VIA3  = 0.20      # capm beyond via3
+VIA3_PITCH = 0.80
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+class Drawing:
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*number) for key, number in LAYERS.items()}
+        self.pin_index = {key: (layout.layer(*text), layout.layer(*pin))
+                          for key, (text, pin) in PIN_LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def pin(self, layer, name, x1, y1, x2, y2):
+        """Metal, pin shape and label of one port."""
+        x1, y1, x2, y2 = self.box(layer, x1, y1, x2, y2)
+        text, pin = self.pin_index[layer]
+        self.cell.shapes(pin).insert(db.DBox(x1, y1, x2, y2))
+        self.cell.shapes(text).insert(
+            db.DText(name, db.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
+
+    def cuts(self, cut, x1, y1, x2, y2, margin=0.0, pitch=None):
+        """Centred array of square cuts inside a box, margin from its edges."""
+        size = CUT_SIZE[cut]
+        pitch = pitch or size + CUT_SPACE[cut]
+        columns = max(1, int((x2 - x1 - 2 * margin - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1)
+        x0 = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
+        y0 = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = x0 + column * pitch
+                y = y0 + row * pitch
+                self.box(cut, x, y, x + size, y + size)
+
+    def stack(self, x, y, bottom, top, width=0.0, height=0.0):
+        """Via stack centred on (x, y), from metal bottom up to metal top."""
+        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for lower, upper in zip(levels, levels[1:]):
+            cut, pad, margin = STACK_CUT[lower]
+            w, h = max(width, pad), max(height, pad)
+            for metal in (lower, upper):
+                self.box(metal, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+            self.cuts(cut, x - w / 2, y - h / 2, x + w / 2, y + h / 2, margin)
+
+    # --------------------------------------------------------------------------
+    # Transistors
+    # --------------------------------------------------------------------------
+
+    def mos(self, x0, y0, kind, finger, length, fingers, bar="bottom"):
+        """Fingers along x with S/D stripes of one contact column.
+
+        Stripe 0 sits at x0. Every stripe carries li, mcon and a met1 strip.
+        The gate bar joins the fingers below or above the diff and carries an
+        li strap."""
+        pitch = STRIPE + length
+        stripes = [x0 + i * pitch + STRIPE / 2 for i in range(fingers + 1)]
+        x1 = x0 + fingers * pitch + STRIPE
+        diff = self.box("diff", x0, y0, x1, y0 + finger)
+
+        implant = "psdm" if kind.startswith("pfet") else "nsdm"
+        self.box(implant, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y0 + finger + IMPLANT)
+        if kind == "nfet_01v8_lvt":
+            self.box("lvtn", x0 - LVTN_ENC, y0 - LVTN_ENC - 0.7,
+                     x1 + LVTN_ENC, y0 + finger + LVTN_ENC + 0.7)
+
+        if bar == "bottom":
+            bar_y = (y0 - BAR_GAP - GATE_BAR, y0 - BAR_GAP)
+            poly_y = (bar_y[0], y0 + finger + 0.13)
+        else:
+            bar_y = (y0 + finger + BAR_GAP, y0 + finger + BAR_GAP + GATE_BAR)
+            poly_y = (y0 - 0.13, bar_y[1])
+        for i in range(fingers):
+            gx = x0 + STRIPE + i * pitch
+            self.box("poly", gx, poly_y[0], gx + length, poly_y[1])
+        # a single finger gets a bar wide enough for its contact
+        bar_x = (x0 + STRIPE, x1 - STRIPE)
+        if bar_x[1] - bar_x[0] < 0.37:
+            middle = (x0 + x1) / 2
+            bar_x = (middle - 0.185, middle + 0.185)
+        bar_box = self.box("poly", bar_x[0], bar_y[0], bar_x[1], bar_y[1])
+        self.cuts("licon", bar_box[0], bar_y[0], bar_box[2], bar_y[1], 0.09)
+        self.box("li", bar_box[0], bar_y[0], bar_box[2], bar_y[1])
+        self.box("npc", bar_box[0] - 0.1, bar_y[0] - 0.1, bar_box[2] + 0.1, bar_y[1] + 0.1)
+
+        for sx in stripes:
+            self.cuts("licon", sx - 0.085, y0, sx + 0.085, y0 + finger, 0.06)
+            self.box("li", sx - 0.085, y0 - 0.05, sx + 0.085, y0 + finger + 0.05)
+            self.cuts("mcon", sx - 0.085, y0 + 0.02, sx + 0.085, y0 + finger - 0.02)
+            self.box("met1", sx - 0.13, y0 - 0.1, sx + 0.13, y0 + finger + 0.1)
+
+        return {"stripes": stripes, "diff": diff, "bar": bar_box}
+
+    def join(self, device, parity, y1, y2):
+        """Via1 from every stripe of one parity up to a met2 bus at y1..y2."""
+        for i, sx in enumerate(device["stripes"]):
+            if i % 2 == parity:
+                self.cuts("via", sx - 0.13, y1, sx + 0.13, y2, 0.085)
+
+    def inverter(self, x0, y_n, y_p, wn=0.65, wp=1.0):
+        """Upright inverter: nfet below, pfet above, one poly gate.
+
+        The input pad sits in the gap left of the gate and the drain strip on
+        the right joins both drains in li. Returns the input and output
+        points on met1 and the source stripe x."""
+        x1 = x0 + 2 * STRIPE + 0.15
+        gate = (x0 + STRIPE, x0 + STRIPE + 0.15)
+        y_mid = (y_n + wn + y_p) / 2
+        self.box("diff", x0, y_n, x1, y_n + wn)
+        self.box("diff", x0, y_p, x1, y_p + wp)
+        self.box("nsdm", x0 - IMPLANT, y_n - IMPLANT, x1 + IMPLANT, y_n + wn + IMPLANT)
+        self.box("psdm", x0 - IMPLANT, y_p - IMPLANT, x1 + IMPLANT, y_p + wp + IMPLANT)
+        self.box("poly", gate[0], y_n - 0.13, gate[1], y_p + wp + 0.13)
+
+        # input pad
+        self.box("poly", x0 - 0.05, y_mid - 0.165, gate[1], y_mid + 0.165)
+        self.box("licon", x0 + 0.03, y_mid - 0.085, x0 + 0.20, y_mid + 0.085)
+        self.box("npc", x0 - 0.07, y_mid - 0.185, x0 + 0.30, y_mid + 0.185)
+        self.box("li", x0 - 0.05, y_mid - 0.165, x0 + 0.28, y_mid + 0.165)
+        self.box("mcon", x0 + 0.03, y_mid - 0.085, x0 + 0.20, y_mid + 0.085)
+        self.box("met1", x0 - 0.035, y_mid - 0.15, x0 + 0.265, y_mid + 0.15)
+
+        # source stripes and the shared drain strip
+        source = x0 + STRIPE / 2
+        drain = x1 - STRIPE / 2
+        for y, w in ((y_n, wn), (y_p, wp)):
+            for sx in (source, drain):
+                self.cuts("licon", sx - 0.085, y, sx + 0.085, y + w, 0.06)
+        self.box("li", source - 0.085, y_n - 0.9, source + 0.085, y_n + wn + 0.05)
+        self.box("li", source - 0.085, y_p - 0.05, source + 0.085, y_p + wp + 0.9)
+        self.box("li", drain - 0.085, y_n - 0.05, drain + 0.085, y_p + wp + 0.05)
+        self.box("mcon", drain - 0.085, y_mid - 0.085, drain + 0.085, y_mid + 0.085)
+        self.box("met1", drain - 0.15, y_mid - 0.15, drain + 0.15, y_mid + 0.15)
+        return {"input": (x0 + 0.115, y_mid), "output": (drain, y_mid),
+                "box": (x0, y_n, x1, y_p + wp)}
+
+    # --------------------------------------------------------------------------
+    # Taps, resistors and capacitors
+    # --------------------------------------------------------------------------
+
+    def tap(self, x1, y1, x2, y2, kind="p"):
+        """Substrate (p) or n-well (n) tap strip with licons and li."""
+        self.box("tap", x1, y1, x2, y2)
+        implant = "psdm" if kind == "p" else "nsdm"
+        self.box(implant, x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+        self.cuts("licon", x1, y1, x2, y2, 0.12)
+        self.box("li", x1, y1, x2, y2)
+
+    def resistor(self, x, y, width, length, implants=True):
+        """Upright res_high_po centred on x with its lower end at y.
+
+        Returns the centres of the lower and upper heads."""
+        slot_w, slot_l = RES_SLOT
+        rows = max(int(0.5 + (width - 0.33) / 0.36), 1)
+        total = length + 0.16 + 2 * RES_HEAD
+        x1, x2 = x - width / 2, x + width / 2
+        self.box("poly", x1, y, x2, y + total)
+        self.box("polyres", x1, y + RES_HEAD + 0.08, x2, y + total - RES_HEAD - 0.08)
+        if implants:
+            self.box("rpm", x1 - RES_RPM, y - RES_RPM, x2 + RES_RPM, y + total + RES_RPM)
+            self.box("psdm", x1 - RES_PSDM, y - RES_PSDM, x2 + RES_PSDM, y + total + RES_PSDM)
+            self.box("npc", x1 - RES_NPC, y - RES_NPC, x2 + RES_NPC, y + total + RES_NPC)
+        span = rows * slot_w + (rows - 1) * 0.17
+        heads = []
+        for head_y in (y + 0.08, y + total - 0.08 - slot_l):
+            for row in range(rows):
+                sx = x - span / 2 + row * (slot_w + 0.17)
+                self.box("licon", sx, head_y, sx + slot_w, head_y + slot_l)
+            self.box("li", x - span / 2 - 0.08, head_y - 0.08,
+                     x + span / 2 + 0.08, head_y + slot_l + 0.08)
+            heads.append((x, head_y + slot_l / 2))
+        return heads
+
+    def mim(self, x1, y1, side):
+        """capm of side x side with its via3 array and met4 top plate; the
+        caller draws the met3 bottom plate."""
+        self.box("capm", x1, y1, x1 + side, y1 + side)
+        self.box("met4", x1, y1, x1 + side, y1 + side)
+        self.cuts("via3", x1, y1, x1 + side, y1 + side, CAPM_VIA3, VIA3_PITCH)
+
+
+class Mirror:
+    """Draws one half of a cell, with x given as a distance from the axis."""
+
+    def __init__(self, drawing, side):
+        self.d = drawing
+        self.side = side
+
+    def x(self, a):
+        return self.side * a
+
+    def box(self, layer, a1, y1, a2, y2):
+        return self.d.box(layer, self.x(a1), y1, self.x(a2), y2)
+
+    def mim(self, a1, y1, side):
+        self.d.mim(min(self.x(a1), self.x(a1 + side)), y1, side)
+
+
+def ring(d, x1, y1, x2, y2, stacks):
+    """VSS ring: substrate tap and li, met2 above, joined at the given points."""
+    inset, width = 0.3, 0.41
+    inner = inset + width
+    for (a1, b1, a2, b2) in (
+            (x1 + inset, y1 + inset, x2 - inset, y1 + inner),
+            (x1 + inset, y2 - inner, x2 - inset, y2 - inset),
+            (x1 + inset, y1 + inner, x1 + inner, y2 - inner),
+            (x2 - inner, y1 + inner, x2 - inset, y2 - inner)):
+        d.tap(a1, b1, a2, b2)
+    m = inset + width / 2
+    for (a1, b1, a2, b2) in (
+            (x1 + m - 0.4, y1 + m - 0.4, x2 - m + 0.4, y1 + m + 0.4),
+            (x1 + m - 0.4, y2 - m - 0.4, x2 - m + 0.4, y2 - m + 0.4),
+            (x1 + m - 0.4, y1 + m - 0.4, x1 + m + 0.4, y2 - m + 0.4),
+            (x2 - m - 0.4, y1 + m - 0.4, x2 - m + 0.4, y2 - m + 0.4)):
+        d.box("met2", a1, b1, a2, b2)
+    for x, y in stacks:
+        d.stack(x, y, "li", "met2")
+    return m
+
+
+# ==============================================================================
+# vco_tank
+# ==============================================================================
+# The left half carries TANKP and the right half, its mirror image, TANKN.
+
+UNIT_SIDE = 5.83
+PLATE_GAP = 1.50       # met3 plates of different nets
+UNIT_GAP  = 1.00       # capm to capm on one plate
+BANK_RES  = 25.0       # each plate resistor is two segments in series
+
+
+def draw_tank(layout):
+    d = Drawing(layout, "vco_tank")
+    plate = UNIT_SIDE + 2 * CAPM_M3
+    fixed_plate = FIXED_MIM_SIDE + 2 * CAPM_M3
+
+    # ------------------------------------------------------------------
+    # Plan
+    # ------------------------------------------------------------------
+    res_total = BANK_RES + 0.16 + 2 * RES_HEAD
+    y_res = 3.9
+    y_cap = snap(y_res + res_total + 1.5)
+    y_top = snap(y_cap + fixed_plate + 0.9)
+
+    bit_span = {0: (0.80, 0.80 + plate)}
+    bit_span[1] = (bit_span[0][1] + PLATE_GAP, bit_span[0][1] + PLATE_GAP + plate)
+    bit_span[2] = (bit_span[1][1] + PLATE_GAP,
+                   bit_span[1][1] + PLATE_GAP + 2 * UNIT_SIDE + UNIT_GAP + 2 * CAPM_M3)
+    fixed = (bit_span[2][1] + PLATE_GAP, bit_span[2][1] + PLATE_GAP + fixed_plate)
+    edge = snap(fixed[1] + 1.7)
+
+    # resistor columns under each bit's plate: segment a to the plate,
+    # segment b to the driver
+    res_x = {0: (5.40, 6.60), 1: (9.20, 10.40), 2: (16.90, 18.10)}
+
+    # bank switches on the axis: bit, finger width, fingers, lower diff edge
+    switches = [(0, 2.5, 9, y_cap - 4.3),
+                (1, 5.0, 9, y_cap - 11.4),
+                (2, 5.0, 18, y_cap - 18.5)]
+    gate_x = 4.6                      # G stacks, left of the switches
+
+    # channel of the plate bias lines, one track a bit
+    nb_y = {0: 2.2, 1: 3.0, 2: 3.8}
+    vtune_y = (2.0, 2.6)
+
+    for side in (-1, 1):
+        h = Mirror(d, side)
+
+        # --------------------------------------------------------------
+        # Bank and fixed capacitors
+        # --------------------------------------------------------------
+        units = {
+            0: [(0, 0)],
+            1: [(0, 0), (0, 1)],
+            2: [(0, 0), (0, 1), (1, 0), (1, 1)],
+        }
+        for bit, places in units.items():
+            rows = 1 + max(row for _, row in places)
+            h.box("met3", bit_span[bit][0], y_cap, bit_span[bit][1],
+                  y_cap + rows * UNIT_SIDE + (rows - 1) * UNIT_GAP + 2 * CAPM_M3)
+            for column, row in places:
+                h.mim(bit_span[bit][0] + CAPM_M3 + column * (UNIT_SIDE + UNIT_GAP),
+                      y_cap + CAPM_M3 + row * (UNIT_SIDE + UNIT_GAP), UNIT_SIDE)
+
+        # fixed MIM, its plate on VSS out over the ring
+        h.box("met3", fixed[0], y_cap, edge, y_cap + fixed_plate)
+        h.mim(fixed[0] + CAPM_M3, y_cap + CAPM_M3, FIXED_MIM_SIDE)
+        d.cuts("via2", h.x(edge - 0.8), y_cap + 1.0, h.x(edge - 0.2), y_cap + fixed_plate - 1.0, 0.1)
+
+        # top plates joined by met4 straps up each column to a bus above the
+        # bank; the met4 is kept to the capacitors because a plate over the
+        # whole half added 40 fF to VSS on each tank node
+        bus = (y_cap + 13.6, y_cap + 14.6)
+        h.box("met4", 1.2, bus[0], fixed[0] + 1.0, bus[1])
+        for bit in (0, 1, 2):
+            h.box("met4", bit_span[bit][0] + CAPM_M3, y_cap + CAPM_M3,
+                  bit_span[bit][1] - CAPM_M3, bus[1])
+        h.box("met4", 1.2, bus[0], 6.0, y_top - 1.2)
+        d.pin("met4", "TANKP" if side < 0 else "TANKN",
+              h.x(1.2), y_top - 1.2, h.x(6.0), y_top)
+
+        # --------------------------------------------------------------
+        # Varactor under the fixed MIM
+        # --------------------------------------------------------------
+        var_width = 17 * STRIPE + 16 * 0.5
+        var_a = fixed[0] + (fixed_plate - var_width) / 2
+        var_y = y_cap - 6.6
+        var = d.mos(min(h.x(var_a), h.x(var_a + var_width)), var_y,
+                    "nfet_01v8", 4.0, 0.5, 16, bar="top")
+        d.tap(var["diff"][0], var_y - 1.05, var["diff"][2], var_y - 0.64)
+        bar = var["bar"]
+        bar_y = (bar[1] + bar[3]) / 2
+        for i in range(5):
+            d.stack(bar[0] + 0.5 + i * (bar[2] - bar[0] - 1.0) / 4, bar_y, "li", "met4")
+        d.box("met4", bar[0] + 0.25, bar_y - 0.25, bar[2] - 0.25, bar_y + 0.25)
+        middle = (bar[0] + bar[2]) / 2
+        d.box("met4", middle - 0.5, bar_y, middle + 0.5, y_cap + 1.0)
+        d.box("met2", var["diff"][0] - 0.1, var_y + 0.8, var["diff"][2] + 0.1, var_y + 2.2)
+        d.join(var, 0, var_y + 0.8, var_y + 2.2)
+        d.join(var, 1, var_y + 0.8, var_y + 2.2)
+        vt_a = fixed[1] - 0.2
+        h.box("met2", var_a + var_width - 0.2, var_y + 1.25, vt_a + 0.25, var_y + 1.75)
+        d.stack(h.x(vt_a), var_y + 1.5, "met2", "met3")
+        h.box("met3", vt_a - 0.3, vtune_y[0], vt_a + 0.3, var_y + 1.75)
+        if side > 0:
+            d.pin("met3", "VTUNE", -vt_a - 0.3, vtune_y[0], vt_a + 0.3, vtune_y[1])
+
+        # --------------------------------------------------------------
+        # Plate bias resistors
+        # --------------------------------------------------------------
+        for bit, (xa, xb) in res_x.items():
+            low_a, high_a = d.resistor(h.x(xa), y_res, 0.35, BANK_RES, implants=False)
+            low_b, high_b = d.resistor(h.x(xb), y_res, 0.35, BANK_RES, implants=False)
+            h.box("rpm", xa - 0.375, y_res - RES_RPM, xb + 0.375, y_res + res_total + RES_RPM)
+            h.box("psdm", xa - 0.285, y_res - RES_PSDM, xb + 0.285, y_res + res_total + RES_PSDM)
+            h.box("npc", xa - 0.275, y_res - RES_NPC, xb + 0.275, y_res + res_total + RES_NPC)
+            # lower heads joined in li
+            h.box("li", xa - 0.175, y_res, xb + 0.175, y_res + 0.45)
+            # segment a: up to the bit's plate
+            d.stack(high_a[0], high_a[1] + 0.8, "li", "met3")
+            h.box("met3", xa - 0.3, high_a[1] + 0.55, xa + 0.3, y_cap + 0.5)
+            # segment b: met1 down over the segment to the channel
+            d.stack(high_b[0], high_b[1] + 0.5, "li", "met1")
+            h.box("met1", xb - 0.13, nb_y[bit], xb + 0.13, high_b[1] + 0.5)
+            d.stack(h.x(xb), nb_y[bit], "met1", "met2")
+
+    # ------------------------------------------------------------------
+    # Bank switches
+    # ------------------------------------------------------------------
+    # Odd stripes (drain) go to BP on the left, even stripes (source) to BN
+    # on the right, each through a met2 bus and a met3 tab to its plate.
+    gate_y = {}
+    for bit, finger, fingers, y0 in switches:
+        width = (fingers + 1) * STRIPE + fingers * 0.15
+        sw = d.mos(snap(-width / 2), y0, "nfet_01v8", finger, 0.15, fingers, bar="bottom")
+        xa = res_x[bit][0]
+        upper = (y0 + finger / 2 + 0.1, y0 + finger - 0.15)
+        lower = (y0 + 0.15, y0 + finger / 2 - 0.1)
+        d.box("met2", -xa - 0.25, upper[0], sw["diff"][2] + 0.1, upper[1])
+        d.box("met2", sw["diff"][0] - 0.1, lower[0], xa + 0.25, lower[1])
+        d.join(sw, 1, *upper)
+        d.join(sw, 0, *lower)
+        for side, (y1, y2) in ((-1, upper), (1, lower)):
+            d.stack(side * xa, (y1 + y2) / 2, "met2", "met3")
+            d.box("met3", side * xa - 0.3, (y1 + y2) / 2 - 0.25, side * xa + 0.3, y_cap + 0.5)
+        bar = sw["bar"]
+        bar_y = (bar[1] + bar[3]) / 2
+        d.box("li", -gate_x, bar[1], bar[0], bar[3])
+        d.stack(-gate_x, bar_y, "li", "met2")
+        gate_y[bit] = bar_y
+        # substrate tap under the gate bar
+        d.tap(sw["diff"][0], bar[1] - 0.71, sw["diff"][2], bar[1] - 0.3)
+
+    # ------------------------------------------------------------------
+    # Switch drivers, lower left
+    # ------------------------------------------------------------------
+    # Stage a and b on VDDD give the switch gate G, stage c on VDD gives the
+    # plate bias NB.
+    y_n = 6.3
+    y_p = y_n + 0.65 + 1.4
+    x_start = -40.0
+    pitch = 1.6
+    places = {}
+    x0 = x_start
+    for stage, bit in [("a", 2), ("b", 2), ("a", 1), ("b", 1), ("a", 0), ("b", 0),
+                       ("c", 0), ("c", 1), ("c", 2)]:
+        if (stage, bit) == ("c", 0):
+            x0 += 2.2
+        places[(stage, bit)] = d.inverter(x0, y_n, y_p)
+        x0 += pitch
+    x_end = x0 - pitch + 0.73
+
+    vddd_end = places[("b", 0)]["box"][2]
+    vdd_start = places[("c", 0)]["box"][0]
+
+    # taps, wells and rails
+    tap_y = (y_n - 1.1, y_n - 0.69)
+    ntap_y = (y_p + 1.0 + 0.69, y_p + 1.0 + 1.1)
+    d.tap(x_start - 1.5, tap_y[0], x_end + 1.5, tap_y[1])
+    d.tap(x_start - 1.5, ntap_y[0], vddd_end + 0.3, ntap_y[1], kind="n")
+    d.tap(vdd_start - 0.3, ntap_y[0], x_end + 1.5, ntap_y[1], kind="n")
+    d.box("nwell", x_start - 1.5 - NWELL_ENC, y_p - 0.4, vddd_end + 0.3 + NWELL_ENC,
+          ntap_y[1] + NWELL_ENC)
+    d.box("nwell", vdd_start - 0.3 - NWELL_ENC, y_p - 0.4, x_end + 1.5 + NWELL_ENC,
+          ntap_y[1] + NWELL_ENC)
+    rail_vss = (tap_y[0] - 0.15, tap_y[1] + 0.15)
+    rail_top = (ntap_y[0] - 0.15, ntap_y[1] + 0.15)
+    d.stack(x_start - 1.0, sum(tap_y) / 2, "li", "met2")
+    d.stack(x_end + 1.0, sum(tap_y) / 2, "li", "met2")
+    d.stack(x_start - 1.0, sum(ntap_y) / 2, "li", "met2")
+    d.stack(x_end + 1.0, sum(ntap_y) / 2, "li", "met2")
+    d.box("met2", -edge + 0.4, rail_vss[0], x_end + 1.25, rail_vss[1])
+    d.pin("met2", "VDDD", x_start - 1.25, rail_top[0], vddd_end, rail_top[1])
+    d.pin("met2", "VDD", vdd_start, rail_top[0], x_end + 1.25, rail_top[1])
+
+    # band inputs down to the lower edge
+    for bit in (2, 1, 0):
+        x, y = places[("a", bit)]["input"]
+        d.box("met1", x - 0.13, 1.2, x + 0.13, y)
+        d.pin("met1", "B%d" % bit, x - 0.13, 0.0, x + 0.13, 1.2)
+        # a to b
+        xo, yo = places[("a", bit)]["output"]
+        xi, _ = places[("b", bit)]["input"]
+        d.box("met1", xo, yo - 0.15, xi, yo + 0.15)
+
+    # G up to its met2 line, which runs to the switch gate and to stage c
+    for bit in (2, 1, 0):
+        x, y = places[("b", bit)]["output"]
+        d.box("met1", x - 0.13, y, x + 0.13, gate_y[bit])
+        d.stack(x, gate_y[bit], "met1", "met2")
+        xc, yc = places[("c", bit)]["input"]
+        d.box("met1", xc - 0.13, yc, xc + 0.13, gate_y[bit])
+        d.stack(xc, gate_y[bit], "met1", "met2")
+        d.box("met2", x, gate_y[bit] - 0.25, -gate_x, gate_y[bit] + 0.25)
+
+    # NB down to its channel track, which runs to both b segments
+    for bit in (2, 1, 0):
+        x, y = places[("c", bit)]["output"]
+        d.box("met1", x - 0.13, nb_y[bit], x + 0.13, y)
+        d.stack(x, nb_y[bit], "met1", "met2")
+        d.box("met2", x, nb_y[bit] - 0.25, res_x[bit][1] + 0.2, nb_y[bit] + 0.25)
+
+    # ------------------------------------------------------------------
+    # VSS ring
+    # ------------------------------------------------------------------
+    stacks = [(x, 0.505) for x in (-45.0, -25.0, -5.0, 15.0, 35.0)]
+    stacks += [(x, y_top - 0.505) for x in (-45.0, -25.0, -5.0, 15.0, 35.0)]
+    stacks += [(s * (edge - 0.505), y) for s in (-1, 1) for y in (8.0, 20.0)]
+    ring(d, -edge, 0.0, edge, y_top, stacks)
+    d.pin("met2", "VSS", 20.0, 0.105, 24.0, 0.905)
+    return d
+
+
+# ==============================================================================
+# vco_buffer
+# ==============================================================================
+
+def draw_buffer(layout):
+    d = Drawing(layout, "vco_buffer")
+
+    # input pair and enable switch in one row
+    y0 = 3.0
+    finger = 4.0
+    width = 5 * STRIPE + 4 * 0.15
+    pair_a = 1.6
+    load_a = 5.6
+    res_total = 3.0 + 0.16 + 2 * RES_HEAD
+    y_res = 4.9
+    y_top = 12.6
+    tail = (y0 + 0.15, y0 + 1.85)
+    out = (y0 + 2.15, y0 + 3.85)
+    for side, tank, output in ((-1, "TANKP", "OUTN"), (1, "TANKN", "OUTP")):
+        h = Mirror(d, side)
+        x0 = min(h.x(pair_a), h.x(pair_a + width))
+        device = d.mos(x0, y0, "nfet_01v8", finger, 0.15, 4, bar="top")
+        d.join(device, 1, *out)
+        d.join(device, 0, *tail)
+        # output bus out to the load
+        h.box("met2", pair_a - 0.1, out[0], load_a + 0.25, out[1])
+        d.pin("met2", output, h.x(pair_a + width + 0.6), out[0], h.x(pair_a + width + 1.4), out[1])
+        low, high = d.resistor(h.x(load_a), y_res, 1.0, 3.0)
+        d.stack(h.x(load_a), sum(out) / 2, "li", "met2")
+        d.stack(h.x(load_a), high[1], "li", "met1")
+        # gate bar up to met4 and the pin at the top edge
+        bar = device["bar"]
+        gx = (bar[0] + bar[2]) / 2
+        d.stack(gx, (bar[1] + bar[3]) / 2, "li", "met4")
+        d.box("met4", gx - 0.25, bar[1], gx + 0.25, y_top - 1.0)
+        d.pin("met4", tank, gx - 0.25, y_top - 1.0, gx + 0.25, y_top)
+
+    # tail bus across both devices and the enable switch's drain
+    d.box("met2", -pair_a - width - 0.1, tail[0], pair_a + width + 0.1, tail[1])
+    en = d.mos(-STRIPE - 0.075, y0, "nfet_01v8", finger, 0.15, 1, bar="bottom")
+    d.join(en, 1, *tail)
+    # enable source down to the VSS rail
+    sx = en["stripes"][0]
+    d.box("met1", sx - 0.13, 1.1, sx + 0.13, y0)
+    bar = en["bar"]
+    d.box("li", bar[2], bar[1], 1.0, bar[3])
+    d.stack(1.0, (bar[1] + bar[3]) / 2, "li", "met2")
+    d.pin("met2", "ON", 1.0, (bar[1] + bar[3]) / 2 - 0.16, 2.2, (bar[1] + bar[3]) / 2 + 0.16)
+
+    # VDD rail over the load heads, VSS rail on the substrate tap
+    d.pin("met1", "VDD", -load_a - 0.6, y_res + res_total - 1.45, load_a + 0.6,
+          y_res + res_total - 0.85)
+    d.tap(-load_a - 0.5, 0.6, load_a + 0.5, 1.01)
+    d.pin("met1", "VSS", -load_a - 0.5, 0.55, load_a + 0.5, 1.06)
+    for x in (-load_a, -1.0, 1.0, load_a):
+        d.box("mcon", x - 0.085, 0.72, x + 0.085, 0.89)
+    d.box("met1", sx - 0.13, 0.55, sx + 0.13, 1.2)
+
+    # VDDD has no device in the buffer; it is a labelled stub for the level above
+    d.pin("met2", "VDDD", load_a - 1.2, 10.6, load_a + 0.4, 11.0)
+    return d
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+CELLS = {"vco_tank": draw_tank, "vco_buffer": draw_buffer}
+
+
+def main(argv):
+    out = Path(argv[1] if len(argv) > 1 else "build/gds")
+    names = argv[2:] or list(CELLS)
+    out.mkdir(parents=True, exist_ok=True)
+    for name in names:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        drawing = CELLS[name](layout)
+        layout.write(str(out / (name + ".gds")))
+        box = drawing.cell.dbbox()
+        print("%s: %.2f x %.2f um" % (name, box.width(), box.height()))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
