@@ -152,12 +152,13 @@ class Drawing:
     # Transistors
     # --------------------------------------------------------------------------
 
-    def mos(self, x0, y0, kind, finger, length, fingers, bar="bottom"):
+    def mos(self, x0, y0, kind, finger, length, fingers, bar="bottom", spans=None):
         """Fingers along x with S/D stripes of one contact column.
 
-        Stripe 0 sits at x0. Every stripe carries li, mcon and a met1 strip.
-        The gate bar joins the fingers below or above the diff and carries an
-        li strap."""
+        Stripe 0 sits at x0. Every stripe carries li, mcon and a met1 strip,
+        over the whole finger or, with spans, only over the span (y1, y2)
+        given for its parity. The gate bar joins the fingers below or above
+        the diff and carries an li strap."""
         pitch = STRIPE + length
         stripes = [x0 + i * pitch + STRIPE / 2 for i in range(fingers + 1)]
         x1 = x0 + fingers * pitch + STRIPE
@@ -188,11 +189,12 @@ class Drawing:
         self.box("li", bar_box[0], bar_y[0], bar_box[2], bar_y[1])
         self.box("npc", bar_box[0] - 0.1, bar_y[0] - 0.1, bar_box[2] + 0.1, bar_y[1] + 0.1)
 
-        for sx in stripes:
+        for i, sx in enumerate(stripes):
             self.cuts("licon", sx - 0.085, y0, sx + 0.085, y0 + finger, 0.06)
             self.box("li", sx - 0.085, y0 - 0.05, sx + 0.085, y0 + finger + 0.05)
-            self.cuts("mcon", sx - 0.085, y0 + 0.02, sx + 0.085, y0 + finger - 0.02)
-            self.box("met1", sx - 0.13, y0 - 0.1, sx + 0.13, y0 + finger + 0.1)
+            m1, m2 = spans[i % 2] if spans else (y0, y0 + finger)
+            self.cuts("mcon", sx - 0.085, m1 + 0.02, sx + 0.085, m2 - 0.02)
+            self.box("met1", sx - 0.13, m1 - 0.1, sx + 0.13, m2 + 0.1)
 
         return {"stripes": stripes, "diff": diff, "bar": bar_box}
 
@@ -456,11 +458,14 @@ def draw_tank(layout):
     # on the right, each through a met2 bus and a met3 tab to its plate.
     gate_y = {}
     for bit, finger, fingers, y0 in switches:
+        # each stripe's met1 only over its own bus, so that drain and source
+        # metal do not run side by side, which added 20 fF across the MSB
         width = (fingers + 1) * STRIPE + fingers * 0.15
-        sw = d.mos(snap(-width / 2), y0, "nfet_01v8", finger, 0.15, fingers, bar="bottom")
         xa = res_x[bit][0]
         upper = (y0 + finger / 2 + 0.1, y0 + finger - 0.15)
         lower = (y0 + 0.15, y0 + finger / 2 - 0.1)
+        sw = d.mos(snap(-width / 2), y0, "nfet_01v8", finger, 0.15, fingers, bar="bottom",
+                   spans={0: (y0, lower[1]), 1: (upper[0], y0 + finger)})
         d.box("met2", -xa - 0.25, upper[0], sw["diff"][2] + 0.1, upper[1])
         d.box("met2", sw["diff"][0] - 0.1, lower[0], xa + 0.25, lower[1])
         d.join(sw, 1, *upper)
