@@ -2,17 +2,22 @@
 # Makefile    Build, benches and sign-off of hebvco
 # ==============================================================================
 
-PYTHON   ?= python3
-SIGNOFF  ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+SIGNOFF    ?= signoff
 CONFIG   := signoff/hebvco.toml
 CORNER   ?= typical
 BUILD    := build/rtl
 
 SEQUENCER_RTL := rtl/hebvco_sequencer.sv
 
-.PHONY: all rtl sequencer-tb wake bench-% unit test clean
+# drawn cells, one GDS each
+GDS          := build/gds
+LAYOUT_CELLS := vco_tank vco_buffer
 
-all: rtl
+.PHONY: all rtl sequencer-tb layout pictures wake bench-% unit test clean
+
+all: rtl layout
 
 # ------------------------------------------------------------------------------
 # Sequencer
@@ -39,6 +44,22 @@ sequencer-tb: $(BUILD)/hebvco_sequencer_tb.vvp
 	vvp -N $<
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# PYTHON_EXE must have the klayout module. The pictures in doc/ are committed
+# and are remade from the GDS by make pictures.
+
+layout: $(LAYOUT_CELLS:%=$(GDS)/%.gds)
+
+$(GDS)/%.gds: layout/hebvco_core.py
+	$(PYTHON_EXE) layout/hebvco_core.py $(GDS) $*
+
+pictures: $(LAYOUT_CELLS:%=doc/%.png)
+
+doc/%.png: $(GDS)/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
+# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
@@ -55,9 +76,9 @@ bench-%: rtl
 unit: sequencer-tb
 	$(PYTHON) -m pytest -q tests
 
-test: rtl unit
+test: rtl layout unit
 	for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
+	    case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
 

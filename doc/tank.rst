@@ -43,7 +43,7 @@ switch width scales with its capacitance.
      - W 64 um (16 x 4 um), L 0.5 um
    * - Fixed capacitor, each side
      - cap_mim_m3_1
-     - 24.2 x 24.2 um, 1.19 pF
+     - 17.5 x 17.5 um, 0.63 pF
    * - Bank unit
      - cap_mim_m3_1
      - 5.83 x 5.83 um, 71 fF; bit k has 2^k units on each side
@@ -52,7 +52,7 @@ switch width scales with its capacitance.
      - W 22.5, 45 and 90 um, L 0.15 um
    * - Plate bias, two per bit
      - res_high_po
-     - 0.35 x 50 um, about 47 kohm
+     - two 0.35 x 25 um segments in series, about 50 kohm
    * - Switch drivers
      - nfet_01v8, pfet_01v8
      - W 0.65 and 1.0 um, L 0.15 um
@@ -115,7 +115,8 @@ nfet_01v8_lvt) driven with 1 V p-p in antiphase on each side, and the
 detector and wiring add 5 fF and 15 fF on each side.
 
 The resonance at every code and VTUNE end is given below, from the tank
-testbench on the schematic at each corner. Lo is VTUNE at 0.1 V and hi is
+testbench on the schematic at each corner, with the fixed MIM at 24.2 um as
+it was before it was reduced to 17.5 um for the longer pair. Lo is VTUNE at 0.1 V and hi is
 VTUNE at VDD - 0.1 V.
 
 .. list-table::

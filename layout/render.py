@@ -25,9 +25,10 @@ def render(gds, png, width=900):
         if (layer.source_layer, layer.source_datatype) in HIDDEN:
             layer.visible = False
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox().enlarged(0.5, 0.5)
     height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 
