@@ -48,8 +48,26 @@ under 0.02 uA from VDDD in power-down at the fast corner. Its output
 overshoots to 0.65 to 0.84 V during start-up and is still 28 to 66 mV above
 its level 150 ns after ON, so it is not settled at the release. With eight
 mismatch samples at typical, CEILING before the release spreads over 0.308
-to 0.351 V (sigma 13 mV). The closed loop has not been run with this
-reference.
+to 0.351 V (sigma 13 mV).
+
+The loop was run in bench/detector.spice with the 2 x 80 um pair, the 7 um
+footer and the B2 segment, from the schematic. The figures are below, with
+the ripple taken over 1.1 to 1.2 us.
+
+=====================================  ========  ========  ======  ======  =======
+Run                                    BODY max  BODY      Time    BODY    Swing
+                                       (V)       settled   const.  ripple  settled
+                                                 (V)       (ns)    (mV)    (V p-p)
+=====================================  ========  ========  ======  ======  =======
+slow_hot, code 7, VTUNE 0.1 V          0.349     0.345     109     8.1     1.127
+slow_hot, code 3, VTUNE 0.1 V          0.349     0.345     127     7.4     1.136
+fast_cold, code 0, VTUNE 0.78 V        0.379     0.308     35      44.5    2.617
+=====================================  ========  ========  ======  ======  =======
+
+The 44.5 mV of BODY ripple at fast_cold is not explained yet. BODY was still
+moving between 0.7 and 1.0 us there (0.307 to 0.317 V), which may be the
+reference's settling tail rather than a limit cycle, but longer runs are
+needed to tell.
 
 What failed on the way
 ----------------------
