@@ -15,7 +15,7 @@ SEQUENCER_RTL := rtl/hebvco_sequencer.sv
 GDS          := build/gds
 LAYOUT_CELLS := vco_tank vco_buffer
 
-.PHONY: all rtl sequencer-tb layout pictures wake bench-% unit test clean
+.PHONY: all rtl sequencer-tb layout pictures wake bench-% unit test crossings clean
 
 all: rtl layout
 
@@ -81,6 +81,14 @@ test: rtl layout unit
 	    case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# ------------------------------------------------------------------------------
+# Corner crossings
+# ------------------------------------------------------------------------------
+# Outside sign-off. Writes doc/crossings.rst, misses included.
+
+crossings: rtl layout
+	$(PYTHON) scripts/crossings.py --jobs 4 --out doc/crossings.rst
 
 clean:
 	rm -rf build
