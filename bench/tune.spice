@@ -65,7 +65,11 @@ Ren         en_src      en          100
 * Macro and its loads
 * ------------------------------------------------------------------------------
 
-xdut        vdd vddd 0 vtune b2 b1 b0 en ref outp outn ready    hebvco
+* The coil's noise is held for 1 ns rather than 50 ps. This bench judges
+* settled figures only, and the oscillator still starts from the noise alone
+* (its density at the carrier is 18 dB lower). Each new noise value is a
+* breakpoint, and the shorter hold made the run 1.4 times longer.
+xdut        vdd vddd 0 vtune b2 b1 b0 en ref outp outn ready    hebvco  coil_noise_step=1n
 Coutp       outp        0           20f
 Coutn       outn        0           20f
 xready_load ready 0 0 vddd vddd ready_in                        sky130_fd_sc_hd__buf_1
