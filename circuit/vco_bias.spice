@@ -34,13 +34,4 @@ xrbot2  DIV3  DIVLO VSS  sky130_fd_pr__res_high_po  w=0.35 l=7.1
 xdivsw  DIVLO PRESET VSS VSS  sky130_fd_pr__nfet_01v8  w=2 l=0.15 nf=1
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ------------------------------------------------------------------------------
-* Estimated wiring capacitance
-* ------------------------------------------------------------------------------
-
-Cwire_div1   DIV1   VSS  1f
-Cwire_div2   DIV2   VSS  1f
-Cwire_div3   DIV3   VSS  1f
-Cwire_divlo  DIVLO  VSS  1f
-
 .ends vco_bias

@@ -3,8 +3,9 @@
 * ==============================================================================
 * Junctions are drawn as 0.29 um source and drain stripes, one contact row
 * wide, so each stripe has area 0.29 Wf and perimeter 2 (Wf + 0.29), with Wf
-* the finger width. Each device has 16 fingers of 5 um, 8 drain stripes and
-* 9 source stripes with the sources outermost.
+* the finger width. The two devices share one row of 17 source stripes and
+* 16 drain stripes, eight drains each, so each device carries half of the
+* source stripes.
 
 .subckt vco_pair TANKP TANKN SRC BODY VDD
 
@@ -16,8 +17,8 @@
 * slow-hot corner above 0.9 V p-p at code 7 with the body at its ceiling.
 
 xm1   TANKP  TANKN  SRC  BODY  sky130_fd_pr__nfet_01v8_lvt  l=0.5  w=80  nf=16
-+     ad=11.6  as=13.05  pd=84.64  ps=95.22
++     ad=11.6  as=12.325  pd=84.64  ps=89.93
 xm2   TANKN  TANKP  SRC  BODY  sky130_fd_pr__nfet_01v8_lvt  l=0.5  w=80  nf=16
-+     ad=11.6  as=13.05  pd=84.64  ps=95.22
++     ad=11.6  as=12.325  pd=84.64  ps=89.93
 
 .ends vco_pair

@@ -40,6 +40,7 @@ LAYERS = {
     "via4":    (71, 44),
     "met5":    (72, 20),
     "capm":    (89, 44),
+    "subcut":  (81, 53),
 }
 
 # text and pin purposes of each metal
@@ -239,6 +240,62 @@ class Drawing:
         self.box("mcon", drain - 0.085, y_mid - 0.085, drain + 0.085, y_mid + 0.085)
         self.box("met1", drain - 0.15, y_mid - 0.15, drain + 0.15, y_mid + 0.15)
         return {"input": (x0 + 0.115, y_mid), "output": (drain, y_mid),
+                "box": (x0, y_n, x1, y_p + wp)}
+
+    def nand(self, x0, y_n, y_p, wn=0.65, wp=0.84):
+        """Upright NAND2: series nfets below, parallel pfets above.
+
+        Gate a is the left gate, next to the nfet source, and its pad sits in
+        the gap left of it. Gate b is the right gate, with its pad on a poly
+        arm to the right of the cell, higher in the gap. The output joins the
+        right nfet stripe and the middle pfet stripe in met1. Returns the
+        input points, the output point on the pfet stripe and the box."""
+        length = 0.15
+        g1 = x0 + STRIPE
+        g2 = g1 + length + STRIPE
+        x1 = g2 + length + STRIPE
+        stripes = [x0 + STRIPE / 2, g1 + length + STRIPE / 2, g2 + length + STRIPE / 2]
+        self.box("diff", x0, y_n, x1, y_n + wn)
+        self.box("diff", x0, y_p, x1, y_p + wp)
+        self.box("nsdm", x0 - IMPLANT, y_n - IMPLANT, x1 + IMPLANT, y_n + wn + IMPLANT)
+        self.box("psdm", x0 - IMPLANT, y_p - IMPLANT, x1 + IMPLANT, y_p + wp + IMPLANT)
+        for gx in (g1, g2):
+            self.box("poly", gx, y_n - 0.13, gx + length, y_p + wp + 0.13)
+
+        # input pads
+        y_a = y_n + wn + 0.45
+        y_b = y_p - 0.45
+        self.box("poly", x0 - 0.05, y_a - 0.165, g1 + length, y_a + 0.165)
+        self.box("poly", g2, y_b - 0.165, x1 + 0.48, y_b + 0.165)
+        pads = []
+        for cx, cy in ((x0 + 0.115, y_a), (x1 + 0.315, y_b)):
+            self.box("licon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+            self.box("npc", cx - 0.185, cy - 0.185, cx + 0.185, cy + 0.185)
+            self.box("li", cx - 0.165, cy - 0.165, cx + 0.165, cy + 0.165)
+            self.box("mcon", cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
+            self.box("met1", cx - 0.15, cy - 0.15, cx + 0.15, cy + 0.15)
+            pads.append((cx, cy))
+
+        # stripes: nfet VSS, (shared, no contact), output; pfet VDDD, output, VDDD
+        for sx in (stripes[0], stripes[2]):
+            self.cuts("licon", sx - 0.085, y_n, sx + 0.085, y_n + wn, 0.06)
+        for sx in stripes:
+            self.cuts("licon", sx - 0.085, y_p, sx + 0.085, y_p + wp, 0.06)
+        self.box("li", stripes[0] - 0.085, y_n - 0.9, stripes[0] + 0.085, y_n + wn + 0.05)
+        self.box("li", stripes[2] - 0.085, y_n - 0.05, stripes[2] + 0.085, y_n + wn + 0.05)
+        self.box("li", stripes[1] - 0.085, y_p - 0.05, stripes[1] + 0.085, y_p + wp + 0.05)
+        for sx in (stripes[0], stripes[2]):
+            self.box("li", sx - 0.085, y_p - 0.05, sx + 0.085, y_p + wp + 0.9)
+
+        # output in met1
+        y_out = y_p + wp / 2
+        y_jog = y_n + wn + 0.7
+        for sx, sy in ((stripes[2], y_n + wn / 2), (stripes[1], y_out)):
+            self.box("mcon", sx - 0.085, sy - 0.085, sx + 0.085, sy + 0.085)
+        self.box("met1", stripes[2] - 0.13, y_n + wn / 2 - 0.15, stripes[2] + 0.13, y_jog + 0.13)
+        self.box("met1", stripes[1] - 0.13, y_jog - 0.13, stripes[2] + 0.13, y_jog + 0.13)
+        self.box("met1", stripes[1] - 0.13, y_jog - 0.13, stripes[1] + 0.13, y_out + 0.15)
+        return {"a": pads[0], "b": pads[1], "output": (stripes[1], y_out),
                 "box": (x0, y_n, x1, y_p + wp)}
 
     # --------------------------------------------------------------------------
@@ -625,10 +682,332 @@ def draw_buffer(layout):
 
 
 # ==============================================================================
+# Island of the pair and the segment
+# ==============================================================================
+# M1/M2 and the segment's M5/M6 are one row of two-finger units, each unit a
+# drain stripe between two fingers. Device A (M1, M5) has its gate bar on
+# top and its drain on the lower bus, device B (M2, M6) the reverse, so each
+# bus carries one drain and the other device's gate. The segment's units
+# sit in a bay of the island at vco_pair's own coordinates, so hebvco_core
+# places both cells at the same origin.
+
+ISLAND_FINGER = 5.0
+ISLAND_LENGTH = 0.5
+ROW_MET1      = 0.40      # S/D column width, for up to 0.4 mA a stripe
+
+# ABBA BAAB twice: both centroids on the row's centre, one end stripe each,
+# and the row maps onto itself under a half turn with TANKP and TANKN swapped
+PAIR_ORDER    = "ABBABAABABBABAAB"
+SEGMENT_ORDER = "ABBA"
+PAIR_X        = 0.0
+SEGMENT_X     = 27.6
+
+# rows of the island (y)
+BAR_TOP       = (5.30, 5.65)
+BAR_BOTTOM    = (-0.65, -0.30)
+STRIP_TOP     = (5.95, 6.36)      # BODY taps
+STRIP_BOTTOM  = (-1.36, -0.95)
+BUS_TOP       = (6.60, 8.40)      # TANKN
+BUS_BOTTOM    = (-3.40, -1.60)    # TANKP
+SOURCE_STRAP  = (0.80, 4.20)      # met2 and met3 over the row
+
+# island outlines (x1, y1, x2, y2): the BODY tap ring, its outer edge, then
+# the n-well ring and the deep n-well, which the n-well must overlap by
+# 0.4 um outside and 1.03 um inside
+BODY_RING     = (-2.40, -4.40, 36.61, 9.21)
+RING_WIDTH    = 0.41
+DNW           = (-4.00, -6.00, 38.21, 10.81)
+NWELL_OUT     = 0.50
+NWELL_IN      = 1.20
+NTAP          = (0.25, 0.75)      # n-well tap, inward from the DNW edge
+
+
+def unit_row(d, x0, order):
+    """Row of two-finger units, its S/D columns, buses and source straps."""
+    finger, length = ISLAND_FINGER, ISLAND_LENGTH
+    pitch = STRIPE + length
+    fingers = 2 * len(order)
+    x1 = x0 + fingers * pitch + STRIPE
+
+    d.box("diff", x0, 0, x1, finger)
+    d.box("nsdm", x0 - IMPLANT, -IMPLANT, x1 + IMPLANT, finger + IMPLANT)
+    d.box("lvtn", x0 - LVTN_ENC, BAR_BOTTOM[0] - 0.2, x1 + LVTN_ENC, BAR_TOP[1] + 0.2)
+    for bar in (BAR_TOP, BAR_BOTTOM):
+        d.box("npc", x0, bar[0] - 0.1, x1, bar[1] + 0.1)
+
+    # gates and bars
+    half = ROW_MET1 / 2
+    for unit, device in enumerate(order):
+        left = x0 + STRIPE + 2 * unit * pitch
+        right = left + 2 * length + STRIPE
+        centre = (left + right) / 2
+        if device == "A":
+            bar, gate_bus, drain_bus = BAR_TOP, BUS_TOP, BUS_BOTTOM
+        else:
+            bar, gate_bus, drain_bus = BAR_BOTTOM, BUS_BOTTOM, BUS_TOP
+        for gx in (left, right - length):
+            if device == "A":
+                d.box("poly", gx, -0.13, gx + length, bar[1])
+            else:
+                d.box("poly", gx, bar[0], gx + length, finger + 0.13)
+        d.box("poly", left, bar[0], right, bar[1])
+        d.cuts("licon", left, bar[0], right, bar[1], 0.09)
+        d.box("li", left, bar[0], right, bar[1])
+        middle = (bar[0] + bar[1]) / 2
+        d.box("mcon", centre - 0.085, middle - 0.085, centre + 0.085, middle + 0.085)
+
+        # gate column from the bar, drain column from the stripe
+        if device == "A":
+            d.box("met1", centre - half, middle - 0.145, centre + half, gate_bus[1])
+            d.box("met1", centre - half, drain_bus[0], centre + half, finger + 0.03)
+        else:
+            d.box("met1", centre - half, gate_bus[0], centre + half, middle + 0.145)
+            d.box("met1", centre - half, -0.03, centre + half, drain_bus[1])
+        for bus in (gate_bus, drain_bus):
+            d.cuts("via", centre - half, bus[0], centre + half, bus[1], 0.085)
+
+    # stripes, and the sources up to the met2 strap
+    for i in range(fingers + 1):
+        sx = x0 + i * pitch + STRIPE / 2
+        d.cuts("licon", sx - 0.085, 0, sx + 0.085, finger, 0.06)
+        d.box("li", sx - 0.085, -0.05, sx + 0.085, finger + 0.05)
+        d.cuts("mcon", sx - 0.085, 0.02, sx + 0.085, finger - 0.02)
+        if i % 2 == 0:
+            d.box("met1", sx - half, -0.03, sx + half, finger + 0.03)
+            d.cuts("via", sx - half, SOURCE_STRAP[0], sx + half, SOURCE_STRAP[1], 0.085)
+
+    d.box("met2", x0 - 0.1, SOURCE_STRAP[0], x1 + 0.1, SOURCE_STRAP[1])
+    d.cuts("via2", x0 - 0.1, SOURCE_STRAP[0], x1 + 0.1, SOURCE_STRAP[1], 0.15)
+    d.box("met3", x0 - 0.1, SOURCE_STRAP[0], x1 + 0.1, SOURCE_STRAP[1])
+    return x1
+
+
+def strips(d, x1, x2):
+    """BODY tap strips above and below the row, between bars and buses."""
+    for strip in (STRIP_TOP, STRIP_BOTTOM):
+        d.tap(x1, strip[0], x2, strip[1])
+
+
+def buses(d, x1, x2):
+    d.box("met2", x1, BUS_TOP[0], x2, BUS_TOP[1])
+    d.box("met2", x1, BUS_BOTTOM[0], x2, BUS_BOTTOM[1])
+
+
+def frame(d, box, width, kind):
+    """Tap ring of one width inside box, with li, met1 and mcons."""
+    x1, y1, x2, y2 = box
+    for (a1, b1, a2, b2) in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                             (x1, y1 + width, x1 + width, y2 - width),
+                             (x2 - width, y1 + width, x2, y2 - width)):
+        d.tap(a1, b1, a2, b2, kind)
+        d.box("met1", a1, b1, a2, b2)
+        d.cuts("mcon", a1, b1, a2, b2, 0.12)
+
+
+def island(d):
+    """Deep n-well, VDD n-well ring and BODY tap ring."""
+    frame(d, BODY_RING, RING_WIDTH, "p")
+    x1, y1, x2, y2 = DNW
+    d.box("dnwell", x1, y1, x2, y2)
+    for (a1, b1, a2, b2) in ((x1, y1, x2, y1 + NWELL_IN), (x1, y2 - NWELL_IN, x2, y2),
+                             (x1, y1, x1 + NWELL_IN, y2), (x2 - NWELL_IN, y1, x2, y2)):
+        d.box("nwell", a1 - (NWELL_OUT if a1 == x1 else 0), b1 - (NWELL_OUT if b1 == y1 else 0),
+              a2 + (NWELL_OUT if a2 == x2 else 0), b2 + (NWELL_OUT if b2 == y2 else 0))
+    frame(d, (x1 + NTAP[0], y1 + NTAP[0], x2 - NTAP[0], y2 - NTAP[0]),
+          NTAP[1] - NTAP[0], "n")
+
+
+# ==============================================================================
+# vco_pair
+# ==============================================================================
+
+def draw_pair(layout):
+    d = Drawing(layout, "vco_pair")
+    x1 = unit_row(d, PAIR_X, PAIR_ORDER)
+    segment_end = SEGMENT_X + 2 * len(SEGMENT_ORDER) * (STRIPE + ISLAND_LENGTH) + STRIPE
+
+    # strips meet the ring, and the buses run on over the segment's bay
+    strips(d, BODY_RING[0] + RING_WIDTH, BODY_RING[2] - RING_WIDTH)
+    buses(d, PAIR_X - 0.3, segment_end + 0.7)
+    island(d)
+
+    # SRC leaves on met3 over the left side of the ring
+    left = DNW[0] - NWELL_OUT - 1.5
+    d.box("met3", left, SOURCE_STRAP[0], PAIR_X, SOURCE_STRAP[1])
+    d.pin("met3", "SRC", left, SOURCE_STRAP[0], left + 1.0, SOURCE_STRAP[1])
+
+    middle = (PAIR_X + x1) / 2
+    d.pin("met2", "TANKP", middle - 1.0, BUS_BOTTOM[0], middle + 1.0, BUS_BOTTOM[1])
+    d.pin("met2", "TANKN", middle - 1.0, BUS_TOP[0], middle + 1.0, BUS_TOP[1])
+    d.pin("met1", "BODY", middle - 1.0, BODY_RING[1], middle + 1.0, BODY_RING[1] + RING_WIDTH)
+    d.pin("met1", "VDD", middle - 1.0, DNW[1] + NTAP[0], middle + 1.0, DNW[1] + NTAP[1])
+    return d
+
+
+# ==============================================================================
+# vco_segment
+# ==============================================================================
+# M5/M6 lie in the island's bay. The footer and the enable logic lie right
+# of the island, under a SUBCUT marker (81/53): their substrate is VSS, and
+# in this cell alone the bay's substrate is BODY, which Magic would
+# otherwise join to VSS.
+
+def draw_segment(layout):
+    d = Drawing(layout, "vco_segment")
+    x1 = unit_row(d, SEGMENT_X, SEGMENT_ORDER)
+    strips(d, SEGMENT_X - 0.7, x1 + 0.7)
+    buses(d, SEGMENT_X - 0.7, x1 + 0.7)
+    d.pin("met2", "TANKP", SEGMENT_X, BUS_BOTTOM[0], SEGMENT_X + 1.0, BUS_BOTTOM[1])
+    d.pin("met2", "TANKN", SEGMENT_X, BUS_TOP[0], SEGMENT_X + 1.0, BUS_TOP[1])
+    # BODY met1 at the strip's end, clear of the columns
+    d.pin("met1", "BODY", x1 + 0.2, STRIP_BOTTOM[0], x1 + 0.7, STRIP_BOTTOM[1])
+    d.cuts("mcon", x1 + 0.2, STRIP_BOTTOM[0], x1 + 0.7, STRIP_BOTTOM[1], 0.12)
+
+    # ------------------------------------------------------------------
+    # Footer, outside the n-well ring
+    # ------------------------------------------------------------------
+    x_foot = 40.0
+    y_n, y_p = -1.0, 1.05
+    rail_vss = (-2.10, -1.69)
+    rail_vddd = (2.74, 3.15)
+    foot = d.mos(x_foot, -0.9, "nfet_01v8", 1.2, 0.15, 1, bar="top")
+    source, drain = foot["stripes"]
+    d.box("met1", source - 0.13, rail_vss[0], source + 0.13, -0.9)
+    d.stack(drain, -0.3, "met1", "met3")
+    bar = foot["bar"]
+    bar_x, bar_y = (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2
+    d.stack(bar_x, bar_y, "li", "met2")
+
+    # SEGSRC on met3 from the row's strap over the ring to the footer
+    d.box("met3", x1, SOURCE_STRAP[0], drain + 0.3, SOURCE_STRAP[1])
+    d.box("met3", drain - 0.3, -0.55, drain + 0.3, SOURCE_STRAP[1])
+
+    # ------------------------------------------------------------------
+    # SEGON = ON and B2 on VDDD
+    # ------------------------------------------------------------------
+    x_inv, x_nand = 43.6, 45.0
+    inverter = d.inverter(x_inv, y_n, y_p)
+    gate = d.nand(x_nand, y_n, y_p)
+
+    # SEGON from the inverter to the footer's gate in met2
+    xo, yo = inverter["output"]
+    d.stack(xo, yo, "met1", "met2")
+    d.box("met2", bar_x, yo - 0.15, xo + 0.16, bar_y + 0.2)
+
+    # SEGONB from the NAND to the inverter's input in met2, above the
+    # SEGON line
+    xi, yi = inverter["input"]
+    xg, yg = gate["output"]
+    d.box("met1", xi - 0.13, yi, xi + 0.13, yg)
+    d.stack(xi, yg, "met1", "met2")
+    d.stack(xg, yg, "met1", "met2")
+    d.box("met2", xi, yg - 0.2, xg, yg + 0.2)
+
+    for name, point in (("B2", gate["a"]), ("ON", gate["b"])):
+        d.stack(point[0], point[1], "met1", "met2")
+        d.pin("met2", name, point[0] - 0.25, point[1] - 0.25, point[0] + 0.25, point[1] + 0.25)
+
+    # ------------------------------------------------------------------
+    # Rails, well and marker
+    # ------------------------------------------------------------------
+    end = gate["box"][2] + 0.9
+    d.tap(x_foot - 0.4, rail_vss[0], end, rail_vss[1])
+    d.pin("met1", "VSS", x_foot - 0.4, rail_vss[0], end, rail_vss[1])
+    d.cuts("mcon", x_foot - 0.4, rail_vss[0], end, rail_vss[1], 0.12)
+    d.tap(x_inv - 0.3, rail_vddd[0], end - 0.2, rail_vddd[1], kind="n")
+    d.pin("met1", "VDDD", x_inv - 0.3, rail_vddd[0], end - 0.2, rail_vddd[1])
+    d.cuts("mcon", x_inv - 0.3, rail_vddd[0], end - 0.2, rail_vddd[1], 0.12)
+    d.box("nwell", x_inv - 0.5, y_p - 0.4, end, rail_vddd[1] + NWELL_ENC)
+    d.box("subcut", x_foot - 0.7, rail_vss[0] - 0.6, end + 0.5, rail_vddd[1] + 0.7)
+    return d
+
+
+# ==============================================================================
+# vco_bias
+# ==============================================================================
+
+DIVIDER_LENGTH = 7.1
+DIVIDER_PITCH  = 1.2
+
+
+def draw_bias(layout):
+    d = Drawing(layout, "vco_bias")
+    rail = (-1.20, -0.79)
+
+    # ------------------------------------------------------------------
+    # Preset divider, five upright units joined head to head
+    # ------------------------------------------------------------------
+    # VDD - DIV1 - DIV2 - VPRE - DIV3 - DIVLO, turning at alternate ends
+    xs = [0.5 + i * DIVIDER_PITCH for i in range(5)]
+    total = DIVIDER_LENGTH + 0.16 + 2 * RES_HEAD
+    heads = [d.resistor(x, 0.0, 0.35, DIVIDER_LENGTH, implants=False) for x in xs]
+    d.box("rpm", xs[0] - 0.375, -RES_RPM, xs[-1] + 0.375, total + RES_RPM)
+    d.box("psdm", xs[0] - 0.285, -RES_PSDM, xs[-1] + 0.285, total + RES_PSDM)
+    d.box("npc", xs[0] - 0.275, -RES_NPC, xs[-1] + 0.275, total + RES_NPC)
+    for a, b in ((0, 1), (2, 3)):
+        d.box("li", xs[a] - 0.175, 0.0, xs[b] + 0.175, 0.45)
+    for a, b in ((1, 2), (3, 4)):
+        d.box("li", xs[a] - 0.175, total - 0.45, xs[b] + 0.175, total)
+
+    vpre_x = (xs[2] + xs[3]) / 2
+    d.stack(vpre_x, 0.225, "li", "met2")
+    d.pin("met2", "VPRE", vpre_x - 0.25, -0.025, vpre_x + 0.25, 0.475)
+    top = heads[0][1]
+    d.stack(xs[0], top[1], "li", "met1")
+    d.pin("met1", "VDD", xs[0] - 0.2, top[1] - 0.7, xs[0] + 0.2, top[1] + 0.7)
+
+    # ------------------------------------------------------------------
+    # Divider switch
+    # ------------------------------------------------------------------
+    switch = d.mos(6.6, 0.2, "nfet_01v8", 2.0, 0.15, 1, bar="top")
+    low, high = switch["stripes"]
+    d.box("li", xs[4], 0.9, low, 1.3)
+    d.box("met1", high - 0.13, rail[0], high + 0.13, 0.2)
+    bar = switch["bar"]
+    bx, by = (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2
+    d.stack(bx, by, "li", "met2")
+    d.pin("met2", "PRESET", bx - 0.25, by - 0.25, bx + 0.25, by + 0.25)
+
+    # ------------------------------------------------------------------
+    # Footer
+    # ------------------------------------------------------------------
+    # Sources straight down to the rail; the drain stripe carries via1 and
+    # via2 columns along its length up to the SRC plate in met3.
+    finger = 3.5
+    foot = d.mos(8.4, 0.0, "nfet_01v8", finger, 0.15, 2, bar="top")
+    first, drain, last = foot["stripes"]
+    for sx in (first, last):
+        d.box("met1", sx - 0.13, rail[0], sx + 0.13, 0.0)
+    d.cuts("via", drain - 0.13, 0.1, drain + 0.13, finger - 0.1, 0.085)
+    d.box("met2", drain - 0.25, 0.1, drain + 0.25, finger - 0.1)
+    d.cuts("via2", drain - 0.25, 0.1, drain + 0.25, finger - 0.1, 0.15)
+    src = (0.0, SOURCE_STRAP[1] - SOURCE_STRAP[0])
+    edge = last + 1.6
+    d.box("met3", drain - 0.35, src[0], edge, src[1])
+    d.pin("met3", "SRC", edge - 1.0, src[0], edge, src[1])
+    bar = foot["bar"]
+    bx, by = (bar[0] + bar[2]) / 2, (bar[1] + bar[3]) / 2
+    d.stack(bx, by, "li", "met2")
+    d.pin("met2", "ON", bx - 0.25, by - 0.25, bx + 0.25, by + 0.25)
+
+    # ------------------------------------------------------------------
+    # VSS rail and VDDD
+    # ------------------------------------------------------------------
+    d.tap(-0.3, rail[0], edge, rail[1])
+    d.pin("met1", "VSS", -0.3, rail[0], edge, rail[1])
+    d.cuts("mcon", -0.3, rail[0], edge, rail[1], 0.12)
+
+    # VDDD has no device here; it is a labelled stub for the level above
+    d.pin("met2", "VDDD", 8.4, 5.0, 9.6, 5.4)
+    return d
+
+
+# ==============================================================================
 # Main
 # ==============================================================================
 
-CELLS = {"vco_tank": draw_tank, "vco_buffer": draw_buffer}
+CELLS = {"vco_tank": draw_tank, "vco_buffer": draw_buffer, "vco_pair": draw_pair,
+         "vco_segment": draw_segment, "vco_bias": draw_bias}
 
 
 def main(argv):
