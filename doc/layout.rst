@@ -20,9 +20,10 @@ via3 array and met4 top plate.
 
 Every S/D stripe is 0.29 um wide with one contact column, so each stripe
 has an area of 0.29 Wf and a perimeter of 2 (Wf + 0.29), with Wf the finger
-width. The schematics carry these figures as their as, ad, ps and pd, and
-have no estimated wire capacitors, because the extraction of the layout
-replaces them. The side of the fixed tank MIM is ``FIXED_MIM_SIDE`` at the
+width. A stripe shared by two devices counts half to each. The schematics
+of the drawn cells carry these figures as their as, ad, ps and pd, and have
+no estimated wire capacitors, because the extraction of the layout replaces
+them. The side of the fixed tank MIM is ``FIXED_MIM_SIDE`` at the
 top of the script, and it must equal w and l of xfixp and xfixn in the tank
 schematic.
 
@@ -41,9 +42,17 @@ The drawn cells and their sizes are listed below.
    * - vco_buffer
      - 12.6 x 12.1
      - input pair, enable switch, poly loads, VSS tap
+   * - vco_pair
+     - 44.7 x 17.8
+     - M1 and M2 in one row, deep n-well island with its VDD n-well ring and BODY tap ring, empty bay for the segment
+   * - vco_segment
+     - 20.8 x 11.8
+     - M5 and M6 in the island's bay, segment footer, NAND and inverter on VDDD
+   * - vco_bias
+     - 11.6 x 12.9
+     - 7 um footer, five-unit preset divider, divider switch, VSS rail
 
-vco_pair, vco_bias, vco_detector, the pair segment and hebvco_core are not
-drawn yet.
+vco_detector and hebvco_core are not drawn yet.
 
 2 vco_tank
 ==========
@@ -84,7 +93,126 @@ contact slots a head, and their upper heads meet the VDD rail in met1. VDDD
 has no device in the buffer and is a labelled met2 stub for the level
 above.
 
-4 Ports
+4 Island: vco_pair and vco_segment
+==================================
+
+M1 and M2 (nfet_01v8_lvt, 80 um each at L 0.5) are one row of 32 fingers of
+5 um, grouped in units of two fingers around a drain stripe. The units run
+in the order ABBA BAAB ABBA BAAB, with A for M1 and B for M2. Both centroids
+lie on the row's centre, each device has one end stripe, and the row maps
+onto itself under a half turn with TANKP and TANKN exchanged, so the two
+drains see equal wiring. The 17 source stripes are shared by both devices.
+
+The gate bars of M1 lie above the row and those of M2 below it. A drain
+column in met1 runs from each M1 drain stripe down to the TANKP bus, and
+from each M2 drain stripe up to the TANKN bus, while the gate columns of
+M2 join the TANKP bus and those of M1 the TANKN bus. The buses are 1.8 um
+wide in met2. Every source stripe has a via1 column up to a 3.4 um met2
+strap across the row, which is covered by a met3 strap of the same size
+joined by 512 via2 cuts. The met3 strap carries SRC out over the left side
+of the island to the cell's left edge.
+
+A BODY tap strip runs along the row on either side, between the gate bars
+and the buses. The strips keep the p-well under the row in one piece with
+the tap ring, because Magic draws p-well only near tap and diffusion, and
+they meet the BODY tap ring at both ends. The n-well ring is 1.7 um wide
+and overlaps the deep n-well edge by 0.5 um outside and 1.2 um inside. Its
+tap and met1 ring are on VDD. The island's drawn figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Layer
+     - Area (um2)
+     - Perimeter (um)
+   * - Deep n-well (42.21 x 16.81 um)
+     - 709.6
+     - 118.0
+   * - Isolated p-well, inside the n-well ring (39.81 x 14.41 um)
+     - 573.7
+     - 108.4
+
+The island is drawn in vco_pair, and it is wide enough for the segment's
+M5 and M6. They lie in a bay right of the pair's row, drawn in vco_segment
+at vco_pair's own coordinates, so hebvco_core places both cells at the same
+origin. The bay's units are the same row structure at the same heights, in
+the order ABBA, with A for M5 and B for M6 (20 um each, four fingers of
+5 um). In vco_pair the BODY strips and both buses already run through the
+bay, so the segment's strips and buses lie on top of them. The segment's
+sources have their own met2 and met3 straps (SEGSRC), and the met3 strap
+runs right over the n-well ring to the segment footer.
+
+The footer (nfet_01v8, 1.2 um) and the NAND and inverter on VDDD lie right
+of the island, with the n-well of the logic 4.9 um from the deep n-well.
+This part of the cell is covered by the SUBCUT marker (81/53), so Magic
+gives it a substrate of its own, tied to VSS by the rail's taps. Without the
+marker, the segment cell alone would join BODY, which taps the bay's
+substrate, to VSS through the substrate. The marker lies outside the deep
+n-well, so in hebvco_core the substrate under it is VSS as everywhere else
+outside the island. SEGON runs from the inverter to the footer gate in
+met2, and SEGONB from the NAND to the inverter in met2 above it.
+
+Magic extracts the island's p-well to deep n-well overlap as a linear
+capacitance of 78 fF from BODY to VDD, and not as a junction. In vco_pair
+alone the substrate outside the deep n-well has no tap, so Magic names it
+untied_substrate and puts 99 fF from VDD on it. In hebvco_core that node is
+VSS.
+
+5 vco_bias
+==========
+
+The footer (nfet_01v8, 7 um at L 0.15) is two fingers of 3.5 um with the
+drain stripe in the middle and the sources outside. The sources run
+straight down in met1 to the VSS rail 1.2 um below the diffusion. The drain
+stripe carries a column of 10 via1 cuts to a 0.5 um met2 strip, and a column
+of 8 via2 cuts to the SRC plate in met3, which is 3.4 um high like the
+pair's strap and ends at the cell's right edge. The gate bar on top is ON.
+
+The preset divider is five upright res_high_po units (w 0.35, l 7.1) at a
+pitch of 1.2 um, joined head to head at alternate ends in li. VDD enters at
+the upper head of the first unit, VPRE is taken from the lower join of the
+third and fourth, and the lower head of the fifth meets the divider switch
+(nfet_01v8, 2 um) in li. The switch's gate bar is PRESET and its source
+runs down to the VSS rail.
+
+The drawn SRC path from the pair's sources to VSS is listed below, in the
+order the current flows. The joint between the two cells' met3 plates is
+drawn in hebvco_core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Cell
+     - Piece
+     - Drawn size
+   * - vco_pair
+     - source stripes, met1 columns, via1
+     - 17 stripes 0.29 x 5 um, met1 columns 0.40 x 5.06 um, 170 via1 cuts
+   * -
+     - met2 strap, via2, met3 strap over the row
+     - 25.77 x 3.40 um each, 512 via2 cuts
+   * -
+     - met3 out to the SRC pin
+     - 6.00 um long, 3.40 um wide
+   * - vco_bias
+     - met3 plate from the SRC pin to the drain
+     - 2.39 um long, 3.40 um wide
+   * -
+     - via2, met2 strip, via1, drain met1
+     - 8 via2 cuts, met2 0.50 x 3.30 um, 10 via1 cuts, met1 0.26 x 3.70 um
+   * -
+     - footer channel
+     - W 7 um (2 x 3.5), L 0.15 um
+   * -
+     - source met1 to the VSS rail
+     - 2 columns 0.26 um wide, 1.2 um long below the diffusion
+   * -
+     - VSS rail, tap with met1
+     - 11.33 x 0.41 um
+
+6 Ports
 =======
 
 Every port is labelled on metal in the cell's top level, with its pin shape
@@ -142,8 +270,60 @@ on the same layer. The ports and where each is reached are listed below.
      - VSS
      - met1
      - rail across the bottom
+   * - vco_pair
+     - TANKP, TANKN
+     - met2
+     - lower and upper buses, which also run through the segment's bay
+   * -
+     - SRC
+     - met3
+     - left edge, 3.4 um high, 0.8 um above the bottom of the row
+   * -
+     - BODY
+     - met1
+     - tap ring inside the n-well ring
+   * -
+     - VDD
+     - met1
+     - n-well ring
+   * - vco_segment
+     - TANKP, TANKN
+     - met2
+     - the bay's buses, on the pair's buses in hebvco_core
+   * -
+     - BODY
+     - met1
+     - right end of the lower BODY strip
+   * -
+     - ON, B2
+     - met2
+     - pads on the NAND's inputs
+   * -
+     - VDDD, VSS
+     - met1
+     - n-well rail and substrate rail of the logic
+   * - vco_bias
+     - SRC
+     - met3
+     - right edge, 3.4 um high
+   * -
+     - VPRE, ON, PRESET
+     - met2
+     - pads on the divider tap and on the two gate bars
+   * -
+     - VDD
+     - met1
+     - upper head of the first divider unit
+   * -
+     - VDDD
+     - met2
+     - stub above the footer, with no device on it
+   * -
+     - VSS
+     - met1
+     - rail across the bottom
 
-5 Verification
+7 Verification
 ==============
 
 Each drawn cell has its own sign-off configuration of kind analog with the
@@ -168,6 +348,18 @@ configuration after `make layout`. Mismatch was not simulated.
      - drive.out_vpp
      - at least 0.9 V
      - 1.098 (slow_hot) to 1.503 V (fast_cold)
+   * - vco_pair
+     - bias.drain_ma
+     - 0.15 to 3.0 mA
+     - 0.231 (slow) to 2.007 mA (fast)
+   * - vco_segment
+     - switch.isolation_db
+     - at least 40 dB
+     - 139.1 (slow_hot) to 150.3 dB (fast_cold)
+   * - vco_bias
+     - footer.ron_ohm
+     - at most 400 ohm
+     - 99.2 (fast_cold) to 335.4 ohm (slow_hot)
 
 The band testbench takes the AC resonance of the tank alone with the coil
 model, and fixed capacitors stand for the rest of the core. Its cpair of
@@ -214,6 +406,75 @@ The buffer testbench drives the inputs with a 2 V p-p differential sine at
 gives 1.318 V p-p and 0.48 mA on the extracted cell and 1.342 V p-p on the
 schematic.
 
-The pictures doc/vco_tank.png and doc/vco_buffer.png are drawn from the GDS
-by `make pictures` (layout/render.py), with the implant and marker layers
-hidden.
+The pair testbench holds both tank nodes at VDD, SRC at 0.1 V and BODY at
+0.2 V, and reads the drain current of M1. The schematic spans 0.234 mA
+(slow) to 1.998 mA (fast), wider than a factor of two either side of the
+0.929 mA at typical, so the bounds are set a factor of 1.5 outside the
+schematic's extremes. The segment testbench holds the tank nodes at VDD and
+BODY at 0.2 V with ON high, and compares the segment's current with B2 high
+to that with B2 low. The bias testbench drives 2 mA into SRC with ON high
+and PRESET low, and a second copy with PRESET high prints the preset ratio.
+The figures of these testbenches are listed below, from `signoff sim` at
+each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 12 12 12 12
+
+   * - Netlist
+     - Figure
+     - typical
+     - slow
+     - fast
+     - slow_hot
+     - fast_cold
+   * - schematic
+     - bias.drain_ma
+     - 0.929
+     - 0.234
+     - 1.998
+     - 0.354
+     - 1.988
+   * - extracted
+     - bias.drain_ma
+     - 0.929
+     - 0.231
+     - 2.007
+     - 0.350
+     - 1.999
+   * - extracted
+     - switch.on_ma
+     - 0.216
+     - 0.115
+     - 0.324
+     - 0.116
+     - 0.358
+   * - schematic
+     - footer.ron_ohm
+     - 135.8
+     - 208.7
+     - 121.8
+     - 329.6
+     - 99.4
+   * - extracted
+     - footer.ron_ohm
+     - 135.8
+     - 210.9
+     - 121.5
+     - 335.4
+     - 99.2
+   * - extracted
+     - footer.preset_ratio
+     - 0.406
+     - 0.406
+     - 0.406
+     - 0.407
+     - 0.405
+
+The extracted figures differ from the schematic's by up to 2 %, because
+Magic extracts one device a finger where the schematic gives nf. With the
+segment's footer open (B2 low) the current is under 13 pA at every corner.
+
+The pictures doc/vco_tank.png, doc/vco_buffer.png, doc/vco_pair.png,
+doc/vco_segment.png and doc/vco_bias.png are drawn from the GDS by `make
+pictures` (layout/render.py), with the implant and marker layers hidden.
