@@ -15,7 +15,7 @@ SEQUENCER_RTL := rtl/hebvco_sequencer.sv
 GDS          := build/gds
 LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias
 
-.PHONY: all rtl sequencer-tb layout pictures wake bench-% unit test crossings clean
+.PHONY: all rtl sequencer-tb layout pictures wake bench-% unit test crossings plots clean
 
 all: rtl layout
 
@@ -89,6 +89,13 @@ test: rtl layout unit
 
 crossings: rtl layout
 	$(PYTHON) scripts/crossings.py --jobs 4 --out doc/crossings.rst
+
+# ------------------------------------------------------------------------------
+# Plots from the last sign-off run
+# ------------------------------------------------------------------------------
+
+plots:
+	$(PYTHON) scripts/plot_tune.py --runs build/signoff/hebvco/spec/tune --out doc/tune_swing_body.png
 
 clean:
 	rm -rf build
