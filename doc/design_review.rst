@@ -99,7 +99,8 @@ of each in this design.
      - hebvco_core is to be drawn as a cell of its own with DRC, LVS and
        extraction, and the binding benches are to run on its extracted
        netlist.
-     - not built yet; listed in signoff/pending (core_cell)
+     - not built yet; the leaves are drawn with DRC, LVS and extraction of
+       their own, and hebvco_core stays listed in signoff/pending (core_cell)
    * - S2
      - With a plain AND clock gate, EN rising while REF is high passes a runt
        edge that the first synchroniser flop captures, so READY comes at
@@ -115,5 +116,107 @@ of each in this design.
      - serious
      - The schematic carries estimated series resistance for the routes to
        the coil; the drawn routes will get resistors from their geometry.
-     - rows swing and startup on the schematic; drawn routes not built
-       yet, listed in signoff/pending (route_resistance)
+     - the SRC path from the pair's sources through the footer to VSS is
+       computed from the drawn pair and bias (4.1 ohm) and added in
+       hebvco_core; the tank routes and bank connections wait for the drawn
+       core, listed in signoff/pending (route_resistance)
+
+3 Findings on the first circuit
+===============================
+
+The first circuit was read against its own sign-off run, and the plan was
+changed after these findings and reviewed again (cases V1 to V6 below). The
+table gives each case, its severity, the fix and the row or run that now
+covers it. Figures named "final run" come from the sign-off run of the whole
+configuration that the README's results table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Swing out of its window at the band ends: 0.536 V p-p at slow with
+       code 7 and VTUNE 0.1 V, 2.994 V p-p at fast with code 0 and VTUNE
+       VDD - 0.1 V.
+     - serious
+     - Pair at 2 x 80 um and L 0.5, footer cut to 7 um as a trough floor, a
+       2 x 20 um segment switched on for codes 4 to 7, fixed MIM re-centred
+       (notes "Swing window at five corners" and "Ceiling reference").
+     - row swing at five corners, all 16 settings; the plot
+       doc/tune_swing_body.png
+   * - F2
+     - The corners do not bracket the swing: ss hot and ff cold lie beyond
+       the slow and fast corners (0.40 and 3.28 V p-p in the detector bench).
+     - serious
+     - The limits hold five corners, slow_hot and fast_cold added.
+     - every row at five corners
+   * - F3
+     - BODY rests on a ceiling that falls with VDD at slow whatever the
+       swing, and sits near 0.33 V at fast while the swing is over its limit.
+     - serious
+     - Threshold-referenced ceiling from a supply-independent PTAT current
+       and resistor ratios, flat in temperature, higher at ss; the sampler
+       still pulls BODY down as the trough nears ground.
+     - rows body_voltage and body_band at five corners; the plot
+       doc/tune_swing_body.png
+   * - F4
+     - The island's p-well to deep n-well junction is missing from the
+       schematic and from Magic's extraction.
+     - moderate
+     - The drawn island (573.7 um2, 108.4 um) is 216 fF by the kit's card at
+       0.45 V of reverse bias. Magic extracts 78 fF of it, and the rest
+       (138 fF) is added to BODY in hebvco_core. Its leakage is about
+       0.5 pA at 70 C.
+     - detector bench; row body_voltage with the pair extracted
+   * - V1
+     - The ceiling's highest point (ss, 0 C, VDDD 1.95 V, resistors low, with
+       mismatch) is reached by no corner.
+     - serious
+     - The tap is fed from a current that VDDD does not set, and its level
+       is a resistor ratio, so the resistor corner moves it by a few mV.
+     - row body_ceiling_mismatch (slow, VDDD 1.95 V, 8 samples); the
+       slow_passives_low crossing in doc/crossings.rst
+   * - V2
+     - A ceiling that falls with temperature takes body away from slow_hot,
+       which sets the swing's low end.
+     - moderate
+     - PTAT term against the lvt diode's Vgs, flat within a few mV over
+       0 to 70 C. The reference's start-up from ON is shown by the ceiling
+       bench.
+     - tune at slow_hot (row swing); ceiling bench at five corners
+   * - V3
+     - A single B2 step was said to leave code 3 at VTUNE 0.1 V unrun.
+     - wrong
+     - None. The bounding settings of each strength were run, and the
+       swing near the start-up edge is not proportional to Rp.
+     - row swing, all 16 settings at five corners
+   * - V4
+     - The preset could end before the oscillation has grown at the weakest
+       setting (359 ns after EN on the first circuit).
+     - moderate
+     - The long pair starts within about 30 ns of ON at slow_hot with code 7
+       and VTUNE 0.1 V (start_ns 82.9 after EN, against the preset's end at
+       298.8 ns).
+     - rows wake_weakest_start and wake_weakest of the project's own
+   * - V5
+     - The CPU budget was counted on schematics, and a coarse time step
+       lowers the frequency.
+     - moderate
+     - Every bench's time-out set from extracted runs (README, section 1).
+       The time step's error is -0.18 % (-1790 ppm) at the 9.9 ps maximum
+       step against a 1 ps step, from bench/timestep.spice at typical on the
+       extracted tank, which matches (wh)^2/12. The tune bench's
+       frequencies therefore read about 4.5 MHz low, well inside the band's
+       margins.
+     - bench/timestep.spice (outside sign-off); CI wall time
+   * - V6
+     - The junction row held the pair alone.
+     - moderate
+     - The junction bench holds the pair, the segment and their footers in
+       both B2 states, each with its own body source, and prints both.
+     - row body_current
