@@ -43,14 +43,13 @@ xcoil       coilp coiln vdd                             vco_coil
 * ------------------------------------------------------------------------------
 * Pair, detector and wiring estimate
 * ------------------------------------------------------------------------------
-* Fixed capacitors stand for the blocks that are not simulated here. The
-* pair (two nfet_01v8_lvt of 20 um, L 0.15) was driven with 1 V p-p on each
-* side in antiphase and drew 50 fF per side of quadrature current, split
-* here as 27 fF to ground and 12 fF across the tank. The detector adds 5 fF
-* and the core wiring 15 fF on each side.
+* Fixed capacitors stand for the blocks that are not simulated here, with
+* the budgets of bench/tank_band.spice: 515 fF a side for the long pair and
+* its segment, 12 fF across the tank, 5 fF for the detector and 15 fF of
+* core wiring.
 
-Cpair_p     tankp       0           27f
-Cpair_n     tankn       0           27f
+Cpair_p     tankp       0           515f
+Cpair_n     tankn       0           515f
 Cpair_pn    tankp       tankn       12f
 Cdet_p      tankp       0           5f
 Cdet_n      tankn       0           5f
