@@ -88,7 +88,7 @@ built, with its best figure.
 ## 3 Build and test
 
 The test command is `make test`. It builds the sequencer's Icarus image and
-gate netlist from the RTL, runs the sequencer's self-checking Icarus
+gate netlist from the RTL and the drawn cells' GDS from the layout script, runs the sequencer's self-checking Icarus
 testbench and the measurement tests (pytest), then runs
 `signoff run` on every configuration in signoff/. CI calls it from `.ci/run`,
 which installs what it uses first.
@@ -97,11 +97,17 @@ which installs what it uses first.
 |---|---|
 | `make test` | build, sequencer testbench, measurement tests, `signoff run` on each configuration |
 | `make wake` | the main job: the wake-up bench at typical, with its figures |
-| `make bench-NAME CORNER=slow` | one bench at one corner (wake, tune, junction, powerdown, noise, bracket, tank, detector) |
+| `make bench-NAME CORNER=slow` | one bench at one corner (wake, tune, junction, powerdown, noise, detector, bracket, tank, ceiling) |
 | `make rtl` | the Icarus image and the gate netlist of the sequencer |
+| `make layout` | the drawn cells, build/gds/CELL.gds, from layout/hebvco_core.py |
+| `make pictures` | the PNG of each drawn cell in doc/ |
+| `make crossings` | each block's shortest bench at the corner crossings, written to doc/crossings.rst (outside sign-off) |
+| `make plots` | doc/tune_swing_body.png from the last sign-off run's tune bench |
 
-The tools used are ngspice 45 (with d_cosim), Icarus Verilog 13, Yosys, the
-sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and signoff.
+The tools used are ngspice 45 (with d_cosim), Icarus Verilog 13, Yosys,
+KLayout (the klayout module in `$PYTHON_EXE`), Magic and netgen, the sky130A
+PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and signoff. The
+plots need matplotlib, which CI does not install.
 
 ## 4 Contents
 
@@ -109,9 +115,10 @@ sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and signoff.
 |---|---|
 | circuit/ | one SPICE subcircuit a block, the core and macro levels, the coil model, the co-simulated sequencer |
 | rtl/ | the sequencer in SystemVerilog and its self-checking Icarus testbench |
+| layout/ | the klayout.db script that draws the core's cells, and the cell picture writer |
 | bench/ | ngspice decks, one a bench |
 | measure/ | the post scripts that take frequency, swing and settling from the transients |
-| scripts/ | the sequencer's synthesis script and its SPICE netlist writer |
-| tests/ | tests of the measurement code, and their cases |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| doc/ | block datasheets, the design review table and design notes |
+| scripts/ | the sequencer's synthesis script, its SPICE netlist writer, the crossings runner and the tune plot |
+| tests/ | tests of the measurement code, their cases, and the planted faults (tests/faults/) |
+| signoff/ | the macro's sign-off configuration, one configuration for each drawn cell, the five corners they share, the specification's limits and the pending list |
+| doc/ | block datasheets, the layout, the crossings, the design review table, design notes and plots |
