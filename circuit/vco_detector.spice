@@ -27,73 +27,73 @@ xrel    SAMPLE RELEASE BODY VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 * Ceiling reference
 * ------------------------------------------------------------------------------
-* A beta multiplier sets a PTAT current from the lvt pair XMA and XMB (8 to 1
-* in current density) across RS. Four times that current feeds CEILING, which
-* sees RB to VSS and RA in series with the lvt diode XMD, so CEILING is
-* RB / (RA + RB) times (Vgs of XMD + PTAT drop across RA). The two terms
-* cancel in temperature, and the Vgs term makes CEILING follow the lvt
-* threshold, higher at ss. Every level is set by resistor ratios, so the
-* resistor corner moves it by a few mV only.
+* A beta multiplier sets a PTAT current of 1.4 uA from the lvt pair XMA and
+* XMB (8 to 1 in current density) across RS. One mirror unit copies it into
+* CEILING, which sees RB to VSS and RA in series with the lvt diode XMD, so
+* CEILING is RB / (RA + RB) times (Vgs of XMD + PTAT drop across RA). The
+* PTAT term outweighs the falling Vgs, so CEILING rises by about 0.5 mV/K,
+* as the pair's threshold falls. Every level is set by resistor ratios, so
+* the resistor corner moves it by a few mV only.
 
 * mirror on VDDD, lvt so that a 1.60 V supply leaves headroom for the cascode.
-* L 4 rather than 8 halves the gate load on PGATE, which set the settling.
+* PGATE is the slow node of the loop. It carries three and a half units
+* rather than seven, and twice the current per unit, because a shorter L
+* with the old current settled faster but doubled the mismatch. L 4 keeps
+* the units in strong inversion, where their offset costs least current.
 xpa     NGATE   PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpb     PGATE   PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* XMA at 0.7 uA sits in moderate inversion. L 0.5 keeps the gate load on
-* NGATE, which sets the settling, at 0.4 pF.
-xma     NGATE   NGATE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5 nf=2
-+       ad=1.45 as=2.9 pd=10.58 ps=21.16
+* XMA sits in moderate inversion, and twice as wide as for 0.7 uA to keep
+* that density. L 0.5, since a longer one slowed the start-up at ss, 0 C.
+xma     NGATE   NGATE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * eight units of XMA, a PTAT difference of n Vt ln 8
-xmb1    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5 nf=2
-+       ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmb2    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5 nf=2
-+       ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmb3    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5 nf=2
-+       ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmb4    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5 nf=2
-+       ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmb5    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5 nf=2
-+       ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmb6    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5 nf=2
-+       ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmb7    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5 nf=2
-+       ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmb8    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5 nf=2
-+       ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmb1    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb2    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb3    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb4    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb5    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb6    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb7    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb8    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* XCAS holds the drain of XMB near 0.45 V whatever VDDD does. Without it
+* XCAS holds the drain of XMB near 0.5 V whatever VDDD does. Without it
 * the drain follows VDDD and its DIBL moved CEILING by 16 mV over 1.60 to
-* 1.95 V.
-xcas    PGATE   CASBIAS BDRAIN  VSS   sky130_fd_pr__nfet_01v8_lvt  w=10 l=0.5 nf=2
-+       ad=1.45 as=2.9 pd=10.58 ps=21.16
-xpc     CASBIAS PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4
-+       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc1    CASBIAS CASBIAS CASMID  VSS   sky130_fd_pr__nfet_01v8_lvt  w=3 l=1
-+       ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmc2    CASMID  CASMID  VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=3 l=1
-+       ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 1.95 V. XCAS and the CASBIAS diodes are small and XPC is half a unit,
+* because CASBIAS lagged the start-up kick, and the late turn-on of XMB
+* pulled PGATE far past its level.
+xcas    PGATE   CASBIAS BDRAIN  VSS   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 nf=2
++       ad=0.725 as=1.45 pd=5.58 ps=11.16
+xpc     CASBIAS PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=4
++       ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmc1    CASBIAS CASBIAS CASMID  VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=1
++       ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmc2    CASMID  CASMID  VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=1
++       ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* RS, ten 10 um units (about 105 kohm)
+* RS, five 10 um units (about 52 kohm)
 xrs1    DEGEN     DS1       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrs2    DS1       DS2       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrs3    DS2       DS3       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrs4    DS3       DS4       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrs5    DS4       DS5       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrs6    DS5       DS6       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrs7    DS6       DS7       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrs8    DS7       DS8       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrs9    DS8       DS9       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrs10   DS9       VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrs5    DS4       VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 
-* output, four mirror units
-xpo     CEILING PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=4 l=4 nf=4
-+       ad=0.58 as=0.87 pd=5.16 ps=7.74
+* output, one mirror unit
+xpo     CEILING PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* RA, eleven units
+* RA, twenty-two units
 xra1    CEILING   DA1       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xra2    DA1       DA2       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xra3    DA2       DA3       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
@@ -104,19 +104,26 @@ xra7    DA6       DA7       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xra8    DA7       DA8       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xra9    DA8       DA9       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xra10   DA9       DA10      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra11   DA10      DIODE     VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra11   DA10      DA11      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra12   DA11      DA12      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra13   DA12      DA13      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra14   DA13      DA14      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra15   DA14      DA15      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra16   DA15      DA16      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra17   DA16      DA17      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra18   DA17      DA18      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra19   DA18      DA19      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra20   DA19      DA20      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra21   DA20      DA21      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra22   DA21      DIODE     VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 
-* Wide, to bring Vgs below CEILING with 0.3 uA left in the diode. L 0.25
-* rather than the pair's 0.5 keeps DIODE's gate load at 0.4 pF, because at
-* L 0.5 the ceiling still settled 100 ns after the release.
-xmd1    DIODE   DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=63 l=0.25 nf=9
-+       ad=10.15 as=10.15 pd=72.9 ps=72.9
-xmd2    DIODE   DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=63 l=0.25 nf=9
-+       ad=10.15 as=10.15 pd=72.9 ps=72.9
-xmd3    DIODE   DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=63 l=0.25 nf=9
-+       ad=10.15 as=10.15 pd=72.9 ps=72.9
+* Wide, to bring Vgs below CEILING with a fraction of a uA in the diode.
+* One device rather than three, and L 0.25, keep DIODE's load near 0.1 pF,
+* because behind RA a larger one left a 50 ns tail at ss, 0 C.
+xmd1    DIODE   DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=31.5 l=0.25 nf=9
++       ad=5.075 as=5.075 pd=37.9 ps=37.9
 
-* RB, thirteen units
+* RB, twenty-six units
 xrb1    CEILING   DB1       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrb2    DB1       DB2       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrb3    DB2       DB3       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
@@ -129,18 +136,33 @@ xrb9    DB8       DB9       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrb10   DB9       DB10      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrb11   DB10      DB11      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrb12   DB11      DB12      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb13   DB12      VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb13   DB12      DB13      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb14   DB13      DB14      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb15   DB14      DB15      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb16   DB15      DB16      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb17   DB16      DB17      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb18   DB17      DB18      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb19   DB18      DB19      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb20   DB19      DB20      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb21   DB20      DB21      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb22   DB21      DB22      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb23   DB22      DB23      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb24   DB23      DB24      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb25   DB24      DB25      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb26   DB25      VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 
 * start-up: KICK stays high, and pulls current out of PGATE into NGATE,
 * until the mirror's own current lifts CASBIAS, which turns the inverter
 * XKUP and XKSENSE over. Sensing NGATE instead let KICK fall before the
 * mirror had turned on, and the core stayed off. XKUP is fed from ON, so it
 * draws nothing in power-down, and is long to limit its standing current.
+* XKICK is short, because a weaker kick (L 2 to 4) stretched the start-up
+* at ss, 0 C.
 xkup    KICK    CASBIAS ON      VDDD  sky130_fd_pr__pfet_01v8  w=0.42 l=8
 +       ad=0.122 as=0.122 pd=1.42 ps=1.42
 xksense KICK    CASBIAS VSS     VSS   sky130_fd_pr__nfet_01v8  w=1 l=1
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick   PGATE   KICK    NGATE   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=1
+xkick   PGATE   KICK    NGATE   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5
 +       ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkoff   KICK    ONB     VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
 +       ad=0.122 as=0.122 pd=1.42 ps=1.42
