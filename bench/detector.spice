@@ -72,9 +72,11 @@ inoise   tankp   tankn  dc 0 trrandom(2 10p 0 1.09u 0)
 * ------------------------------------------------------------------------------
 * The loop time constant is taken from the body's distance to its final
 * value at the release (300.2 ns) and 59.8 ns later, as for a single pole.
-* BODY's ripple is taken over three 100 ns windows, so that a settling tail,
-* which shrinks from window to window, can be told from a limit cycle of the
-* loop, which does not.
+* BODY's ripple is taken over three 100 ns windows, and its drift as the
+* change of its mean from 950 to 1050 ns to 1100 to 1200 ns. Most of the
+* ripple is feedthrough at twice the carrier, which the drift leaves out, so
+* a limit cycle of the loop shows as drift or as ripple that grows from
+* window to window.
 
 .save v(tankp) v(tankn) v(xcore.body) v(sup) v(vdd)
 .tran 10p 1200n 0 10p
@@ -86,6 +88,8 @@ inoise   tankp   tankn  dc 0 trrandom(2 10p 0 1.09u 0)
 .meas tran body_tau_ns       param='59.8/ln((body_preset_v-body_final_v)/(body_360_v-body_final_v))'
 .meas tran body_700_v        find v(xcore.body)  at=700n
 .meas tran body_1000_v       find v(xcore.body)  at=1000n
+.meas tran body_1050_v       avg v(xcore.body)   from=950n to=1050n
+.meas tran body_drift_mv     param='(body_final_v-body_1050_v)*1000'
 .meas tran body_ripple_900_v  pp  v(xcore.body)  from=800n to=900n
 .meas tran body_ripple_1050_v pp  v(xcore.body)  from=950n to=1050n
 .meas tran body_ripple_v      pp  v(xcore.body)  from=1100n to=1200n

@@ -27,8 +27,8 @@ xrel    SAMPLE RELEASE BODY VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 * Ceiling reference
 * ------------------------------------------------------------------------------
-* A beta multiplier sets a PTAT current of 1.4 uA from the lvt pair XMA and
-* XMB (8 to 1 in current density) across RS. One mirror unit copies it into
+* A beta multiplier sets a PTAT current of 1.2 uA from the lvt pair XMA and
+* XMB (8 to 1 in current density) across RS. Two mirror units copy it into
 * CEILING, which sees RB to VSS and RA in series with the lvt diode XMD, so
 * CEILING is RB / (RA + RB) times (Vgs of XMD + PTAT drop across RA). The
 * PTAT term outweighs the falling Vgs, so CEILING rises by about 0.5 mV/K,
@@ -36,8 +36,8 @@ xrel    SAMPLE RELEASE BODY VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
 * the resistor corner moves it by a few mV only.
 
 * mirror on VDDD, lvt so that a 1.60 V supply leaves headroom for the cascode.
-* PGATE is the slow node of the loop. It carries three and a half units
-* rather than seven, and twice the current per unit, because a shorter L
+* PGATE is the slow node of the loop. It carries four and a half units
+* rather than seven, and 1.7 times the current per unit, because a shorter L
 * with the old current settled faster but doubled the mismatch. L 4 keeps
 * the units in strong inversion, where their offset costs least current.
 xpa     NGATE   PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4
@@ -46,7 +46,7 @@ xpb     PGATE   PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4
 +       ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * XMA sits in moderate inversion, and twice as wide as for 0.7 uA to keep
-* that density. L 0.5, since a longer one slowed the start-up at ss, 0 C.
+* about that density. L 0.5, since a longer one slowed the start-up at ss, 0 C.
 xma     NGATE   NGATE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
 +       ad=2.9 as=4.35 pd=21.16 ps=31.74
 
@@ -82,18 +82,21 @@ xmc1    CASBIAS CASBIAS CASMID  VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=1
 xmc2    CASMID  CASMID  VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=1
 +       ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* RS, five 10 um units (about 52 kohm)
+* RS, six 10 um units (about 63 kohm)
 xrs1    DEGEN     DS1       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrs2    DS1       DS2       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrs3    DS2       DS3       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrs4    DS3       DS4       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrs5    DS4       VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrs5    DS4       DS5       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrs6    DS5       VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 
-* output, one mirror unit
-xpo     CEILING PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4
-+       ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Output, two mirror units. With one unit and twice the resistance the
+* ceiling's source resistance doubled, and BODY took 300 ns to reach it
+* after the release at slow_hot.
+xpo     CEILING PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=4 nf=2
++       ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* RA, twenty-two units
+* RA, thirteen units
 xra1    CEILING   DA1       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xra2    DA1       DA2       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xra3    DA2       DA3       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
@@ -106,24 +109,15 @@ xra9    DA8       DA9       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xra10   DA9       DA10      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xra11   DA10      DA11      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xra12   DA11      DA12      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra13   DA12      DA13      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra14   DA13      DA14      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra15   DA14      DA15      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra16   DA15      DA16      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra17   DA16      DA17      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra18   DA17      DA18      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra19   DA18      DA19      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra20   DA19      DA20      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra21   DA20      DA21      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra22   DA21      DIODE     VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra13   DA12      DIODE     VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 
 * Wide, to bring Vgs below CEILING with a fraction of a uA in the diode.
-* One device rather than three, and L 0.25, keep DIODE's load near 0.1 pF,
+* One device rather than three, and L 0.25, keep DIODE's load near 0.15 pF,
 * because behind RA a larger one left a 50 ns tail at ss, 0 C.
-xmd1    DIODE   DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=31.5 l=0.25 nf=9
-+       ad=5.075 as=5.075 pd=37.9 ps=37.9
+xmd1    DIODE   DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=63 l=0.25 nf=9
++       ad=10.15 as=10.15 pd=72.9 ps=72.9
 
-* RB, twenty-six units
+* RB, sixteen units
 xrb1    CEILING   DB1       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrb2    DB1       DB2       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrb3    DB2       DB3       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
@@ -139,17 +133,7 @@ xrb12   DB11      DB12      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrb13   DB12      DB13      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrb14   DB13      DB14      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrb15   DB14      DB15      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb16   DB15      DB16      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb17   DB16      DB17      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb18   DB17      DB18      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb19   DB18      DB19      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb20   DB19      DB20      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb21   DB20      DB21      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb22   DB21      DB22      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb23   DB22      DB23      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb24   DB23      DB24      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb25   DB24      DB25      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb26   DB25      VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb16   DB15      VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 
 * start-up: KICK stays high, and pulls current out of PGATE into NGATE,
 * until the mirror's own current lifts CASBIAS, which turns the inverter
