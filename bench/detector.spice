@@ -62,16 +62,17 @@ xcoil    coilp coiln vdd                                             vco_coil
 * ------------------------------------------------------------------------------
 * Start-up noise
 * ------------------------------------------------------------------------------
-* Gaussian current held for 10 ps, sigma = sqrt(4 k T / Rp / (2 x 10 ps))
-* with Rp 700 ohm at 300 K, which is 1.09 uA.
-
-inoise   tankp   tankn  dc 0 trrandom(2 10p 0 1.09u 0)
+* The coil model's own seeded noise current (50 ps hold) starts the
+* oscillator. A second source held for 10 ps was dropped, because its
+* breakpoints doubled the run time and the body_ceiling_mismatch row runs
+* this bench eight times.
 
 * ------------------------------------------------------------------------------
 * Run and figures
 * ------------------------------------------------------------------------------
-* The loop time constant is taken from the body's distance to its final
-* value at the release (300.2 ns) and 59.8 ns later, as for a single pole.
+* The hold pole is taken by the ceiling bench. A fit here from BODY at the
+* release failed with a log of a negative ratio wherever BODY settles below
+* its value 60 ns after the release (fast_cold, and ff with res and cap high).
 * BODY's ripple is taken over three 100 ns windows, and its drift as the
 * change of its mean from 950 to 1050 ns to 1100 to 1200 ns. Most of the
 * ripple is feedthrough at twice the carrier, which the drift leaves out, so
@@ -84,8 +85,6 @@ inoise   tankp   tankn  dc 0 trrandom(2 10p 0 1.09u 0)
 .meas tran body_max_v        max v(xcore.body)   from=0 to=1200n
 .meas tran body_preset_v     find v(xcore.body)  at=300n
 .meas tran body_final_v      avg v(xcore.body)   from=1100n to=1200n
-.meas tran body_360_v        find v(xcore.body)  at=360n
-.meas tran body_tau_ns       param='59.8/ln((body_preset_v-body_final_v)/(body_360_v-body_final_v))'
 .meas tran body_700_v        find v(xcore.body)  at=700n
 .meas tran body_1000_v       find v(xcore.body)  at=1000n
 .meas tran body_1050_v       avg v(xcore.body)   from=950n to=1050n
