@@ -69,3 +69,41 @@ The window holds, but BODY's ceiling still follows VDD, rests on its
 ceiling at the slow corners whatever the swing, and leaves no margin at
 fast. The next attempt keeps the pair, footer and segment and replaces the
 ceiling by a threshold-referenced one (body_ceiling.rst).
+
+Attempt 2: threshold-referenced ceiling, drawn cells
+----------------------------------------------------
+
+Tried
+~~~~~
+
+* The pair, footer and segment of attempt 1, drawn, with the tank and the
+  buffer drawn too. The fixed MIM went back to 17.5 um, because the drawn
+  tank's extraction lowers the band by about 2 to 3 %.
+* The VDD divider replaced by the ceiling reference of vco_detector
+  (ceiling_reference.rst), 0.326 to 0.357 V over the five corners.
+* The island's junction capacitance and the SRC path's resistance added in
+  hebvco_core.
+
+Figures
+~~~~~~~
+
+The sign-off run of the whole configuration on commit 760b89e (the README's
+results table) gave the ranges below over all 16 settings, with the drawn
+cells extracted and the detector as a schematic.
+
+==========  ============  =============  ============  ===============
+Corner      Swing         Drain peak     BODY          Band
+            (V p-p)       (V)            (V)           (MHz)
+==========  ============  =============  ============  ===============
+typical     1.775..2.017  1.239..1.289   0.336..0.355  2240..2609
+slow        1.232..1.581  1.015..1.097   0.330..0.338  2211..2600
+fast        2.106..2.362  1.407..1.464   0.352..0.375  2275..2623
+slow_hot    1.033..1.400  0.968..1.054   0.358..0.362  2196..2595
+fast_cold   2.352..2.602  1.476..1.530   0.313..0.346  2275..2622
+==========  ============  =============  ============  ===============
+
+The swing row holds at every corner with 0.13 V p-p of margin at the low
+end (slow_hot, code 7 at VTUNE 0.1 V) and 0.20 V p-p at the top (fast_cold).
+BODY's settled value now stays 25 mV or more under 0.40 V, against 5 mV in
+attempt 1, and at slow_hot it sits 35 mV higher than the divider gave. No
+third attempt was needed.
