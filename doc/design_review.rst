@@ -179,8 +179,10 @@ configuration that the README's results table gives.
      - serious
      - The tap is fed from a current that VDDD does not set, and its level
        is a resistor ratio, so the resistor corner moves it by a few mV.
-     - row body_ceiling_mismatch (slow, VDDD 1.95 V, 8 samples); the
-       slow_passives_low crossing in doc/crossings.rst
+     - row body_ceiling_mismatch (slow, VDDD 1.95 V, 8 samples, at most
+       0.351 V in the final run); the crossings in doc/crossings.rst,
+       whose highest BODY is 0.392 V at ff, 70 C with res and cap high
+       (code 7, VTUNE 0.1 V)
    * - V2
      - A ceiling that falls with temperature takes body away from slow_hot,
        which sets the swing's low end.
