@@ -63,10 +63,10 @@ doc/%.png: $(GDS)/%.gds layout/render.py
 # Benches
 # ------------------------------------------------------------------------------
 
-wake: rtl
+wake: rtl layout
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --samples 0
 
-bench-%: rtl
+bench-%: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # ------------------------------------------------------------------------------
