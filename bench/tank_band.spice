@@ -74,7 +74,8 @@ let f_hi = vector(8)
 * ------------------------------------------------------------------------------
 * Resonance at each setting
 * ------------------------------------------------------------------------------
-* Resonance is taken where the differential impedance turns real.
+* Resonance is taken where the differential impedance turns real, and Rp is
+* its real part there.
 
 foreach code 0 1 2 3 4 5 6 7
   let bit2 = floor($code / 4)
@@ -94,9 +95,12 @@ foreach code 0 1 2 3 4 5 6 7
     ac lin 1401 1.8g 3.2g
     let zdiff = v(tankp) - v(tankn)
     let zim = imag(zdiff)
+    let zre = real(zdiff)
     meas ac fres when zim = 0 cross = 1
+    meas ac rpres find zre at = fres
     let fghz = fres / 1e9
     echo "f_c{$code}_{$tag}_ghz = $&fghz"
+    echo "rp_c{$code}_{$tag}_ohm = $&rpres"
     if $end = 0
       let f_lo[$code] = fghz
     else
@@ -107,7 +111,7 @@ foreach code 0 1 2 3 4 5 6 7
 end
 
 * ------------------------------------------------------------------------------
-* Coverage
+* Coverage and overlap
 * ------------------------------------------------------------------------------
 * 2.38 to 2.50 GHz is sampled every 0.5 MHz and a sample counts as reached
 * when it lies between the two VTUNE ends of some code.
@@ -131,6 +135,19 @@ while fprobe < 2.5002
   let fprobe = fprobe + 0.0005
 end
 echo "uncovered_mhz = $&uncovered"
+
+let overlap_min = 1000
+let k = 0
+while k < 7
+  let span_a = f_hi[k] - f_lo[k]
+  let span_b = f_hi[k + 1] - f_lo[k + 1]
+  let shared = 100 * (f_hi[k + 1] - f_lo[k]) / min(span_a, span_b)
+  if shared lt overlap_min
+    let overlap_min = shared
+  end
+  let k = k + 1
+end
+echo "overlap_pct = $&overlap_min"
 .endc
 
 .end

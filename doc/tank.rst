@@ -106,8 +106,12 @@ The ports of the two cells are listed below in their subcircuit order.
 3 Band and loss
 ===============
 
-The tank testbench (bench/tank.spice) runs an AC analysis of the coil, the
-tank and the buffer with a differential current probe. The resonance is
+The figures in this section, and in sections 4 and 5, are those of the first
+circuit's tank testbench, which ran an AC analysis of the coil, the tank and
+the buffer with a differential current probe. That testbench has been
+replaced by bench/tank_band.spice, the drawn tank's own band bench (with
+fixed capacitors for the rest of the core, Rp and overlap included), and by
+bench/buffer_drive.spice for the buffer. The resonance is
 taken where the differential impedance turns real, and Rp is its real part
 there. The pair, detector and core wiring are fixed capacitors in that
 bench. The pair's 50 fF per side was measured on vco_pair (two 20 um

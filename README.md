@@ -117,7 +117,7 @@ which installs what it uses first.
 |---|---|
 | `make test` | build, sequencer testbench, measurement tests, `signoff run` on each configuration |
 | `make wake` | the main job: the wake-up bench at typical, with its figures |
-| `make bench-NAME CORNER=slow` | one bench at one corner (wake, tune, junction, powerdown, noise, detector, bracket, tank, ceiling) |
+| `make bench-NAME CORNER=slow` | one bench at one corner (wake, tune, junction, powerdown, noise, detector, bracket, ceiling) |
 | `make rtl` | the Icarus image and the gate netlist of the sequencer |
 | `make layout` | the drawn cells, build/gds/CELL.gds, from layout/hebvco_core.py |
 | `make pictures` | the PNG of each drawn cell in doc/ |
