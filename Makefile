@@ -14,10 +14,11 @@ SEQUENCER_RTL := rtl/hebvco_sequencer.sv
 # drawn cells, one GDS each
 GDS          := build/gds
 LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias
+EXTRACTED    := build/extracted/merged
 
-.PHONY: all rtl sequencer-tb layout pictures wake bench-% unit test crossings plots clean
+.PHONY: all rtl sequencer-tb layout extracted pictures wake bench-% unit test crossings plots clean
 
-all: rtl layout
+all: rtl extracted
 
 # ------------------------------------------------------------------------------
 # Sequencer
@@ -54,6 +55,16 @@ layout: $(LAYOUT_CELLS:%=$(GDS)/%.gds)
 $(GDS)/%.gds: layout/hebvco_core.py
 	$(PYTHON_EXE) layout/hebvco_core.py $(GDS) $*
 
+# The benches simulate Magic's extraction with each device's fingers folded
+# back into one device. Each cell's own configuration names no extracted
+# netlist, so signoff extract writes Magic's there.
+
+extracted: $(LAYOUT_CELLS:%=$(EXTRACTED)/%.spice)
+
+$(EXTRACTED)/%.spice: $(GDS)/%.gds signoff/%.toml circuit/%.spice scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
 pictures: $(LAYOUT_CELLS:%=doc/%.png)
 
 doc/%.png: $(GDS)/%.gds layout/render.py
@@ -63,10 +74,10 @@ doc/%.png: $(GDS)/%.gds layout/render.py
 # Benches
 # ------------------------------------------------------------------------------
 
-wake: rtl layout
+wake: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) wake --corner $(CORNER) --samples 0
 
-bench-%: rtl layout
+bench-%: rtl extracted
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # ------------------------------------------------------------------------------
@@ -76,7 +87,7 @@ bench-%: rtl layout
 unit: sequencer-tb
 	$(PYTHON) -m pytest -q tests
 
-test: rtl layout unit
+test: rtl extracted unit
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -87,7 +98,7 @@ test: rtl layout unit
 # ------------------------------------------------------------------------------
 # Outside sign-off. Writes doc/crossings.rst, misses included.
 
-crossings: rtl layout
+crossings: rtl extracted
 	$(PYTHON) scripts/crossings.py --jobs 4 --out doc/crossings.rst
 
 # ------------------------------------------------------------------------------

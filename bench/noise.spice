@@ -134,17 +134,14 @@ let f_to = f_open + 2e6
 * ------------------------------------------------------------------------------
 * Noise at the tank
 * ------------------------------------------------------------------------------
-* Summary points make ngspice keep each device's contribution. The four
-* pair devices are the active noise. Footer noise is common mode and is
+* Summary points make ngspice keep each device's contribution. The pair's
+* devices are the active noise, picked out by measure.leeson, because the
+* extraction names them by finger. Footer noise is common mode and is
 * shunted by the SRC capacitors.
 
 noise v(tankp2, tankn2) iprobe lin 5 $&f_from $&f_to 1
 setplot noise1
-wrdata noise_density.dat inoise_spectrum onoise_spectrum
-+ 'onoise.m.xpairp2.xm1.msky130_fd_pr__nfet_01v8_lvt'
-+ 'onoise.m.xpairp2.xm2.msky130_fd_pr__nfet_01v8_lvt'
-+ 'onoise.m.xpairn2.xm1.msky130_fd_pr__nfet_01v8_lvt'
-+ 'onoise.m.xpairn2.xm2.msky130_fd_pr__nfet_01v8_lvt'
+wrdata noise_density.dat all
 
 * ------------------------------------------------------------------------------
 * Settled carrier

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -20,6 +21,10 @@ TANK_FILE    = "noise_tank.dat"
 DENSITY_FILE = "noise_density.dat"
 CARRIER_FILE = "noise_carrier.dat"
 TEMP_FILE    = "noise_temp.txt"
+
+# The open-loop pair's transistors, whatever the netlist names them; the
+# per-source parts (thermal, flicker) of each are left out.
+ACTIVE = re.compile(r"^onoise\.m\.xpair[pn]2\.[^.]+\.msky130_fd_pr__nfet_01v8_lvt$")
 
 
 # ------------------------------------------------------------------------------
@@ -86,9 +91,9 @@ def active_density(header, table, f0):
     for name in ("inoise_spectrum", "onoise_spectrum"):
         if name not in header:
             raise MeasureError(f"{DENSITY_FILE}: missing column {name}")
-    devices = [k for k, name in enumerate(header) if name.startswith("onoise.")]
+    devices = [k for k, name in enumerate(header) if ACTIVE.match(name)]
     if not devices:
-        raise MeasureError(f"{DENSITY_FILE}: no device contributions")
+        raise MeasureError(f"{DENSITY_FILE}: no contribution of the open-loop pair's devices")
 
     frequency = table[:, 0]
     if not frequency[0] <= f0 <= frequency[-1]:

@@ -20,7 +20,14 @@ CELSIUS   = 27.0
 
 DEVICES = [
     "onoise.m.xpairp2.xm1.msky130_fd_pr__nfet_01v8_lvt",
-    "onoise.m.xpairn2.xm2.msky130_fd_pr__nfet_01v8_lvt",
+    "onoise.m.xpairn2.x0.msky130_fd_pr__nfet_01v8_lvt",
+]
+
+# contributions that are not the pair's active noise
+OTHERS = [
+    "onoise.m.xtank2.x4.msky130_fd_pr__nfet_01v8",
+    "onoise.m.xpairp2.xm1.msky130_fd_pr__nfet_01v8_lvt.id",
+    "onoise.m.xbiasp2.x1.msky130_fd_pr__nfet_01v8",
 ]
 
 
@@ -56,6 +63,8 @@ def bench_folder(folder, active=ACTIVE, amplitude=AMPLITUDE, carrier=F0):
                "onoise_spectrum": total_in * gain}
     for name in DEVICES:
         columns[name] = np.sqrt(active / 2) * gain
+    for name in OTHERS:
+        columns[name] = np.sqrt(active) * gain
     write_table(folder / "noise_density.dat", columns)
 
     time = np.arange(0, 60e-9, 2e-12)
@@ -151,7 +160,7 @@ def test_density_without_devices_fails(tmp_path):
     table = np.loadtxt(path, skiprows=1)
     write_table(path, {"frequency": table[:, 0], "inoise_spectrum": table[:, 1],
                        "onoise_spectrum": table[:, 2]})
-    with pytest.raises(MeasureError, match="no device"):
+    with pytest.raises(MeasureError, match="no contribution"):
         estimate(str(tmp_path))
 
 
