@@ -26,6 +26,9 @@ def number(entry, key):
 
 
 def apply(netlist, wiring):
+    unknown = set(wiring) - {"split", "resistor", "capacitor"}
+    if unknown:
+        raise WiringError("unknown wiring entries: %s" % ", ".join(sorted(unknown)))
     lines = netlist.splitlines()
     ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(ends) != 1:
@@ -60,12 +63,14 @@ def apply(netlist, wiring):
             raise WiringError("split %s: no %s has a terminal on %s" % (split.get("name"), model, net))
         added.append("R%s %s %s %.6g" % (split["name"], node, net, ohms))
 
-    for capacitor in wiring.get("capacitor", []):
-        ends_of = capacitor.get("nets")
-        if not (isinstance(ends_of, list) and len(ends_of) == 2 and all(n in nets for n in ends_of)):
-            raise WiringError("capacitor %s needs two nets of the netlist" % capacitor.get("name"))
-        added.append("C%s %s %s %.6g" % (capacitor["name"], ends_of[0], ends_of[1],
-                                          number(capacitor, "farads")))
+    for kind, prefix, unit in (("resistor", "R", "ohms"), ("capacitor", "C", "farads")):
+        for element in wiring.get(kind, []):
+            ends_of = element.get("nets")
+            if not (isinstance(ends_of, list) and len(ends_of) == 2
+                    and all(net in nets for net in ends_of)):
+                raise WiringError("%s %s needs two nets of the netlist" % (kind, element.get("name")))
+            added.append("%s%s %s %s %.6g" % (prefix, element["name"], ends_of[0], ends_of[1],
+                                               number(element, unit)))
 
     if not added:
         raise WiringError("the wiring file adds nothing")
@@ -73,12 +78,16 @@ def apply(netlist, wiring):
 
 
 def main(argv):
-    if len(argv) != 4:
-        sys.exit("usage: lumped_wiring.py NETLIST.spice WIRING.toml OUT.spice")
-    with open(argv[2], "rb") as handle:
-        wiring = tomllib.load(handle)
+    if len(argv) < 4:
+        sys.exit("usage: lumped_wiring.py NETLIST.spice WIRING.toml [WIRING.toml ...] OUT.spice")
+    wiring = {}
+    for path in argv[2:-1]:
+        with open(path, "rb") as handle:
+            for kind, entries in tomllib.load(handle).items():
+                wiring.setdefault(kind, []).extend(entries)
     text = apply(Path(argv[1]).read_text(), wiring)
-    Path(argv[3]).write_text("* Wiring added by scripts/lumped_wiring.py from %s\n" % argv[2] + text)
+    Path(argv[-1]).write_text("* Wiring added by scripts/lumped_wiring.py from %s\n"
+                              % " ".join(argv[2:-1]) + text)
 
 
 if __name__ == "__main__":

@@ -46,6 +46,12 @@ def test_capacitor_is_added_inside_the_subcircuit():
     assert text.index("Cisland") < text.index(".ends")
 
 
+def test_resistor_across_the_tank():
+    text = apply(NETLIST, {"resistor": [{"name": "tank_loss", "nets": ["TANKP", "TANKN"],
+                                         "ohms": 2200}]})
+    assert instance(text, "Rtank_loss")[1:] == ["TANKP", "TANKN", "2200"]
+
+
 def test_unknown_net_fails():
     with pytest.raises(WiringError, match="not in the netlist"):
         apply(NETLIST, {"split": [dict(SPLIT, net="SRCX")]})
@@ -66,3 +72,8 @@ def test_negative_or_missing_value_fails():
 def test_empty_wiring_fails():
     with pytest.raises(WiringError):
         apply(NETLIST, {})
+
+
+def test_misspelt_kind_fails():
+    with pytest.raises(WiringError, match="unknown"):
+        apply(NETLIST, {"resistors": [{"name": "x", "nets": ["TANKP", "TANKN"], "ohms": 1}]})
