@@ -14,7 +14,8 @@ SEQUENCER_RTL := rtl/hebvco_sequencer.sv
 # drawn cells, one GDS each
 GDS          := build/gds
 LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias
-EXTRACTED    := build/extracted/merged
+MERGED       := build/extracted/merged
+EXTRACTED    := build/extracted/wired
 
 .PHONY: all rtl sequencer-tb layout extracted pictures wake bench-% unit test crossings plots clean
 
@@ -56,14 +57,22 @@ $(GDS)/%.gds: layout/hebvco_core.py
 	$(PYTHON_EXE) layout/hebvco_core.py $(GDS) $*
 
 # The benches simulate Magic's extraction with each device's fingers folded
-# back into one device. Each cell's own configuration names no extracted
-# netlist, so signoff extract writes Magic's there.
+# back into one device, plus the wiring that a capacitance-only extraction
+# leaves out, computed from the drawn layout (layout/*.wiring.toml). Each
+# cell's own configuration names no extracted netlist, so signoff extract
+# writes Magic's there.
+
+WIRING_vco_tank := layout/vco_tank.wiring.toml
 
 extracted: $(LAYOUT_CELLS:%=$(EXTRACTED)/%.spice)
 
-$(EXTRACTED)/%.spice: $(GDS)/%.gds signoff/%.toml circuit/%.spice scripts/merge_fingers.py
+$(MERGED)/%.spice: $(GDS)/%.gds signoff/%.toml circuit/%.spice scripts/merge_fingers.py
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
+$(EXTRACTED)/%.spice: $(MERGED)/%.spice scripts/lumped_wiring.py $(wildcard layout/*.wiring.toml)
+	mkdir -p $(EXTRACTED)
+	$(if $(WIRING_$*),$(PYTHON) scripts/lumped_wiring.py $< $(WIRING_$*) $@,cp $< $@)
 
 pictures: $(LAYOUT_CELLS:%=doc/%.png)
 

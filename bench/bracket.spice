@@ -3,7 +3,7 @@ bracket: pair swing against a forced body voltage
 * bracket.spice    Swing, current and drain peak at forced BODY
 * ==============================================================================
 
-.include circuit/vco_coil.spice
+.include circuit/vco_feed.spice
 
 * ------------------------------------------------------------------------------
 * Band setting and body steps
@@ -84,9 +84,7 @@ cload_n  outn    0      20f
 * Coil
 * ------------------------------------------------------------------------------
 
-rroute_p tankp   coilp  0.25
-rroute_n tankn   coiln  0.25
-xcoil    coilp coiln vddc                                vco_coil
+xfeed    tankp tankn vddc                                vco_feed
 
 * ------------------------------------------------------------------------------
 * Start-up noise

@@ -3,7 +3,7 @@ detector: body preset, release and settling of the body loop
 * detector.spice    Body preset, release and loop settling
 * ==============================================================================
 
-.include circuit/vco_coil.spice
+.include circuit/vco_feed.spice
 .include circuit/hebvco_core.spice
 
 * ------------------------------------------------------------------------------
@@ -55,9 +55,7 @@ xcore    tankp tankn vtune b2 b1 b0 on preset outp outn vdd vddd 0   hebvco_core
 cload_p  outp    0      20f
 cload_n  outn    0      20f
 
-rroute_p tankp   coilp  0.25
-rroute_n tankn   coiln  0.25
-xcoil    coilp coiln vdd                                             vco_coil
+xfeed    tankp tankn vdd                                             vco_feed
 
 * ------------------------------------------------------------------------------
 * Start-up noise

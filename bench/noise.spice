@@ -9,7 +9,7 @@ hebvco phase-noise estimate inputs from .noise, AC and the settled carrier
 * AC and the pair's noise current density at the tank from .noise, at the
 * same bias. measure.leeson combines them.
 
-.include circuit/vco_coil.spice
+.include circuit/vco_feed.spice
 
 * KLU gives wrong .noise results, so the sparse solver is forced here.
 .options sparse
@@ -68,9 +68,7 @@ xbuffer     tankp tankn outp outn on vdd vddd 0             vco_buffer
 Coutp       outp        0           20f
 Coutn       outn        0           20f
 
-Rroute_p    tankp       coilp       0.25
-Rroute_n    tankn       coiln       0.25
-xcoil       coilp coiln vdd                                 vco_coil
+xfeed       tankp tankn vdd                                 vco_feed
 
 * wiring as in the core, and the detector's input estimate
 Cwire_p     tankp       0           15f
@@ -102,9 +100,7 @@ xbuffer2    tankp2 tankn2 outp2 outn2 on vdd2 vddd 0        vco_buffer
 Coutp2      outp2       0           20f
 Coutn2      outn2       0           20f
 
-Rroute_p2   tankp2      coilp2      0.25
-Rroute_n2   tankn2      coiln2      0.25
-xcoil2      coilp2 coiln2 vdd2                              vco_coil
+xfeed2      tankp2 tankn2 vdd2                              vco_feed
 
 Cwire_p2    tankp2      0           15f
 Cwire_n2    tankn2      0           15f

@@ -5,7 +5,7 @@
 * co-simulated one (circuit/hebvco_sequencer_cosim.spice) or the synthesised
 * kit cells (build/rtl/hebvco_sequencer_gates.spice); both have the same ports.
 
-.include circuit/vco_coil.spice
+.include circuit/vco_feed.spice
 .include circuit/hebvco_core.spice
 
 .subckt hebvco VDD VDDD VSS VTUNE B2 B1 B0 EN REF OUTP OUTN READY  coil_noise_step=50p
@@ -13,14 +13,6 @@
 xcore       TANKP TANKN VTUNE B2 B1 B0 ON PRESET OUTP OUTN VDD VDDD VSS   hebvco_core
 xsequencer  REF EN ON PRESET READY VDDD VSS                              hebvco_sequencer
 
-* ------------------------------------------------------------------------------
-* Coil and its feed
-* ------------------------------------------------------------------------------
-* Estimated resistance of the routes from the core edge to the coil
-* terminals: 75 um of stacked met4 and met5, 6 um wide, each side.
-
-Rroute_p    TANKP    COILP    0.25
-Rroute_n    TANKN    COILN    0.25
-xcoil       COILP COILN VDD                                               vco_coil  noise_step={coil_noise_step}
+xfeed       TANKP TANKN VDD                                               vco_feed  noise_step={coil_noise_step}
 
 .ends hebvco
