@@ -16,9 +16,9 @@
 * pole stays above 30 ns at the largest swing of the fast corner.
 
 xm3     TANKP TANKN SAMPLE VSS  sky130_fd_pr__nfet_01v8  w=0.5 l=2
-+       ad=0.145 as=0.145 pd=1.58 ps=1.58
++       ad=0.145 as=0.0725 pd=1.58 ps=0.79
 xm4     TANKN TANKP SAMPLE VSS  sky130_fd_pr__nfet_01v8  w=0.5 l=2
-+       ad=0.145 as=0.145 pd=1.58 ps=1.58
++       ad=0.145 as=0.0725 pd=1.58 ps=0.79
 
 * series switch
 xrel    SAMPLE RELEASE BODY VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
@@ -199,20 +199,5 @@ xnorna  RELEASE ONB VSS VSS      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
 +       ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnornb  RELEASE PRESET VSS VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
 +       ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* ------------------------------------------------------------------------------
-* Estimated wiring capacitance
-* ------------------------------------------------------------------------------
-
-Cwire_sample   SAMPLE   VSS  3f
-Cwire_pgate    PGATE    VSS  3f
-Cwire_ngate    NGATE    VSS  3f
-Cwire_ceiling  CEILING  VSS  3f
-Cwire_diode    DIODE    VSS  2f
-Cwire_casbias  CASBIAS  VSS  1f
-Cwire_kick     KICK     VSS  1f
-Cwire_release  RELEASE  VSS  4f
-Cwire_onb      ONB      VSS  3f
-Cwire_normid   NORMID   VSS  1f
 
 .ends vco_detector

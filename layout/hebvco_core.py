@@ -1003,11 +1003,455 @@ def draw_bias(layout):
 
 
 # ==============================================================================
+# vco_detector
+# ==============================================================================
+# Rows from the bottom: the resistor array between its two join channels,
+# the beta multiplier row, channel 1, the small nfet row, channel 2 and the
+# pfet row on VDDD. Channels carry met2 tracks, and nets that join two
+# channels rise in met3. The hold capacitor sits over the right part of the
+# upper rows, so nothing under it uses met3.
+
+DET_PITCH    = 1.2       # resistor columns
+DET_RES_LEN  = 10.0
+DET_TRACK    = 0.6       # channel track pitch
+DET_EDGE     = 0.45      # channel edge to the outer track centre
+DET_GAP      = 0.85      # diff to diff of neighbouring devices
+DET_HOLD     = 25.5      # xc1 side
+
+
+
+def det_ratio_order(a_units=13, b_units=16):
+    """RA (A) and RB (B) units mirror-symmetric about a centre A, each half
+    with its A units spread evenly."""
+    side = (a_units + b_units - 1) // 2
+    a_side = (a_units - 1) // 2
+    inner = "".join("A" if (i + 1) * a_side // side > i * a_side // side else "B"
+                    for i in range(side))
+    return inner[::-1] + "A" + inner
+
+
+class Channel:
+    """met2 tracks between two rows, packed by the constrained left edge."""
+
+    def __init__(self):
+        self.pins = []
+
+    def add(self, net, x, side, y=None, layer="met1"):
+        self.pins.append({"net": net, "x": snap(x), "side": side, "y": y, "layer": layer})
+
+    def plan(self):
+        nets = {}
+        for pin in self.pins:
+            nets.setdefault(pin["net"], []).append(pin)
+        span = {net: (min(p["x"] for p in pins) - 0.35, max(p["x"] for p in pins) + 0.35)
+                for net, pins in nets.items()}
+
+        # a pin from below must reach its track under any nearby pin from above
+        below = {net: set() for net in nets}
+        for low in self.pins:
+            for high in self.pins:
+                if (low["side"] == "below" and high["side"] == "above"
+                        and low["layer"] == high["layer"] and low["net"] != high["net"]
+                        and abs(low["x"] - high["x"]) < 0.6):
+                    below[high["net"]].add(low["net"])
+
+        self.track = {}
+        remaining = set(nets)
+        level = 0
+        while remaining:
+            end = -1e9
+            placed = []
+            for net in sorted(remaining, key=lambda n: span[n][0]):
+                if span[net][0] > end + 0.3 and below[net] <= set(self.track):
+                    placed.append(net)
+                    end = span[net][1]
+            if not placed:
+                raise RuntimeError("channel constraint cycle: %s" % sorted(remaining))
+            for net in placed:
+                self.track[net] = level
+            remaining -= set(placed)
+            level += 1
+        self.levels = level
+        self.span = span
+        return self.height()
+
+    def height(self):
+        return 2 * DET_EDGE + (self.levels - 1) * DET_TRACK
+
+    def draw(self, d, y_low):
+        self.y_low = y_low
+        for net, level in self.track.items():
+            y = self.y(net)
+            d.box("met2", self.span[net][0], y - 0.15, self.span[net][1], y + 0.15)
+        # pads of one net closer than the met2 spacing are bridged
+        pads = {}
+        for pin in self.pins:
+            if pin["side"] != "edge" or pin["layer"] == "met4":
+                half = 0.16 if pin["layer"] == "met1" else 0.25
+                pads.setdefault(pin["net"], []).append((pin["x"], half))
+        for net, row in pads.items():
+            row.sort()
+            y = self.y(net)
+            for (xa, ha), (xb, hb) in zip(row, row[1:]):
+                if xb - hb - (xa + ha) < 0.3:
+                    h = min(ha, hb)
+                    d.box("met2", xa, y - h, xb, y + h)
+
+        for pin in self.pins:
+            x, y = pin["x"], self.y(pin["net"])
+            layer = pin["layer"]
+            if pin["side"] == "edge" and layer != "met4":
+                continue
+            if pin["y"] is not None:
+                half = 0.13 if layer == "met1" else 0.25
+                d.box(layer, x - half, pin["y"], x + half, y)
+            if layer == "met1":
+                d.stack(x, y, "met1", "met2")
+            elif layer == "met3":
+                d.stack(x, y, "met2", "met3")
+            elif layer == "met4":
+                d.stack(x, y, "met2", "met4")
+
+    def y(self, net):
+        return snap(self.y_low + DET_EDGE + self.track[net] * DET_TRACK)
+
+    def top(self):
+        return self.y_low + self.height()
+
+
+def det_place(specs, x_start):
+    """x of each device in a row, left to right, with its pins' x."""
+    placed = []
+    x = x_start
+    for spec in specs:
+        if spec == "gap":
+            x += 0.6
+            continue
+        name, kind, width, length, fingers, nets = spec
+        x0 = snap(x + 0.6)
+        pitch = STRIPE + length
+        x1 = x0 + fingers * pitch + STRIPE
+        stripes = [x0 + i * pitch + STRIPE / 2 for i in range(fingers + 1)]
+        if kind == "sampler":
+            gates = [x0 + STRIPE + i * pitch + length / 2 for i in range(fingers)]
+        else:
+            gates = [x0 - 0.4]
+        placed.append({"name": name, "kind": kind, "w": width, "l": length, "nf": fingers,
+                       "nets": nets, "x0": x0, "x1": x1, "stripes": stripes, "gates": gates})
+        x = x1 + DET_GAP - 0.6
+    return placed
+
+
+def det_pins(device):
+    """(net, x, role) of every terminal."""
+    nets = device["nets"]
+    pins = []
+    for i, sx in enumerate(device["stripes"]):
+        pins.append((nets[i] if isinstance(nets, tuple) else nets["s" if i % 2 == 0 else "d"],
+                     sx, "stripe"))
+    for i, gx in enumerate(device["gates"]):
+        gate = nets["g"] if isinstance(nets, dict) else nets[len(device["stripes"]) + i]
+        pins.append((gate, gx, "gate"))
+    return pins
+
+
+def det_draw(d, device, y_edge, face, channel, rail_net, rail_y):
+    """Draws one device with its diff edge on the channel side at y_edge.
+
+    face "up" puts the gate bar above the diff and sends every pin up to the
+    channel, "down" the reverse. Stripes on rail_net run to rail_y instead."""
+    finger = device["w"] / device["nf"]
+    y0 = y_edge - finger if face == "up" else y_edge
+    x0, length = device["x0"], device["l"]
+    kind = device["kind"]
+    if kind == "sampler":
+        bar_y = (y0 + finger + BAR_GAP, y0 + finger + BAR_GAP + GATE_BAR)
+        x1 = device["x1"]
+        d.box("diff", x0, y0, x1, y0 + finger)
+        d.box("nsdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y0 + finger + IMPLANT)
+        for gx in device["gates"]:
+            a, b = gx - length / 2, gx + length / 2
+            d.box("poly", a, y0 - 0.13, b, bar_y[1])
+            d.box("npc", gx - 0.3, bar_y[0] - 0.1, gx + 0.3, bar_y[1] + 0.1)
+            d.box("licon", gx - 0.085, bar_y[0] + 0.09, gx + 0.085, bar_y[0] + 0.26)
+            d.box("li", gx - 0.2, bar_y[0], gx + 0.2, bar_y[1])
+        for sx in device["stripes"]:
+            d.cuts("licon", sx - 0.085, y0, sx + 0.085, y0 + finger, 0.06)
+            d.box("li", sx - 0.085, y0 - 0.05, sx + 0.085, y0 + finger + 0.05)
+            d.cuts("mcon", sx - 0.085, y0 + 0.02, sx + 0.085, y0 + finger - 0.02)
+            d.box("met1", sx - 0.13, y0 - 0.1, sx + 0.13, y0 + finger + 0.1)
+    else:
+        mos = d.mos(x0, y0, kind, finger, length, device["nf"],
+                    bar="top" if face == "up" else "bottom")
+        bar = mos["bar"]
+        bar_y = (bar[1], bar[3])
+        gx = device["gates"][0]
+        d.box("poly", gx - 0.2, bar_y[0], bar[0], bar_y[1])
+        d.box("li", gx - 0.2, bar_y[0], bar[0], bar_y[1])
+        d.box("npc", gx - 0.3, bar_y[0] - 0.1, bar[0], bar_y[1] + 0.1)
+        d.box("licon", gx - 0.085, bar_y[0] + 0.09, gx + 0.085, bar_y[0] + 0.26)
+        if kind == "pfet_01v8_lvt":
+            d.box("lvtn", x0 - LVTN_ENC, y0 - LVTN_ENC - 0.7,
+                  device["x1"] + LVTN_ENC, y0 + finger + LVTN_ENC + 0.7)
+
+    middle = (bar_y[0] + bar_y[1]) / 2
+    for net, x, role in det_pins(device):
+        if role == "gate":
+            d.box("mcon", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
+            d.box("met1", x - 0.15, middle - 0.16, x + 0.15, middle + 0.16)
+            channel.add(net, x, "below" if face == "up" else "above", middle)
+        elif net == rail_net:
+            start = y0 if face == "up" else y0 + finger
+            d.box("met1", x - 0.13, start, x + 0.13, rail_y)
+        else:
+            channel.add(net, x, "below" if face == "up" else "above", y_edge)
+    return y0, y0 + finger
+
+
+def det_rail(d, x1, x2, y, kind="p"):
+    d.tap(x1, y, x2, y + RING_WIDTH, kind)
+    d.box("met1", x1, y, x2, y + RING_WIDTH)
+    d.cuts("mcon", x1, y, x2, y + RING_WIDTH, 0.12)
+    return (y, y + RING_WIDTH)
+
+
+def nfet(name, width, length, d, g, s, fingers=1, lvt=False):
+    return (name, "nfet_01v8_lvt" if lvt else "nfet_01v8", width, length, fingers,
+            {"d": d, "g": g, "s": s})
+
+
+def pfet(name, width, length, d, g, s, fingers=1, lvt=False):
+    return (name, "pfet_01v8_lvt" if lvt else "pfet_01v8", width, length, fingers,
+            {"d": d, "g": g, "s": s})
+
+
+# beta multiplier: eight XMB units either side of XMA, one gate row
+DET_BETA = [nfet("xmb%d" % i, 20, 0.5, "BDRAIN", "NGATE", "DEGEN", 4, True) for i in (1, 2, 3, 4)]
+DET_BETA += [nfet("xma", 20, 0.5, "NGATE", "NGATE", "VSS", 4, True)]
+DET_BETA += [nfet("xmb%d" % i, 20, 0.5, "BDRAIN", "NGATE", "DEGEN", 4, True) for i in (5, 6, 7, 8)]
+DET_ROW1 = DET_BETA + ["gap", nfet("xmd1", 63, 0.25, "DIODE", "DIODE", "VSS", 9, True)]
+
+DET_ROWM = [
+    nfet("xcas", 5, 0.5, "PGATE", "CASBIAS", "BDRAIN", 2, True),
+    nfet("xmc1", 1.5, 1, "CASBIAS", "CASBIAS", "CASMID", 1, True),
+    nfet("xmc2", 1.5, 1, "CASMID", "CASMID", "VSS", 1, True),
+    "gap",
+    nfet("xksense", 1, 1, "KICK", "CASBIAS", "VSS"),
+    nfet("xkick", 0.42, 0.5, "PGATE", "KICK", "NGATE"),
+    nfet("xkoff", 0.42, 0.15, "KICK", "ONB", "VSS"),
+    nfet("xnoff", 0.42, 0.15, "NGATE", "ONB", "VSS"),
+    nfet("xcoff", 0.42, 0.15, "CASBIAS", "ONB", "VSS"),
+    nfet("xonbn", 0.42, 0.15, "ONB", "ON", "VSS"),
+    nfet("xnorna", 0.42, 0.15, "RELEASE", "ONB", "VSS"),
+    nfet("xnornb", 0.42, 0.15, "RELEASE", "PRESET", "VSS"),
+    nfet("xdis", 0.42, 0.15, "BODY", "ONB", "VSS"),
+    nfet("xpre", 1, 0.15, "VPRE", "PRESET", "BODY"),
+    nfet("xceilsw", 0.42, 0.15, "CEILING", "RELEASE", "BODY"),
+    nfet("xrel", 0.42, 0.15, "SAMPLE", "RELEASE", "BODY"),
+    # M3 and M4 share the SAMPLE stripe, mirrored about it
+    ("xm3_xm4", "sampler", 1.0, 2.0, 2, ("TANKP", "SAMPLE", "TANKN", "TANKN", "TANKP")),
+]
+
+DET_ROWP = [
+    pfet("xpa", 1, 4, "NGATE", "PGATE", "VDDD", 1, True),
+    pfet("xpb", 1, 4, "PGATE", "PGATE", "VDDD", 1, True),
+    pfet("xpo", 2, 4, "CEILING", "PGATE", "VDDD", 2, True),
+    pfet("xpc", 0.5, 4, "CASBIAS", "PGATE", "VDDD", 1, True),
+    "gap",
+    pfet("xkup", 0.42, 8, "KICK", "CASBIAS", "ON"),
+    pfet("xpoff", 0.42, 0.15, "PGATE", "ON", "VDDD"),
+    pfet("xonbp", 0.84, 0.15, "ONB", "ON", "VDDD"),
+    pfet("xnorpa", 1.68, 0.15, "NORMID", "ONB", "VDDD"),
+    pfet("xnorpb", 1.68, 0.15, "RELEASE", "PRESET", "NORMID"),
+]
+
+
+def det_resistor_nets(order):
+    """Top and bottom net of each column of the resistor array."""
+    counts = {"S": 6, "A": 13, "B": 16}
+    ends = {"S": ("DEGEN", "VSS"), "A": ("CEILING", "DIODE"), "B": ("CEILING", "VSS")}
+    seen = {"S": 0, "A": 0, "B": 0}
+    columns = []
+    for kind in order:
+        if kind == "D":
+            columns.append(("VSS", "VSS"))
+            continue
+        seen[kind] += 1
+        k = seen[kind]
+        node = lambda i: (ends[kind][0] if i == 0 else ends[kind][1] if i == counts[kind]
+                          else "D%s%d" % (kind, i))
+        if k % 2:
+            columns.append((node(k - 1), node(k)))
+        else:
+            columns.append((node(k), node(k - 1)))
+    return columns
+
+
+def draw_detector(layout):
+    d = Drawing(layout, "vco_detector")
+    order = "DSSSSSSD" + det_ratio_order() + "D"
+    columns = det_resistor_nets(order)
+    x_res = 1.6
+    xs = [x_res + i * DET_PITCH for i in range(len(order))]
+    right = xs[-1] + 1.4
+    hold_x = snap(right - DET_HOLD - 2 * CAPM_M3)
+
+    # ------------------------------------------------------------------
+    # Channels
+    # ------------------------------------------------------------------
+    # low and mid lie below and above the resistor array, one and two above
+    # the beta row and the small nfets. The met3 risers run over the RS end
+    # of the array.
+    low, mid, one, two = Channel(), Channel(), Channel(), Channel()
+    row1 = det_place(DET_ROW1, 0.6)
+    rowm = det_place(DET_ROWM, 0.6)
+    # the pfet row starts 0.2 um right of the nfets, because at 0.6 the
+    # pins of the two rows tie channel two's tracks in a cycle
+    rowp = det_place(DET_ROWP, 0.8)
+    risers = {"DIODE": (low, one), "DEGEN": (mid, one), "CEILING": (mid, two),
+              "NGATE": (one, two), "BDRAIN": (one, two)}
+    riser_x = {net: x_res + 0.6 + i * DET_PITCH for i, net in enumerate(risers)}
+    for net, pair in risers.items():
+        for channel in pair:
+            channel.add(net, riser_x[net], "riser", layer="met3")
+    for channel, devices, side in ((one, row1, "below"), (two, rowm, "below"),
+                                   (two, rowp, "above")):
+        for device in devices:
+            for net, x, role in det_pins(device):
+                if net not in ("VSS", "VDDD"):
+                    channel.add(net, x, side)
+    for x, (top, bottom) in zip(xs, columns):
+        mid.add(top, x, "below")
+        low.add(bottom, x, "above")
+    for x in (x_res - 0.9, right - 0.3):
+        mid.add("VSS", x, "above")
+        low.add("VSS", x, "below")
+    for net in ("VPRE", "PRESET", "ON"):
+        two.add(net, 0.35, "edge")
+    for net in ("TANKN", "TANKP"):
+        two.add(net, right, "edge")
+    # BODY leaves channel two in met4 for the hold capacitor, left of its plate
+    two.add("BODY", hold_x - 2.0, "edge", layer="met4")
+    for channel in (low, mid, one, two):
+        channel.plan()
+
+    # ------------------------------------------------------------------
+    # Heights
+    # ------------------------------------------------------------------
+    total = DET_RES_LEN + 0.16 + 2 * RES_HEAD
+    rail_low = (0.3, 0.3 + RING_WIDTH)
+    low_y = rail_low[1] + 0.2
+    y_res = low_y + low.height() + 0.2
+    mid_y = y_res + total + 0.2
+    rail1 = (mid_y + mid.height() + 0.2, mid_y + mid.height() + 0.2 + RING_WIDTH)
+    y_top1 = rail1[1] + 1.0 + 7.0
+    one_y = y_top1 + BAR_GAP + GATE_BAR + 0.35
+    railm = (one_y + one.height() + 0.2, one_y + one.height() + 0.2 + RING_WIDTH)
+    y_topm = railm[1] + 1.0 + 2.5
+    two_y = y_topm + BAR_GAP + GATE_BAR + 0.35
+    y_botp = two_y + two.height() + 0.35 + GATE_BAR + BAR_GAP
+    railp = (y_botp + 1.68 + 0.6, y_botp + 1.68 + 0.6 + RING_WIDTH)
+
+    # ------------------------------------------------------------------
+    # Resistor array
+    # ------------------------------------------------------------------
+    heads = [d.resistor(x, y_res, 0.35, DET_RES_LEN, implants=False) for x in xs]
+    d.box("rpm", xs[0] - 0.375, y_res - RES_RPM, xs[-1] + 0.375, y_res + total + RES_RPM)
+    d.box("psdm", xs[0] - 0.285, y_res - RES_PSDM, xs[-1] + 0.285, y_res + total + RES_PSDM)
+    d.box("npc", xs[0] - 0.275, y_res - RES_NPC, xs[-1] + 0.275, y_res + total + RES_NPC)
+    for (lower, upper) in heads:
+        for x, y in (lower, upper):
+            d.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            d.box("met1", x - 0.13, y - 0.2, x + 0.13, y + 0.2)
+
+    # ------------------------------------------------------------------
+    # Device rows
+    # ------------------------------------------------------------------
+    for device in row1:
+        det_draw(d, device, y_top1, "up", one, "VSS", rail1[0])
+    for device in rowm:
+        det_draw(d, device, y_topm, "up", two, "VSS", railm[0])
+    for device in rowp:
+        det_draw(d, device, y_botp, "down", two, "VDDD", railp[1])
+
+    # one npc strip along each row's gate bars, since the bars' own npc
+    # leaves gaps under the 0.27 um spacing
+    for devices, bar_low in ((row1, y_top1 + BAR_GAP), (rowm, y_topm + BAR_GAP),
+                             (rowp, y_botp - BAR_GAP - GATE_BAR)):
+        d.box("npc", devices[0]["x0"] - 0.7, bar_low - 0.1,
+              devices[-1]["x1"], bar_low + GATE_BAR + 0.1)
+
+    # ------------------------------------------------------------------
+    # Rails and wells
+    # ------------------------------------------------------------------
+    p_right = rowp[-1]["x1"] + 0.5
+    det_rail(d, 0.3, right, rail_low[0])
+    det_rail(d, 0.3, right, rail1[0])
+    det_rail(d, 0.3, right, railm[0])
+    det_rail(d, 0.3, p_right, railp[0], kind="n")
+    d.box("nwell", 0.1, y_botp - BAR_GAP - GATE_BAR - 0.3, p_right + NWELL_ENC + 0.2,
+          railp[1] + NWELL_ENC)
+    d.box("met1", right - 0.43, rail_low[0], right - 0.17, railm[1])
+
+    # ------------------------------------------------------------------
+    # Channels
+    # ------------------------------------------------------------------
+    # Each riser is two met3 pieces, one from each channel, which overlap at
+    # the foot of the upper channel.
+    for pin in low.pins:
+        pin["y"] = {"above": heads[0][0][1], "below": rail_low[0], "riser": one_y + 0.2}.get(pin["side"])
+    for pin in mid.pins:
+        pin["y"] = {"below": heads[0][1][1], "above": rail1[1]}.get(pin["side"])
+        if pin["side"] == "riser":
+            pin["y"] = one_y + 0.2 if pin["net"] == "DEGEN" else two_y + 0.2
+    for pin in one.pins:
+        if pin["side"] == "riser":
+            pin["y"] = one_y if pin["net"] in ("DIODE", "DEGEN") else two_y + 0.2
+    for pin in two.pins:
+        if pin["side"] == "riser":
+            pin["y"] = two_y
+    low.draw(d, low_y)
+    mid.draw(d, mid_y)
+    one.draw(d, one_y)
+    two.draw(d, two_y)
+
+    # ------------------------------------------------------------------
+    # Hold capacitor
+    # ------------------------------------------------------------------
+    # Its met3 plate reaches down over rail 1, where via stacks tie it to VSS
+    # outside the capm.
+    cap_y = rail1[1] + 0.8
+    d.box("met3", hold_x, rail1[0] - 0.1, right, cap_y + DET_HOLD + CAPM_M3)
+    d.mim(hold_x + CAPM_M3, cap_y, DET_HOLD)
+    for i in range(6):
+        d.stack(hold_x + 2.0 + i * 4.4, sum(rail1) / 2, "met1", "met3")
+    body_y = two.y("BODY")
+    d.box("met4", hold_x - 2.25, body_y - 0.25, hold_x + 1.5, body_y + 0.25)
+    middle = hold_x + CAPM_M3 + DET_HOLD / 2
+    d.pin("met4", "BODY", middle - 2.0, cap_y + 2.0, middle + 2.0, cap_y + DET_HOLD - 2.0)
+
+    # ------------------------------------------------------------------
+    # Ports
+    # ------------------------------------------------------------------
+    for net in ("VPRE", "PRESET", "ON"):
+        y = two.y(net)
+        d.pin("met2", net, 0.0, y - 0.15, 0.8, y + 0.15)
+    for net in ("TANKN", "TANKP"):
+        y = two.y(net)
+        d.pin("met2", net, right - 0.45, y - 0.15, right + 0.35, y + 0.15)
+    d.pin("met1", "VSS", 0.3, rail_low[0], 4.3, rail_low[1])
+    d.pin("met1", "VDDD", 0.3, railp[0], 4.3, railp[1])
+    # VDD has no device in the detector; it is a labelled stub for the level above
+    d.pin("met2", "VDD", 0.5, railp[1] + 0.5, 1.7, railp[1] + 0.9)
+    return d
+
+
+# ==============================================================================
 # Main
 # ==============================================================================
 
 CELLS = {"vco_tank": draw_tank, "vco_buffer": draw_buffer, "vco_pair": draw_pair,
-         "vco_segment": draw_segment, "vco_bias": draw_bias}
+         "vco_segment": draw_segment, "vco_bias": draw_bias, "vco_detector": draw_detector}
 
 
 def main(argv):
