@@ -1097,7 +1097,10 @@ class Channel:
                     h = min(ha, hb)
                     d.box("met2", xa, y - h, xb, y + h)
 
-        for pin in self.pins:
+        # a pin closer than a cut pitch to the last stacked pin of its net
+        # shares that stack
+        stacked = {}
+        for pin in sorted(self.pins, key=lambda p: p["x"]):
             x, y = pin["x"], self.y(pin["net"])
             layer = pin["layer"]
             if pin["side"] == "edge" and layer != "met4":
@@ -1105,6 +1108,11 @@ class Channel:
             if pin["y"] is not None:
                 half = 0.13 if layer == "met1" else 0.25
                 d.box(layer, x - half, pin["y"], x + half, y)
+            key = (pin["net"], layer)
+            if key in stacked and x - stacked[key] < 0.5:
+                d.box(layer, stacked[key], y - 0.13, x, y + 0.13)
+                continue
+            stacked[key] = x
             if layer == "met1":
                 d.stack(x, y, "met1", "met2")
             elif layer == "met3":
@@ -1229,18 +1237,19 @@ def pfet(name, width, length, d, g, s, fingers=1, lvt=False):
 DET_BETA = [nfet("xmb%d" % i, 20, 0.5, "BDRAIN", "NGATE", "DEGEN", 4, True) for i in (1, 2, 3, 4)]
 DET_BETA += [nfet("xma", 20, 0.5, "NGATE", "NGATE", "VSS", 4, True)]
 DET_BETA += [nfet("xmb%d" % i, 20, 0.5, "BDRAIN", "NGATE", "DEGEN", 4, True) for i in (5, 6, 7, 8)]
-DET_ROW1 = DET_BETA + ["gap", nfet("xmd1", 63, 0.25, "DIODE", "DIODE", "VSS", 9, True)]
+DET_ROW1 = [nfet("xmd1", 63, 0.25, "DIODE", "DIODE", "VSS", 9, True), "gap"] + DET_BETA
 
 DET_ROWM = [
-    nfet("xcas", 5, 0.5, "PGATE", "CASBIAS", "BDRAIN", 2, True),
-    nfet("xmc1", 1.5, 1, "CASBIAS", "CASBIAS", "CASMID", 1, True),
-    nfet("xmc2", 1.5, 1, "CASMID", "CASMID", "VSS", 1, True),
-    "gap",
+    nfet("xkoff", 0.42, 0.15, "KICK", "ONB", "VSS"),
     nfet("xksense", 1, 1, "KICK", "CASBIAS", "VSS"),
     nfet("xkick", 0.42, 0.5, "PGATE", "KICK", "NGATE"),
-    nfet("xkoff", 0.42, 0.15, "KICK", "ONB", "VSS"),
-    nfet("xnoff", 0.42, 0.15, "NGATE", "ONB", "VSS"),
     nfet("xcoff", 0.42, 0.15, "CASBIAS", "ONB", "VSS"),
+    nfet("xnoff", 0.42, 0.15, "NGATE", "ONB", "VSS"),
+    "gap",
+    nfet("xmc2", 1.5, 1, "CASMID", "CASMID", "VSS", 1, True),
+    nfet("xmc1", 1.5, 1, "CASBIAS", "CASBIAS", "CASMID", 1, True),
+    nfet("xcas", 5, 0.5, "PGATE", "CASBIAS", "BDRAIN", 2, True),
+    "gap",
     nfet("xonbn", 0.42, 0.15, "ONB", "ON", "VSS"),
     nfet("xnorna", 0.42, 0.15, "RELEASE", "ONB", "VSS"),
     nfet("xnornb", 0.42, 0.15, "RELEASE", "PRESET", "VSS"),
@@ -1252,14 +1261,18 @@ DET_ROWM = [
     ("xm3_xm4", "sampler", 1.0, 2.0, 2, ("TANKP", "SAMPLE", "TANKN", "TANKN", "TANKP")),
 ]
 
+# The start-up devices sit at the left end of both rows, where KICK, the
+# node that the long XKUP charges, stays short.
 DET_ROWP = [
+    # drain and source exchanged, so that KICK is the stripe nearer the nfets
+    pfet("xkup", 0.42, 8, "ON", "CASBIAS", "KICK"),
+    pfet("xpoff", 0.42, 0.15, "PGATE", "ON", "VDDD"),
+    "gap",
+    pfet("xpc", 0.5, 4, "CASBIAS", "PGATE", "VDDD", 1, True),
     pfet("xpa", 1, 4, "NGATE", "PGATE", "VDDD", 1, True),
     pfet("xpb", 1, 4, "PGATE", "PGATE", "VDDD", 1, True),
     pfet("xpo", 2, 4, "CEILING", "PGATE", "VDDD", 2, True),
-    pfet("xpc", 0.5, 4, "CASBIAS", "PGATE", "VDDD", 1, True),
     "gap",
-    pfet("xkup", 0.42, 8, "KICK", "CASBIAS", "ON"),
-    pfet("xpoff", 0.42, 0.15, "PGATE", "ON", "VDDD"),
     pfet("xonbp", 0.84, 0.15, "ONB", "ON", "VDDD"),
     pfet("xnorpa", 1.68, 0.15, "NORMID", "ONB", "VDDD"),
     pfet("xnorpb", 1.68, 0.15, "RELEASE", "PRESET", "NORMID"),
@@ -1267,19 +1280,27 @@ DET_ROWP = [
 
 
 def det_resistor_nets(order):
-    """Top and bottom net of each column of the resistor array."""
+    """Top and bottom net of each column of the resistor array.
+
+    RS runs from the left, RA and RB from the right, so that DIODE, the
+    node that must stay light, ends at the left beside XMD1."""
     counts = {"S": 6, "A": 13, "B": 16}
     ends = {"S": ("DEGEN", "VSS"), "A": ("CEILING", "DIODE"), "B": ("CEILING", "VSS")}
-    seen = {"S": 0, "A": 0, "B": 0}
+    number = {}
+    for kind in "SAB":
+        places = [i for i, unit in enumerate(order) if unit == kind]
+        if kind != "S":
+            places.reverse()
+        for k, i in enumerate(places, 1):
+            number[i] = k
     columns = []
-    for kind in order:
+    for i, kind in enumerate(order):
         if kind == "D":
             columns.append(("VSS", "VSS"))
             continue
-        seen[kind] += 1
-        k = seen[kind]
-        node = lambda i: (ends[kind][0] if i == 0 else ends[kind][1] if i == counts[kind]
-                          else "D%s%d" % (kind, i))
+        k = number[i]
+        node = lambda j: (ends[kind][0] if j == 0 else ends[kind][1] if j == counts[kind]
+                          else "D%s%d" % (kind, j))
         if k % 2:
             columns.append((node(k - 1), node(k)))
         else:
@@ -1301,16 +1322,17 @@ def draw_detector(layout):
     # ------------------------------------------------------------------
     # low and mid lie below and above the resistor array, one and two above
     # the beta row and the small nfets. The met3 risers run over the RS end
-    # of the array.
+    # of the array, except CEILING's, which rises beside the hold capacitor.
     low, mid, one, two = Channel(), Channel(), Channel(), Channel()
     row1 = det_place(DET_ROW1, 0.6)
     rowm = det_place(DET_ROWM, 0.6)
-    # the pfet row starts 0.2 um right of the nfets, because at 0.6 the
-    # pins of the two rows tie channel two's tracks in a cycle
+    # the pfet row is offset from the nfets so that fewer pins of the two
+    # rows face each other across channel two, which then needs ten tracks
     rowp = det_place(DET_ROWP, 0.8)
     risers = {"DIODE": (low, one), "DEGEN": (mid, one), "CEILING": (mid, two),
               "NGATE": (one, two), "BDRAIN": (one, two)}
-    riser_x = {net: x_res + 0.6 + i * DET_PITCH for i, net in enumerate(risers)}
+    # CEILING rises clear of the hold capacitor's plate and of BODY's stack
+    riser_x = {"DIODE": 2.2, "DEGEN": 3.4, "NGATE": 4.6, "BDRAIN": 5.8, "CEILING": 17.8}
     for net, pair in risers.items():
         for channel in pair:
             channel.add(net, riser_x[net], "riser", layer="met3")
