@@ -51,8 +51,11 @@ The drawn cells and their sizes are listed below.
    * - vco_bias
      - 11.6 x 12.9
      - 7 um footer, five-unit preset divider, divider switch, VSS rail
+   * - vco_detector
+     - 47.8 x 48.6
+     - resistor array, beta multiplier, start-up, switches and release logic, trough sampler, hold MIM
 
-vco_detector and hebvco_core are not drawn yet.
+hebvco_core is not drawn yet.
 
 2 vco_tank
 ==========
@@ -212,7 +215,64 @@ drawn in hebvco_core.
      - VSS rail, tap with met1
      - 11.33 x 0.41 um
 
-6 Ports
+6 vco_detector
+==============
+
+The detector is drawn in rows, from the bottom: the resistor array, the
+beta multiplier row, the row of small nfets with the sampler, and the pfet
+row on VDDD. A routing channel of met2 tracks lies below and above the
+array and above each of the two nfet rows. Device pins reach the tracks in
+met1, and the tracks are packed by a left-edge assignment in which a pin
+from below always lands on a lower track than a nearby pin from above.
+The five nets that join two channels (DIODE, DEGEN, CEILING, NGATE and
+BDRAIN) rise in met3 at the left end of the cell, CEILING just left of the
+hold capacitor. Each nfet row has a substrate tap rail below it, the pfet
+row has an n-well tap rail above it, and a met1 column at the right edge
+joins the VSS rails.
+
+The resistor array holds 38 upright res_high_po units (w 0.35, l 10) at a
+pitch of 1.2 um, all in one orientation. From the left they are a dummy,
+RS1 to RS6, a dummy, 29 interleaved RA and RB columns and a dummy. The
+interleaved columns run in the order below, with A for RA and B for RB,
+which is mirror-symmetric about the centre RA unit, so both strings share
+one centroid.
+
+.. code-block:: text
+
+   ABABABBABABABBABBABABABBABABA
+
+The units of a string are joined head to head on the channel tracks above
+and below the array. RS is numbered from the left, RA and RB from the right,
+so DIODE, the end of RA, lies at the left beside XMD1, and CEILING at the
+right. The dummies have both heads on VSS, and LVS drops them as shorted
+devices.
+
+The beta multiplier row holds XMD1 (nine fingers of 7 um at L 0.25) at the
+left, then XMB1 to XMB4, XMA and XMB5 to XMB8. Each of the nine is four
+fingers of 5 um at L 0.5 with its sources on the outer and middle stripes,
+and all have their gate bars on top, so XMA sits at the centre of the eight
+XMB units in the same orientation. The cascode, the CASBIAS diodes, the
+start-up devices and the power-down switches are in the small nfet row, and
+the pfet mirror (XPC, XPA, XPB and the two fingers of XPO) is in the pfet
+row. XKUP, XKSENSE, XKICK and XKOFF sit at the left end of their rows, so
+that KICK, which the long XKUP charges, stays short.
+
+M3 and M4 (nfet_01v8, 0.5/2) are one diffusion in the order TANKP, M3,
+SAMPLE, M4, TANKN, in the substrate with body VSS, and mirror-symmetric
+about their shared SAMPLE stripe. Their width of 0.5 um leaves no room for
+two fingers each (the minimum width is 0.42 um), so they are not
+interleaved, and their centroids lie 2.3 um apart along the row. Each gate
+has its own bar above its finger. The SAMPLE stripe counts half to each
+device in the schematic's as and ps.
+
+The hold capacitor (cap_mim_m3_1, 25.5 x 25.5 um) lies over the right part
+of the upper three rows, with the sampler under its left half. Nothing
+under it uses met3. Its met3 bottom plate reaches down over the tap rail of
+the beta row, where six via stacks tie it to VSS outside the capm. BODY
+leaves channel two in a via stack centred 2 um left of the plate and reaches the
+met4 top plate in met4.
+
+7 Ports
 =======
 
 Every port is labelled on metal in the cell's top level, with its pin shape
@@ -322,8 +382,32 @@ on the same layer. The ports and where each is reached are listed below.
      - VSS
      - met1
      - rail across the bottom
+   * - vco_detector
+     - TANKP, TANKN
+     - met2
+     - right edge, TANKP 40.1 um and TANKN 41.3 um above the bottom
+   * -
+     - BODY
+     - met4
+     - 4 x 21.5 um on the hold capacitor's top plate
+   * -
+     - VPRE, PRESET, ON
+     - met2
+     - left edge, 38.9, 38.3 and 42.5 um above the bottom
+   * -
+     - VDDD
+     - met1
+     - n-well tap rail across the top of the pfet row
+   * -
+     - VSS
+     - met1
+     - tap rail across the bottom
+   * -
+     - VDD
+     - met2
+     - stub at the upper left, with no device on it
 
-7 Verification
+8 Verification
 ==============
 
 Each drawn cell has its own sign-off configuration of kind analog with the
@@ -360,6 +444,10 @@ configuration after `make layout`. Mismatch was not simulated.
      - footer.ron_ohm
      - at most 400 ohm
      - 99.2 (fast_cold) to 335.4 ohm (slow_hot)
+   * - vco_detector
+     - ceiling.body_v
+     - 0.30 to 0.38 V
+     - 0.325 (slow) to 0.354 V (slow_hot)
 
 The band testbench takes the AC resonance of the tank alone with the coil
 model, and fixed capacitors stand for the rest of the core. Its cpair of
@@ -475,6 +563,136 @@ The extracted figures differ from the schematic's by up to 2 %, because
 Magic extracts one device a finger where the schematic gives nf. With the
 segment's footer open (B2 low) the current is under 13 pA at every corner.
 
+The detector testbench holds both tank nodes at VDD, raises ON and PRESET
+at 20 ns and releases the preset at 300 ns, and takes BODY's mean over 1.2
+to 1.3 us, when BODY rests on the ceiling. The level is listed below, from
+`signoff sim` of the schematic and from the sign-off run of the extracted
+cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 12 12 12 12
+
+   * - Netlist
+     - Figure
+     - typical
+     - slow
+     - fast
+     - slow_hot
+     - fast_cold
+   * - schematic
+     - ceiling.body_v
+     - 0.3394
+     - 0.3291
+     - 0.3457
+     - 0.3564
+     - 0.3256
+   * - extracted
+     - ceiling.body_v
+     - 0.3394
+     - 0.3253
+     - 0.3471
+     - 0.3541
+     - 0.3278
+
+The extracted level differs by up to 3.8 mV, at slow. The drawn resistors
+extract as res_high_po_0p35, the PDK's card for that width, in place of the
+generic res_high_po of the schematic.
+
+The design testbench of the ceiling (bench/ceiling.spice) was run at the
+five corners with ``signoff sim`` on a copy of the macro's configuration
+that lists the detector as drawn, against the same testbench on the
+schematic. Its figures are below. The error is the tap's distance from its
+level 250 ns after ON, 10 ns before the release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 14 14 14 14
+
+   * - Corner
+     - Netlist
+     - Level (V)
+     - Error (mV)
+     - Drift (mV)
+     - Hold pole (ns)
+     - BODY max (V)
+   * - typical
+     - schematic
+     - 0.3395
+     - -0.1
+     - -0.4
+     - 148
+     - 0.339
+   * -
+     - extracted
+     - 0.3395
+     - 0.1
+     - -1.4
+     - 155
+     - 0.339
+   * - slow
+     - schematic
+     - 0.3301
+     - 1.0
+     - -4.5
+     - 199
+     - 0.330
+   * -
+     - extracted
+     - 0.3264
+     - 10.0
+     - -26.0
+     - 207
+     - 0.326
+   * - fast
+     - schematic
+     - 0.3456
+     - -3.9
+     - -0.2
+     - 100
+     - 0.358
+   * -
+     - extracted
+     - 0.3470
+     - -3.7
+     - -0.5
+     - 107
+     - 0.359
+   * - slow_hot
+     - schematic
+     - 0.3569
+     - 0.2
+     - -1.5
+     - 165
+     - 0.357
+   * -
+     - extracted
+     - 0.3547
+     - 2.0
+     - -9.6
+     - 173
+     - 0.355
+   * - fast_cold
+     - schematic
+     - 0.3255
+     - -1.8
+     - -0.2
+     - 125
+     - 0.357
+   * -
+     - extracted
+     - 0.3277
+     - -1.6
+     - -0.8
+     - 132
+     - 0.358
+
+The drawn reference starts more slowly at slow, where the tap is still
+10 mV above its level at the release, against 1 mV on the schematic. The
+wiring adds about 18 fF to PGATE and 14 fF to CASBIAS. BODY's maximum in
+this testbench is still its settled level at every corner.
+
 The pictures doc/vco_tank.png, doc/vco_buffer.png, doc/vco_pair.png,
-doc/vco_segment.png and doc/vco_bias.png are drawn from the GDS by `make
-pictures` (layout/render.py), with the implant and marker layers hidden.
+doc/vco_segment.png, doc/vco_bias.png and doc/vco_detector.png are drawn
+from the GDS by `make pictures` (layout/render.py), with the implant and
+marker layers hidden.

@@ -1005,11 +1005,9 @@ def draw_bias(layout):
 # ==============================================================================
 # vco_detector
 # ==============================================================================
-# Rows from the bottom: the resistor array between its two join channels,
-# the beta multiplier row, channel 1, the small nfet row, channel 2 and the
-# pfet row on VDDD. Channels carry met2 tracks, and nets that join two
-# channels rise in met3. The hold capacitor sits over the right part of the
-# upper rows, so nothing under it uses met3.
+# Channels carry met2 tracks, and nets that join two channels rise in met3.
+# The hold capacitor sits over the right part of the upper rows, so nothing
+# under it may use met3.
 
 DET_PITCH    = 1.2       # resistor columns
 DET_RES_LEN  = 10.0
@@ -1017,7 +1015,6 @@ DET_TRACK    = 0.6       # channel track pitch
 DET_EDGE     = 0.45      # channel edge to the outer track centre
 DET_GAP      = 0.85      # diff to diff of neighbouring devices
 DET_HOLD     = 25.5      # xc1 side
-
 
 
 def det_ratio_order(a_units=13, b_units=16):
@@ -1061,7 +1058,7 @@ class Channel:
         while remaining:
             end = -1e9
             placed = []
-            for net in sorted(remaining, key=lambda n: span[n][0]):
+            for net in sorted(remaining, key=lambda n: (span[n][0], n)):
                 if span[net][0] > end + 0.3 and below[net] <= set(self.track):
                     placed.append(net)
                     end = span[net][1]
@@ -1123,8 +1120,6 @@ class Channel:
     def y(self, net):
         return snap(self.y_low + DET_EDGE + self.track[net] * DET_TRACK)
 
-    def top(self):
-        return self.y_low + self.height()
 
 
 def det_place(specs, x_start):
@@ -1213,7 +1208,6 @@ def det_draw(d, device, y_edge, face, channel, rail_net, rail_y):
             d.box("met1", x - 0.13, start, x + 0.13, rail_y)
         else:
             channel.add(net, x, "below" if face == "up" else "above", y_edge)
-    return y0, y0 + finger
 
 
 def det_rail(d, x1, x2, y, kind="p"):
@@ -1223,17 +1217,17 @@ def det_rail(d, x1, x2, y, kind="p"):
     return (y, y + RING_WIDTH)
 
 
-def nfet(name, width, length, d, g, s, fingers=1, lvt=False):
+def nfet(name, width, length, drain, gate, source, fingers=1, lvt=False):
     return (name, "nfet_01v8_lvt" if lvt else "nfet_01v8", width, length, fingers,
-            {"d": d, "g": g, "s": s})
+            {"d": drain, "g": gate, "s": source})
 
 
-def pfet(name, width, length, d, g, s, fingers=1, lvt=False):
+def pfet(name, width, length, drain, gate, source, fingers=1, lvt=False):
     return (name, "pfet_01v8_lvt" if lvt else "pfet_01v8", width, length, fingers,
-            {"d": d, "g": g, "s": s})
+            {"d": drain, "g": gate, "s": source})
 
 
-# beta multiplier: eight XMB units either side of XMA, one gate row
+# beta multiplier: four XMB units either side of XMA, one orientation
 DET_BETA = [nfet("xmb%d" % i, 20, 0.5, "BDRAIN", "NGATE", "DEGEN", 4, True) for i in (1, 2, 3, 4)]
 DET_BETA += [nfet("xma", 20, 0.5, "NGATE", "NGATE", "VSS", 4, True)]
 DET_BETA += [nfet("xmb%d" % i, 20, 0.5, "BDRAIN", "NGATE", "DEGEN", 4, True) for i in (5, 6, 7, 8)]
@@ -1420,12 +1414,14 @@ def draw_detector(layout):
     # ------------------------------------------------------------------
     # Each riser is two met3 pieces, one from each channel, which overlap at
     # the foot of the upper channel.
+    ends = {"DIODE": one_y + 0.2, "DEGEN": one_y + 0.2, "CEILING": two_y + 0.2}
     for pin in low.pins:
-        pin["y"] = {"above": heads[0][0][1], "below": rail_low[0], "riser": one_y + 0.2}.get(pin["side"])
+        pin["y"] = {"above": heads[0][0][1], "below": rail_low[0]}.get(pin["side"])
     for pin in mid.pins:
         pin["y"] = {"below": heads[0][1][1], "above": rail1[1]}.get(pin["side"])
+    for pin in low.pins + mid.pins:
         if pin["side"] == "riser":
-            pin["y"] = one_y + 0.2 if pin["net"] == "DEGEN" else two_y + 0.2
+            pin["y"] = ends[pin["net"]]
     for pin in one.pins:
         if pin["side"] == "riser":
             pin["y"] = one_y if pin["net"] in ("DIODE", "DEGEN") else two_y + 0.2
@@ -1440,8 +1436,8 @@ def draw_detector(layout):
     # ------------------------------------------------------------------
     # Hold capacitor
     # ------------------------------------------------------------------
-    # Its met3 plate reaches down over rail 1, where via stacks tie it to VSS
-    # outside the capm.
+    # Its met3 plate reaches down over the beta row's tap rail, where via
+    # stacks tie it to VSS outside the capm.
     cap_y = rail1[1] + 0.8
     d.box("met3", hold_x, rail1[0] - 0.1, right, cap_y + DET_HOLD + CAPM_M3)
     d.mim(hold_x + CAPM_M3, cap_y, DET_HOLD)
