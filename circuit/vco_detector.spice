@@ -3,7 +3,8 @@
 * ==============================================================================
 * Junctions are drawn as 0.29 um source and drain stripes, one contact row
 * wide, so each stripe has area 0.29 Wf and perimeter 2 (Wf + 0.29), with Wf
-* the finger width.
+* the finger width. M3 and M4 share their SAMPLE stripe, which counts half
+* to each.
 
 .subckt vco_detector TANKP TANKN BODY VPRE PRESET ON VDD VDDD VSS
 
