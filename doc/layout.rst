@@ -255,7 +255,9 @@ XMB units in the same orientation. The cascode, the CASBIAS diodes, the
 start-up devices and the power-down switches are in the small nfet row, and
 the pfet mirror (XPC, XPA, XPB and the two fingers of XPO) is in the pfet
 row. XKUP, XKSENSE, XKICK and XKOFF sit at the left end of their rows, so
-that KICK, which the long XKUP charges, stays short.
+that KICK, which the long XKUP charges, stays short. The pfets of the
+release logic lie at the right end of the pfet row, and its nfets beside
+the preset, discharge, ceiling and series switches.
 
 M3 and M4 (nfet_01v8, 0.5/2) are one diffusion in the order TANKP, M3,
 SAMPLE, M4, TANKN, in the substrate with body VSS, and mirror-symmetric
@@ -266,10 +268,10 @@ has its own bar above its finger. The SAMPLE stripe counts half to each
 device in the schematic's as and ps.
 
 The hold capacitor (cap_mim_m3_1, 25.5 x 25.5 um) lies over the right part
-of the upper three rows, with the sampler under its left half. Nothing
-under it uses met3. Its met3 bottom plate reaches down over the tap rail of
-the beta row, where six via stacks tie it to VSS outside the capm. BODY
-leaves channel two in a via stack centred 2 um left of the plate and reaches the
+of the upper three rows, with the sampler under it, and nothing under it
+uses met3. Its met3 bottom plate reaches down over the tap rail of the beta
+row, where six via stacks tie it to VSS outside the capm. BODY leaves the
+upper channel in a via stack centred 2 um left of the plate and reaches the
 met4 top plate in met4.
 
 7 Ports
