@@ -694,6 +694,46 @@ The drawn reference starts more slowly at slow, where the tap is still
 wiring adds about 18 fF to PGATE and 14 fF to CASBIAS. BODY's maximum in
 this testbench is still its settled level at every corner.
 
+Two of the macro's binding testbenches were run once on the same copy of
+the configuration, with the detector drawn and the pair, segment, bias,
+tank and buffer extracted as in sign-off. The wake testbench was run at
+slow only, in its main setting and at code 7 with VTUNE 0.1 V, and the
+detector testbench at slow with VDDD 1.95 V on 8 mismatch samples. The
+other corners and testbenches were not run with the drawn detector. The
+figures are below, and every row that these runs judge is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (slow)
+     - Main setting
+     - Code 7, VTUNE 0.1 V
+   * - wake.settle_ns
+     - 449.1
+     - 190.6
+   * - wake.start_ns
+     - 76.6
+     - 83.3
+   * - wake.ready_cycles
+     - 47.575
+     - 47.575
+   * - wake.ripple_pct
+     - 0.071
+     - 0.058
+   * - wake.drain_peak_v
+     - 1.036
+     - 1.025
+   * - wake.body_max_v
+     - 0.337
+     - 0.336
+   * - detector.body_max_v, VDDD 1.95 V, 8 samples
+     - 0.312 to 0.340
+     -
+
+The extraction has a device for each finger, so its mismatch samples are
+not the same draws as those of the schematic.
+
 The pictures doc/vco_tank.png, doc/vco_buffer.png, doc/vco_pair.png,
 doc/vco_segment.png, doc/vco_bias.png and doc/vco_detector.png are drawn
 from the GDS by `make pictures` (layout/render.py), with the implant and
