@@ -62,7 +62,6 @@ $(GDS)/%.gds: layout/hebvco_core.py
 # cell's own configuration names no extracted netlist, so signoff extract
 # writes Magic's there.
 
-WIRING_vco_tank := layout/vco_tank.wiring.toml
 
 extracted: $(LAYOUT_CELLS:%=$(EXTRACTED)/%.spice)
 
