@@ -153,13 +153,14 @@ class Drawing:
     # Transistors
     # --------------------------------------------------------------------------
 
-    def mos(self, x0, y0, kind, finger, length, fingers, bar="bottom", spans=None):
+    def mos(self, x0, y0, kind, finger, length, fingers, bar="bottom", spans=None,
+            bar_height=GATE_BAR):
         """Fingers along x with S/D stripes of one contact column.
 
         Stripe 0 sits at x0. Every stripe carries li, mcon and a met1 strip,
         over the whole finger or, with spans, only over the span (y1, y2)
         given for its parity. The gate bar joins the fingers below or above
-        the diff and carries an li strap."""
+        the diff, or both, and carries an li strap."""
         pitch = STRIPE + length
         stripes = [x0 + i * pitch + STRIPE / 2 for i in range(fingers + 1)]
         x1 = x0 + fingers * pitch + STRIPE
@@ -171,12 +172,14 @@ class Drawing:
             self.box("lvtn", x0 - LVTN_ENC, y0 - LVTN_ENC - 0.7,
                      x1 + LVTN_ENC, y0 + finger + LVTN_ENC + 0.7)
 
+        low = (y0 - BAR_GAP - bar_height, y0 - BAR_GAP)
+        high = (y0 + finger + BAR_GAP, y0 + finger + BAR_GAP + bar_height)
+        bars = {"bottom": [low], "top": [high], "both": [high, low]}[bar]
+        poly_y = (min(b[0] for b in bars), max(b[1] for b in bars))
         if bar == "bottom":
-            bar_y = (y0 - BAR_GAP - GATE_BAR, y0 - BAR_GAP)
-            poly_y = (bar_y[0], y0 + finger + 0.13)
-        else:
-            bar_y = (y0 + finger + BAR_GAP, y0 + finger + BAR_GAP + GATE_BAR)
-            poly_y = (y0 - 0.13, bar_y[1])
+            poly_y = (poly_y[0], y0 + finger + 0.13)
+        elif bar == "top":
+            poly_y = (y0 - 0.13, poly_y[1])
         for i in range(fingers):
             gx = x0 + STRIPE + i * pitch
             self.box("poly", gx, poly_y[0], gx + length, poly_y[1])
@@ -185,10 +188,18 @@ class Drawing:
         if bar_x[1] - bar_x[0] < 0.37:
             middle = (x0 + x1) / 2
             bar_x = (middle - 0.185, middle + 0.185)
-        bar_box = self.box("poly", bar_x[0], bar_y[0], bar_x[1], bar_y[1])
-        self.cuts("licon", bar_box[0], bar_y[0], bar_box[2], bar_y[1], 0.09)
-        self.box("li", bar_box[0], bar_y[0], bar_box[2], bar_y[1])
-        self.box("npc", bar_box[0] - 0.1, bar_y[0] - 0.1, bar_box[2] + 0.1, bar_y[1] + 0.1)
+        bar_boxes = []
+        for bar_y in bars:
+            bar_box = self.box("poly", bar_x[0], bar_y[0], bar_x[1], bar_y[1])
+            # a tall bar keeps its contacts in the half next to the diff
+            if bar_y[0] > y0:
+                row = (bar_y[0], min(bar_y[1], bar_y[0] + GATE_BAR))
+            else:
+                row = (max(bar_y[0], bar_y[1] - GATE_BAR), bar_y[1])
+            self.cuts("licon", bar_box[0], row[0], bar_box[2], row[1], 0.09)
+            self.box("li", bar_box[0], bar_y[0], bar_box[2], bar_y[1])
+            self.box("npc", bar_box[0] - 0.1, bar_y[0] - 0.1, bar_box[2] + 0.1, bar_y[1] + 0.1)
+            bar_boxes.append(bar_box)
 
         for i, sx in enumerate(stripes):
             self.cuts("licon", sx - 0.085, y0, sx + 0.085, y0 + finger, 0.06)
@@ -197,7 +208,24 @@ class Drawing:
             self.cuts("mcon", sx - 0.085, m1 + 0.02, sx + 0.085, m2 - 0.02)
             self.box("met1", sx - 0.13, m1 - 0.1, sx + 0.13, m2 + 0.1)
 
-        return {"stripes": stripes, "diff": diff, "bar": bar_box}
+        return {"stripes": stripes, "diff": diff, "bar": bar_boxes[0], "bars": bar_boxes}
+
+    def strap_bar(self, bar, near):
+        """li to met4 over the whole of a gate bar two contacts high.
+
+        The cuts alternate between the bar's half next to the diff (near is
+        +1 when that half is the lower one) and its far half, so that no
+        cut sits on the cut below it. Magic's resistance extraction lost
+        most licons where an mcon was stacked on them."""
+        x1, y1, x2, y2 = bar
+        lower = (y1, y1 + GATE_BAR)
+        upper = (y2 - GATE_BAR, y2)
+        near_row, far_row = (lower, upper) if near > 0 else (upper, lower)
+        for metal in ("li", "met1", "met2", "met3", "met4"):
+            self.box(metal, x1, y1, x2, y2)
+        for cut, row, margin in (("mcon", far_row, 0.09), ("via", near_row, 0.1),
+                                 ("via2", far_row, 0.075), ("via3", near_row, 0.075)):
+            self.cuts(cut, x1 + 0.05, row[0], x2 - 0.05, row[1], margin)
 
     def join(self, device, parity, y1, y2):
         """Via1 from every stripe of one parity up to a met2 bus at y1..y2."""
@@ -391,6 +419,7 @@ UNIT_SIDE = 5.83
 PLATE_GAP = 1.50       # met3 plates of different nets
 UNIT_GAP  = 1.00       # capm to capm on one plate
 BANK_RES  = 25.0       # each plate resistor is two segments in series
+VARACTOR_BAR = 0.69    # two rows of poly contacts
 
 
 def draw_tank(layout):
@@ -427,6 +456,18 @@ def draw_tank(layout):
     nb_y = {0: 2.2, 1: 3.0, 2: 3.8}
     vtune_y = (2.0, 2.6)
 
+    # met5 straps across the cell: VSS between the fixed MIM plates, VTUNE
+    # between the varactors
+    var_y = y_cap - 6.6
+    vss_pad = (y_cap + 1.0, y_cap + 9.0)
+    vss_strap = vss_pad
+    vtune_bus = (var_y + 0.3, var_y + 3.7)
+    vtune_pad = var_y + 2.36
+    var_width = 17 * STRIPE + 16 * 0.5
+    var_a = fixed[0] + (fixed_plate - var_width) / 2
+    d.box("met5", -edge, vss_strap[0], edge, vss_strap[1])
+    d.box("met5", -(var_a - 0.1), vtune_bus[0], var_a - 0.1, vtune_pad + 3.04)
+
     for side in (-1, 1):
         h = Mirror(d, side)
 
@@ -451,10 +492,21 @@ def draw_tank(layout):
         h.mim(fixed[0] + CAPM_M3, y_cap + CAPM_M3, FIXED_MIM_SIDE)
         d.cuts("via2", h.x(edge - 0.8), y_cap + 1.0, h.x(edge - 0.2), y_cap + fixed_plate - 1.0, 0.1)
 
+        # The two fixed plates are joined on met5 straight across the bank.
+        # Their differential current otherwise runs round the VSS ring, whose
+        # 17 ohm cost a quarter of the tank's Rp in the RC extraction.
+        # The met4 pad keeps 0.4 um from the top plate (met4.5b), so met5 is
+        # wider than the pad to meet its own 1.6 um minimum.
+        d.stack(h.x(edge - 0.75), (vss_pad[0] + vss_pad[1]) / 2, "met3", "met4", width=1.5,
+                height=vss_pad[1] - vss_pad[0])
+        pad_x = sorted((h.x(edge - 1.5), h.x(edge)))
+        d.cuts("via4", pad_x[0], vss_pad[0], pad_x[1], vss_pad[1], 0.35)
+        h.box("met5", edge - 1.6, vss_pad[0], edge, vss_pad[1])
+
         # top plates joined by met4 straps up each column to a bus above the
         # bank; the met4 is kept to the capacitors because a plate over the
         # whole half added 40 fF to VSS on each tank node
-        bus = (y_cap + 13.6, y_cap + 14.6)
+        bus = (y_cap + 13.2, y_cap + 17.0)
         h.box("met4", 1.2, bus[0], fixed[0] + 1.0, bus[1])
         for bit in (0, 1, 2):
             h.box("met4", bit_span[bit][0] + CAPM_M3, y_cap + CAPM_M3,
@@ -466,22 +518,36 @@ def draw_tank(layout):
         # --------------------------------------------------------------
         # Varactor under the fixed MIM
         # --------------------------------------------------------------
-        var_width = 17 * STRIPE + 16 * 0.5
-        var_a = fixed[0] + (fixed_plate - var_width) / 2
-        var_y = y_cap - 6.6
+        # Each finger is fed from a gate bar at both ends. The bars are two
+        # contacts high and strapped from li to met4 over their whole length,
+        # under one met4 plate up to the fixed MIM, because poly, licons and
+        # the li strap between sparse stacks had made most of the tank
+        # nodes' wiring loss.
         var = d.mos(min(h.x(var_a), h.x(var_a + var_width)), var_y,
-                    "nfet_01v8", 4.0, 0.5, 16, bar="top")
-        d.tap(var["diff"][0], var_y - 1.05, var["diff"][2], var_y - 0.64)
-        bar = var["bar"]
-        bar_y = (bar[1] + bar[3]) / 2
-        for i in range(5):
-            d.stack(bar[0] + 0.5 + i * (bar[2] - bar[0] - 1.0) / 4, bar_y, "li", "met4")
-        d.box("met4", bar[0] + 0.25, bar_y - 0.25, bar[2] - 0.25, bar_y + 0.25)
-        middle = (bar[0] + bar[2]) / 2
-        d.box("met4", middle - 0.5, bar_y, middle + 0.5, y_cap + 1.0)
-        d.box("met2", var["diff"][0] - 0.1, var_y + 0.8, var["diff"][2] + 0.1, var_y + 2.2)
-        d.join(var, 0, var_y + 0.8, var_y + 2.2)
-        d.join(var, 1, var_y + 0.8, var_y + 2.2)
+                    "nfet_01v8", 4.0, 0.5, 16, bar="both", bar_height=VARACTOR_BAR)
+        for bar, near in zip(var["bars"], (1, -1)):
+            d.strap_bar(bar, near)
+        low_bar = var["bars"][1]
+        d.box("met4", low_bar[0], low_bar[1], low_bar[2], y_cap + 1.0)
+
+        # body tap strapped in met1 out to the ring
+        tap_y = (low_bar[1] - 0.9, low_bar[1] - 0.49)
+        d.tap(var["diff"][0], tap_y[0], var["diff"][2], tap_y[1])
+        d.cuts("mcon", var["diff"][0], tap_y[0], var["diff"][2], tap_y[1], 0.12)
+        h.box("met1", var_a, tap_y[0], edge - 0.105, tap_y[1])
+        d.cuts("via", h.x(edge - 0.905), tap_y[0], h.x(edge - 0.105), tap_y[1], 0.085)
+
+        # VTUNE bus, and a stack on the inner side up to the met5 strap
+        # that joins the two varactors
+        d.box("met2", var["diff"][0] - 0.1, vtune_bus[0], var["diff"][2] + 0.1, vtune_bus[1])
+        d.join(var, 0, *vtune_bus)
+        d.join(var, 1, *vtune_bus)
+        # the stack stays 0.4 um from the gate plate (met4.5b) and clear of
+        # the G0 line, which passes below it on the TANKP side
+        d.stack(h.x(var_a - 2.075), vtune_pad + 1.52, "met2", "met4", width=3.85, height=3.04)
+        h.box("met2", var_a - 0.2, vtune_pad, var_a, vtune_pad + 3.04)
+        pad_x = sorted((h.x(var_a - 4.0), h.x(var_a - 0.15)))
+        d.cuts("via4", pad_x[0], vtune_pad, pad_x[1], vtune_pad + 3.04, 0.3)
         vt_a = fixed[1] - 0.2
         h.box("met2", var_a + var_width - 0.2, var_y + 1.25, vt_a + 0.25, var_y + 1.75)
         d.stack(h.x(vt_a), var_y + 1.5, "met2", "met3")
@@ -523,13 +589,16 @@ def draw_tank(layout):
         lower = (y0 + 0.15, y0 + finger / 2 - 0.1)
         sw = d.mos(snap(-width / 2), y0, "nfet_01v8", finger, 0.15, fingers, bar="bottom",
                    spans={0: (y0, lower[1]), 1: (upper[0], y0 + finger)})
-        d.box("met2", -xa - 0.25, upper[0], sw["diff"][2] + 0.1, upper[1])
-        d.box("met2", sw["diff"][0] - 0.1, lower[0], xa + 0.25, lower[1])
+        d.box("met2", -xa - 1.0, upper[0], sw["diff"][2] + 0.1, upper[1])
+        d.box("met2", sw["diff"][0] - 0.1, lower[0], xa + 1.0, lower[1])
         d.join(sw, 1, *upper)
         d.join(sw, 0, *lower)
+        # met3 over each bus from the switch out to a 1.6 um tab up to the plate
         for side, (y1, y2) in ((-1, upper), (1, lower)):
-            d.stack(side * xa, (y1 + y2) / 2, "met2", "met3")
-            d.box("met3", side * xa - 0.3, (y1 + y2) / 2 - 0.25, side * xa + 0.3, y_cap + 0.5)
+            d.box("met3", side * (xa + 1.0), y1, side * width / 2, y2)
+            d.cuts("via2", min(side * (xa + 1.0), side * width / 2), y1,
+                   max(side * (xa + 1.0), side * width / 2), y2, 0.1)
+            d.box("met3", side * (xa - 0.6), y1, side * (xa + 1.0), y_cap + 0.5)
         bar = sw["bar"]
         bar_y = (bar[1] + bar[3]) / 2
         d.box("li", -gate_x, bar[1], bar[0], bar[3])
