@@ -24,13 +24,15 @@ xvarn   VTUNE TANKN VTUNE VSS  sky130_fd_pr__nfet_01v8  w=64 l=0.5 nf=16
 * ------------------------------------------------------------------------------
 * Fixed capacitance
 * ------------------------------------------------------------------------------
-* 0.63 pF each side tops the pair, detector, buffer, wiring, varactor and
+* 0.58 pF each side tops the pair, detector, buffer, wiring, varactor and
 * off bank up to about 0.72 pF differential at code 0 with VTUNE high. It is
 * the knob that centres the band, and the layout script holds the same side
-* as FIXED_MIM_SIDE, so a change is made in both.
+* as FIXED_MIM_SIDE, so a change is made in both. It went from 17.5 to
+* 16.85 um when the tank's straps on met4 and met5 added their own
+* capacitance to the tank nodes.
 
-xfixp   TANKP VSS  sky130_fd_pr__cap_mim_m3_1  w=17.5 l=17.5
-xfixn   TANKN VSS  sky130_fd_pr__cap_mim_m3_1  w=17.5 l=17.5
+xfixp   TANKP VSS  sky130_fd_pr__cap_mim_m3_1  w=16.85 l=16.85
+xfixn   TANKN VSS  sky130_fd_pr__cap_mim_m3_1  w=16.85 l=16.85
 
 * ------------------------------------------------------------------------------
 * Bank capacitors

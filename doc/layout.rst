@@ -67,8 +67,9 @@ met3 coupling wherever met4 lies over a plate.
 
 Below the bank, the three floating bank switches are stacked on the axis
 with the MSB lowest. The odd stripes of each switch join BP on a met2 bus
-to the left and the even stripes join BN on a bus to the right, and a met3
-tab takes each bus up to its plate. Each stripe carries met1 only over its
+to the left and the even stripes join BN on a bus to the right. Each bus is
+covered in met3 from the switch outwards, and a 1.6 um met3 tab takes it up
+to its plate. Each stripe carries met1 only over its
 own bus, so that BP and BN metal never run side by side. A substrate tap
 lies under each switch's gate bar.
 
@@ -76,11 +77,25 @@ Each plate resistor is two 25 um res_high_po segments in series, upright
 under its bit's plate and joined at their lower heads. The upper head of
 segment a meets the plate's met3 tab, and that of segment b runs down in
 met1 over its own segment to the NB track at the bottom of the cell. The
-varactors lie under the fixed MIMs, with their gate bars on top stacked up
-to the met4 top plate and their stripes on a met2 VTUNE bus. The nine
-switch drivers are in the lower left corner: stages a and b in an n-well on
-VDDD, and stage c in a separate n-well on VDD. A substrate tap ring with a
-met2 rail runs round the cell and carries the fixed MIMs' bottom plates.
+varactors lie under the fixed MIMs, with a gate bar at each end of the
+fingers. Each bar is two poly contacts high and is strapped from li to met4
+over its whole length, and one met4 plate over the varactor joins both bars
+to the fixed MIM's top plate. The cuts of each strap alternate between the
+two halves of the bar, because Magic's resistance extraction loses a licon
+that has an mcon stacked on it. The stripes are on a 3.4 um met2 VTUNE bus.
+The body tap strip under each varactor is strapped in met1 out to the ring.
+The nine switch drivers are in the lower left corner: stages a and b in an
+n-well on VDDD, and stage c in a separate n-well on VDD. A substrate tap
+ring with a met2 rail runs round the cell and carries the fixed MIMs' bottom
+plates.
+
+Two met5 straps cross the cell and carry the differential currents that
+would otherwise run round the ring or the VTUNE track. An 8 um VSS strap
+joins the two fixed MIMs' bottom plates, through a met3 to met5 stack on
+the outer edge of each plate, and a 4.7 um VTUNE strap joins the VTUNE
+buses of the two varactors, through a stack on the inner side of each. The
+outline and pins are drawn for a fixed MIM of 17.5 um (``FIXED_MIM_ROOM``),
+so a smaller ``FIXED_MIM_SIDE`` leaves them in place.
 
 3 vco_buffer
 ============
@@ -365,8 +380,10 @@ The band testbench takes the AC resonance of the tank alone with the coil
 model, and fixed capacitors stand for the rest of the core. Its cpair of
 515 fF a side is the budget of the longer pair and its segment, set where
 the extracted band has equal margins at the slow top and the fast bottom.
-The band edges are given below (code 0 with VTUNE at VDD - 0.1 V, and code
-7 with VTUNE at 0.1 V), from `signoff sim` of that testbench.
+With the fixed MIM at 16.85 um the extracted band has 70 MHz of margin at
+the slow top and 68 MHz at the fast bottom. The band edges are given below
+(code 0 with VTUNE at VDD - 0.1 V, and code 7 with VTUNE at 0.1 V), from
+`signoff sim` of that testbench on Magic's capacitance-only extraction.
 
 .. list-table::
    :header-rows: 1
@@ -377,28 +394,28 @@ The band edges are given below (code 0 with VTUNE at VDD - 0.1 V, and code
      - Code 0, VDD - 0.1 V (GHz)
      - Uncovered (MHz)
    * - typical, schematic
-     - 2.280
-     - 2.722
+     - 2.307
+     - 2.769
      - 0
    * - typical, extracted
-     - 2.239
+     - 2.241
      - 2.643
      - 0
    * - slow, extracted
-     - 2.174
-     - 2.566
+     - 2.178
+     - 2.570
      - 0
    * - slow_hot, extracted
-     - 2.168
-     - 2.565
+     - 2.172
+     - 2.569
      - 0
    * - fast, extracted
-     - 2.314
-     - 2.722
+     - 2.312
+     - 2.717
      - 0
    * - fast_cold, extracted
-     - 2.312
-     - 2.724
+     - 2.311
+     - 2.718
      - 0
 
 The buffer testbench drives the inputs with a 2 V p-p differential sine at

@@ -43,7 +43,7 @@ switch width scales with its capacitance.
      - W 64 um (16 x 4 um), L 0.5 um
    * - Fixed capacitor, each side
      - cap_mim_m3_1
-     - 17.5 x 17.5 um, 0.63 pF
+     - 16.85 x 16.85 um, 0.58 pF
    * - Bank unit
      - cap_mim_m3_1
      - 5.83 x 5.83 um, 71 fF; bit k has 2^k units on each side

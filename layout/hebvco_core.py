@@ -8,8 +8,11 @@ from pathlib import Path
 import klayout.db as db
 
 # Fixed tank MIM side. circuit/vco_tank.spice carries the same value on xfixp
-# and xfixn, so a change is made in both files.
-FIXED_MIM_SIDE = 17.5
+# and xfixn, so a change is made in both files. The tank's outline and pins
+# are drawn for a fixed MIM of FIXED_MIM_ROOM, so a smaller one leaves them
+# where they are.
+FIXED_MIM_SIDE = 16.85
+FIXED_MIM_ROOM = 17.5
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -426,6 +429,7 @@ def draw_tank(layout):
     d = Drawing(layout, "vco_tank")
     plate = UNIT_SIDE + 2 * CAPM_M3
     fixed_plate = FIXED_MIM_SIDE + 2 * CAPM_M3
+    room = FIXED_MIM_ROOM + 2 * CAPM_M3
 
     # ------------------------------------------------------------------
     # Plan
@@ -433,14 +437,14 @@ def draw_tank(layout):
     res_total = BANK_RES + 0.16 + 2 * RES_HEAD
     y_res = 3.9
     y_cap = snap(y_res + res_total + 1.5)
-    y_top = snap(y_cap + fixed_plate + 0.9)
+    y_top = snap(y_cap + room + 0.9)
 
     bit_span = {0: (0.80, 0.80 + plate)}
     bit_span[1] = (bit_span[0][1] + PLATE_GAP, bit_span[0][1] + PLATE_GAP + plate)
     bit_span[2] = (bit_span[1][1] + PLATE_GAP,
                    bit_span[1][1] + PLATE_GAP + 2 * UNIT_SIDE + UNIT_GAP + 2 * CAPM_M3)
     fixed = (bit_span[2][1] + PLATE_GAP, bit_span[2][1] + PLATE_GAP + fixed_plate)
-    edge = snap(fixed[1] + 1.7)
+    edge = snap(fixed[0] + room + 1.7)
 
     # resistor columns under each bit's plate: segment a to the plate,
     # segment b to the driver
@@ -464,7 +468,7 @@ def draw_tank(layout):
     vtune_bus = (var_y + 0.3, var_y + 3.7)
     vtune_pad = var_y + 2.36
     var_width = 17 * STRIPE + 16 * 0.5
-    var_a = fixed[0] + (fixed_plate - var_width) / 2
+    var_a = fixed[0] + (room - var_width) / 2
     d.box("met5", -edge, vss_strap[0], edge, vss_strap[1])
     d.box("met5", -(var_a - 0.1), vtune_bus[0], var_a - 0.1, vtune_pad + 3.04)
 
@@ -548,7 +552,7 @@ def draw_tank(layout):
         h.box("met2", var_a - 0.2, vtune_pad, var_a, vtune_pad + 3.04)
         pad_x = sorted((h.x(var_a - 4.0), h.x(var_a - 0.15)))
         d.cuts("via4", pad_x[0], vtune_pad, pad_x[1], vtune_pad + 3.04, 0.3)
-        vt_a = fixed[1] - 0.2
+        vt_a = fixed[0] + room - 0.2
         h.box("met2", var_a + var_width - 0.2, var_y + 1.25, vt_a + 0.25, var_y + 1.75)
         d.stack(h.x(vt_a), var_y + 1.5, "met2", "met3")
         h.box("met3", vt_a - 0.3, vtune_y[0], vt_a + 0.3, var_y + 1.75)
