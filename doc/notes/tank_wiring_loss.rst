@@ -205,3 +205,12 @@ of each finger, and the rest is on VTUNE and VSS. At code 7 about half of it
 is in the bank, in the switches' li stripes and their buses. Fingers of
 2 um would cut the poly part of the gate's loss by about four, by estimate,
 but they need nf=32 in the schematic.
+
+In the macro's testbenches the remaining loss is lumped in series with each
+side of the coil (vco_feed), because Magic's resistance extraction cannot be
+simulated there in time: the tune testbench with the resistance-extracted
+tank had not finished after 45 minutes at slow_hot, against 11 minutes with
+the capacitance-only one. Referred to the coil, the loss is 0.35 to 0.38 ohm
+a side with VTUNE at 0.1 V and 0.16 to 0.27 ohm with VTUNE at VDD - 0.1 V;
+0.38 ohm is used, which holds the RC extraction's Rp where the swing is
+smallest.
