@@ -928,7 +928,9 @@ def draw_pair(layout):
 def draw_segment(layout):
     d = Drawing(layout, "vco_segment")
     x1 = unit_row(d, SEGMENT_X, SEGMENT_ORDER)
-    strips(d, SEGMENT_X - 0.7, x1 + 0.7)
+    # strip ends chosen so that its licons fall on those of the pair's
+    # strips, which it overlays in hebvco_core
+    strips(d, SEGMENT_X - 0.73, x1 + 0.67)
     buses(d, SEGMENT_X - 0.7, x1 + 0.7)
     d.pin("met2", "TANKP", SEGMENT_X, BUS_BOTTOM[0], SEGMENT_X + 1.0, BUS_BOTTOM[1])
     d.pin("met2", "TANKN", SEGMENT_X, BUS_TOP[0], SEGMENT_X + 1.0, BUS_TOP[1])
@@ -1538,11 +1540,300 @@ def draw_detector(layout):
 
 
 # ==============================================================================
+# hebvco_core
+# ==============================================================================
+# The tank sits at the bottom with its axis on the core's axis (x = 0). The
+# pair and segment island is turned a quarter (R270) so that its TANKP and
+# TANKN buses run upright under the two trunks, and the bias is turned the
+# same way above the island's SRC end. The buffer sits on the axis below
+# the top edge. The detector's slot is right of the island.
+
+CORE_HALF    = 75.0               # x -75 .. 75
+ISLAND_Y     = 107.6              # vco_pair origin after the turn
+ISLAND_X     = -2.5               # row centre on the axis
+TRUNK        = (1.2, 6.0)         # |x| of the TANKP / TANKN trunks, met4 + met5
+SLOT         = (15.0, 64.6, 75.0, 124.6)   # vco_detector, 6.7 um from the island's DNW
+
+# bus lines over the bias (y above ISLAND_Y)
+LINE_VDDD    = 11.0
+LINE_ON      = 14.6
+# left side verticals (x)
+LEFT_VDD     = -62.0
+LEFT_VDDD    = -58.0
+LEFT_B2      = -53.5
+LEFT_VSS     = (-69.0, -66.0)
+LEFT_ON      = -12.0
+LEFT_VDD_BUF = -20.0
+# channel between the tank and the island (y)
+CHANNEL_TANKP = (55.0, 56.0)
+CHANNEL_TANKN = (57.0, 58.0)
+
+
+def leaf_pin(drawing, name, trans):
+    """Layer and placed pin box of one port of a leaf."""
+    for layer, (text, pin) in drawing.pin_index.items():
+        for shape in drawing.cell.shapes(text).each():
+            if not (shape.is_text() and shape.text_string == name):
+                continue
+            point = shape.dtext.trans.disp
+            for candidate in drawing.cell.shapes(pin).each():
+                box = candidate.dbox
+                if box.contains(db.DPoint(point.x, point.y)):
+                    placed = trans * box
+                    return layer, (placed.left, placed.bottom, placed.right, placed.top)
+    raise KeyError("%s has no pin %s" % (drawing.cell.name, name))
+
+
+def middle(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def draw_core(layout):
+    d = Drawing(layout, "hebvco_core")
+    leaves = {name: CELLS[name](layout) for name in
+              ("vco_tank", "vco_pair", "vco_segment", "vco_bias", "vco_buffer")}
+
+    # ------------------------------------------------------------------
+    # Placement
+    # ------------------------------------------------------------------
+    turn = db.DTrans.R270
+    place = {"vco_tank": db.DTrans(db.DTrans.R0, db.DVector(0, 0)),
+             "vco_pair": db.DTrans(turn, db.DVector(ISLAND_X, ISLAND_Y)),
+             "vco_segment": db.DTrans(turn, db.DVector(ISLAND_X, ISLAND_Y))}
+
+    # the bias's SRC plate overlaps the end of the pair's SRC strap by 0.5 um
+    _, pair_src = leaf_pin(leaves["vco_pair"], "SRC", place["vco_pair"])
+    _, bias_src = leaf_pin(leaves["vco_bias"], "SRC", db.DTrans(turn, db.DVector(0, 0)))
+    place["vco_bias"] = db.DTrans(turn, db.DVector(pair_src[0] - bias_src[0],
+                                                   pair_src[3] - 0.5 - bias_src[1]))
+    bias_top = (place["vco_bias"] * leaves["vco_bias"].cell.dbbox()).top
+    buffer_y = snap(bias_top + 2.5 - leaves["vco_buffer"].cell.dbbox().bottom)
+    place["vco_buffer"] = db.DTrans(db.DTrans.R0, db.DVector(0, buffer_y))
+    top = snap(buffer_y + leaves["vco_buffer"].cell.dbbox().top + 0.8)
+
+    for name, trans in place.items():
+        d.cell.insert(db.DCellInstArray(leaves[name].cell.cell_index(), trans))
+
+    def pin(cell, name):
+        return leaf_pin(leaves[cell], name, place[cell])[1]
+
+    def hline(layer, x1, x2, y, width):
+        d.box(layer, x1, y - width / 2, x2, y + width / 2)
+
+    def vline(layer, x, y1, y2, width):
+        d.box(layer, x - width / 2, y1, x + width / 2, y2)
+
+    # ------------------------------------------------------------------
+    # TANKP and TANKN trunks
+    # ------------------------------------------------------------------
+    tank_pin = pin("vco_tank", "TANKP")
+    for side, name in ((-1, "TANKP"), (1, "TANKN")):
+        x1, x2 = sorted((side * TRUNK[0], side * TRUNK[1]))
+        for metal in ("met4", "met5"):
+            d.box(metal, x1, tank_pin[1], x2, top)
+        d.cuts("via4", x1, tank_pin[1], x2, top, 0.4, 1.6)
+        d.pin("met5", name, x1, top - 1.6, x2, top)
+
+        # drains: met3 over the island's bus, joined down to it and up to
+        # the trunk along its whole length
+        bus = pin("vco_pair", name)
+        strip = (bus[0], ISLAND_Y - 34.9, bus[2], ISLAND_Y + 0.3)
+        d.box("met3", *strip)
+        d.cuts("via2", *strip, 0.15)
+        d.cuts("via3", *strip, 0.15)
+
+    # ------------------------------------------------------------------
+    # SRC joint and footer VSS
+    # ------------------------------------------------------------------
+    d.box("met3", pair_src[0], pair_src[3] - 1.0, pair_src[2], pair_src[3] + 1.0)
+    _, rail = leaf_pin(leaves["vco_bias"], "VSS", place["vco_bias"])
+    vss_low, vss_high = rail[1], rail[3]
+    plate_x = -9.0
+    d.box("met1", plate_x, vss_low, rail[2], vss_high)
+    d.box("met2", plate_x, vss_low, rail[0] - 0.3, vss_low + 3.0)
+    d.box("met3", plate_x, vss_low, rail[2] + 0.04, vss_low + 3.0)
+    d.cuts("via", plate_x, vss_low, rail[0] - 0.3, vss_low + 3.0, 0.1)
+    d.cuts("via2", plate_x, vss_low, rail[0] - 0.3, vss_low + 3.0, 0.15)
+    d.cuts("via3", plate_x, vss_low, -TRUNK[1] - 0.6, vss_low + 3.0, 0.15)
+    vss_top = vss_high - 0.4
+    d.box("met4", -CORE_HALF, vss_low, -TRUNK[1] - 0.6, vss_top)
+    d.pin("met4", "VSS", -CORE_HALF, vss_low, -CORE_HALF + 2.0, vss_top)
+
+    # ------------------------------------------------------------------
+    # Bias lines to the left edge and the detector's slot
+    # ------------------------------------------------------------------
+    slot_x = SLOT[0]
+    preset = middle(pin("vco_bias", "PRESET"))
+    vpre = middle(pin("vco_bias", "VPRE"))
+    on_bias = middle(pin("vco_bias", "ON"))
+    vdd_bias = middle(pin("vco_bias", "VDD"))
+    vddd_stub = pin("vco_bias", "VDDD")
+
+    # PRESET: met2 from the edge, met3 over the bias
+    d.stack(preset[0], preset[1], "met2", "met3")
+    hline("met2", -CORE_HALF, -14.0, preset[1], 0.5)
+    d.stack(-14.0, preset[1], "met2", "met3")
+    hline("met3", -14.0, slot_x, preset[1], 0.5)
+    d.pin("met2", "PRESET", -CORE_HALF, preset[1] - 0.25, -CORE_HALF + 1.0, preset[1] + 0.25)
+
+    # VPRE to the slot
+    d.stack(vpre[0], vpre[1], "met2", "met3")
+    hline("met3", vpre[0], slot_x, vpre[1], 0.5)
+
+    # VDDD from the left vertical, with the bias's stub
+    vddd_y = ISLAND_Y + LINE_VDDD
+    hline("met3", LEFT_VDDD - 1.0, slot_x, vddd_y, 1.0)
+    vline("met2", middle(vddd_stub)[0], vddd_stub[1], vddd_y + 0.25, 0.4)
+    d.stack(middle(vddd_stub)[0], vddd_y, "met2", "met3")
+
+    # ON: met2 from the edge to the left vertical, met3 on to the slot, and
+    # met2 up from the bias's pad to the buffer's
+    on_y = ISLAND_Y + LINE_ON
+    hline("met2", -CORE_HALF, LEFT_ON, on_y, 0.5)
+    d.stack(LEFT_ON, on_y, "met2", "met3")
+    hline("met3", LEFT_ON, slot_x, on_y, 0.5)
+    d.pin("met2", "ON", -CORE_HALF, on_y - 0.25, -CORE_HALF + 1.0, on_y + 0.25)
+    on_buffer = pin("vco_buffer", "ON")
+    vline("met2", on_bias[0], on_bias[1], middle(on_buffer)[1], 0.5)
+    d.stack(on_bias[0], on_y, "met2", "met3")
+
+    # VDD from the edge to the slot, down to the bias's divider and on in
+    # met1 to the island's n-well ring
+    vdd_y = vdd_bias[1]
+    hline("met3", -CORE_HALF, slot_x, vdd_y, 1.0)
+    d.pin("met3", "VDD", -CORE_HALF, vdd_y - 0.5, -CORE_HALF + 1.0, vdd_y + 0.5)
+    d.stack(vdd_bias[0], vdd_y, "met1", "met3")
+    ring_x = 7.81
+    vline("met1", ring_x, ISLAND_Y + 3.25, vdd_y + 0.2, 0.5)
+
+    # ------------------------------------------------------------------
+    # Buffer supplies and outputs
+    # ------------------------------------------------------------------
+    vdd_buffer = pin("vco_buffer", "VDD")
+    vdd_buffer_y = middle(vdd_buffer)[1]
+    vline("met2", LEFT_VDD_BUF, vdd_y - 0.25, vdd_buffer_y + 0.25, 0.5)
+    d.stack(LEFT_VDD_BUF, vdd_y, "met2", "met3")
+    hline("met2", LEFT_VDD_BUF, vdd_buffer[0] + 0.4, vdd_buffer_y, 0.5)
+    d.stack(vdd_buffer[0] + 0.3, vdd_buffer_y, "met1", "met2")
+
+    vss_buffer = pin("vco_buffer", "VSS")
+    vss_buffer_y = middle(vss_buffer)[1]
+    d.box("met1", plate_x, vss_buffer[1], vss_buffer[0] + 0.2, vss_buffer[3])
+    d.stack(plate_x + 0.5, vss_buffer_y, "met1", "met4")
+    d.box("met4", plate_x, vss_top - 1.0, plate_x + 2.0, vss_buffer_y + 0.3)
+
+    vddd_buffer = pin("vco_buffer", "VDDD")
+    vddd_buffer_y = middle(vddd_buffer)[1]
+    hline("met2", vddd_buffer[0], 10.75, vddd_buffer_y, 0.4)
+    vline("met2", 10.5, vddd_y, vddd_buffer_y + 0.2, 0.5)
+    d.stack(10.5, vddd_y, "met2", "met3")
+
+    for name in ("OUTN", "OUTP"):
+        x, y = middle(pin("vco_buffer", name))
+        d.stack(x, y, "met2", "met3")
+        vline("met3", x, y - 0.25, top, 0.5)
+        d.pin("met3", name, x - 0.25, top - 1.0, x + 0.25, top)
+
+    # ------------------------------------------------------------------
+    # BODY to the slot
+    # ------------------------------------------------------------------
+    body_y = ISLAND_Y - 17.0
+    body_x = 6.505
+    d.stack(body_x, body_y, "met1", "met2")
+    hline("met2", body_x, slot_x, body_y, 0.5)
+
+    # ------------------------------------------------------------------
+    # Segment logic: ON, B2, VDDD and VSS
+    # ------------------------------------------------------------------
+    on_segment = middle(pin("vco_segment", "ON"))
+    b2_segment = middle(pin("vco_segment", "B2"))
+    vddd_segment = pin("vco_segment", "VDDD")
+    vss_segment = pin("vco_segment", "VSS")
+
+    hline("met2", LEFT_ON, on_segment[0], on_segment[1], 0.5)
+    vline("met2", LEFT_ON, on_segment[1] - 0.25, on_y + 0.25, 0.5)
+
+    d.stack(b2_segment[0], b2_segment[1], "met2", "met3")
+    hline("met3", LEFT_B2, b2_segment[0], b2_segment[1], 0.5)
+
+    segment_vddd_y = vddd_segment[3] - 0.5
+    hline("met3", LEFT_VDDD - 1.0, middle(vddd_segment)[0], segment_vddd_y, 0.6)
+    d.stack(middle(vddd_segment)[0], segment_vddd_y, "met1", "met3")
+
+    tank_vss_y = leaves["vco_tank"].cell.dbbox().top - 0.505
+    vline("met1", middle(vss_segment)[0], tank_vss_y, vss_segment[1] + 0.5, 0.41)
+    d.stack(middle(vss_segment)[0], tank_vss_y, "met1", "met2")
+
+    # ------------------------------------------------------------------
+    # Left verticals and the tank's supplies and band bit 2
+    # ------------------------------------------------------------------
+    vddd_tank = pin("vco_tank", "VDDD")
+    vdd_tank = pin("vco_tank", "VDD")
+    b2_tank = pin("vco_tank", "B2")
+    left_tank = leaves["vco_tank"].cell.dbbox().left
+
+    # VDDD: met4 from the edge into the drivers' rail, met3 up the left side
+    y = middle(vddd_tank)[1]
+    x = vddd_tank[0] + 0.6
+    hline("met4", -CORE_HALF, x + 0.25, y, 1.0)
+    d.stack(x, y, "met2", "met4")
+    d.pin("met4", "VDDD", -CORE_HALF, y - 0.5, -CORE_HALF + 1.0, y + 0.5)
+    vline("met3", LEFT_VDDD, y - 0.5, vddd_y + 0.5, 2.0)
+    d.cuts("via3", LEFT_VDDD - 1.0, y - 0.5, LEFT_VDDD + 1.0, y + 0.5, 0.15)
+
+    # VDD: met4 into the rail, met3 up the left side
+    y_vdd = y + 2.7
+    x = vdd_tank[0] + 0.6
+    hline("met4", LEFT_VDD - 1.0, x + 0.25, y_vdd, 1.0)
+    vline("met4", x, middle(vdd_tank)[1], y_vdd + 0.5, 0.5)
+    d.stack(x, middle(vdd_tank)[1], "met2", "met4")
+    vline("met3", LEFT_VDD, y_vdd - 0.5, vdd_y + 0.5, 2.0)
+    d.cuts("via3", LEFT_VDD - 1.0, y_vdd - 0.5, LEFT_VDD + 1.0, y_vdd + 0.5, 0.15)
+
+    # B2: met4 from the tank's input column, met3 up the left side
+    x, y = middle(b2_tank)[0], 4.0
+    d.stack(x, y, "met1", "met4")
+    hline("met4", LEFT_B2 - 0.5, x + 0.25, y, 1.0)
+    vline("met3", LEFT_B2, y - 0.5, b2_segment[1] + 0.25, 1.0)
+    d.cuts("via3", LEFT_B2 - 0.5, y - 0.5, LEFT_B2 + 0.5, y + 0.5, 0.15)
+
+    # VSS: met4 from the footer's plate down the left side to the tank's ring
+    ring_left = left_tank + 0.505
+    d.box("met4", LEFT_VSS[0], 19.0, LEFT_VSS[1], vss_low + 1.0)
+    d.box("met4", LEFT_VSS[0], 19.0, ring_left + 0.25, 21.0)
+    d.stack(ring_left, 20.0, "met2", "met4")
+
+    # ------------------------------------------------------------------
+    # Tank nodes and VSS to the detector's slot
+    # ------------------------------------------------------------------
+    slot_y = SLOT[1]
+    for name, (y1, y2), column in (("TANKP", CHANNEL_TANKP, 19.0),
+                                   ("TANKN", CHANNEL_TANKN, 17.0)):
+        side = -1 if name == "TANKP" else 1
+        a1, a2 = sorted((side * (TRUNK[0] + 0.4), side * (TRUNK[1] - 0.4)))
+        d.box("met3", min(a1, a2), y1, column + 0.5, y2)
+        d.cuts("via3", a1, y1, a2, y2, 0.15)
+        d.box("met3", column - 0.5, y1, column + 0.5, slot_y)
+    d.box("met2", 20.5, tank_vss_y - 0.4, 21.5, slot_y)
+
+    # ------------------------------------------------------------------
+    # Band inputs and VTUNE
+    # ------------------------------------------------------------------
+    for name in ("B2", "B1", "B0"):
+        box = pin("vco_tank", name)
+        d.pin("met1", name, *box)
+    vtune = pin("vco_tank", "VTUNE")
+    d.pin("met3", "VTUNE", -1.0, vtune[1], 1.0, vtune[3])
+    return d
+
+
+# ==============================================================================
 # Main
 # ==============================================================================
 
 CELLS = {"vco_tank": draw_tank, "vco_buffer": draw_buffer, "vco_pair": draw_pair,
-         "vco_segment": draw_segment, "vco_bias": draw_bias, "vco_detector": draw_detector}
+         "vco_segment": draw_segment, "vco_bias": draw_bias, "vco_detector": draw_detector,
+         "hebvco_core": draw_core}
 
 
 def main(argv):
