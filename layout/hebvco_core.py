@@ -44,6 +44,7 @@ LAYERS = {
     "met5":    (72, 20),
     "capm":    (89, 44),
     "subcut":  (81, 53),
+    "boundary": (235, 4),
 }
 
 # text and pin purposes of each metal
@@ -1824,6 +1825,9 @@ def draw_core(layout):
         d.pin("met1", name, *box)
     vtune = pin("vco_tank", "VTUNE")
     d.pin("met3", "VTUNE", -1.0, vtune[1], 1.0, vtune[3])
+
+    # outline, the slot included
+    d.box("boundary", -CORE_HALF, 0, CORE_HALF, top)
     return d
 
 
