@@ -13,7 +13,7 @@ SEQUENCER_RTL := rtl/hebvco_sequencer.sv
 
 # drawn cells, one GDS each
 GDS          := build/gds
-LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias vco_detector
+LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias vco_detector hebvco_core
 MERGED       := build/extracted/merged
 EXTRACTED    := build/extracted/wired
 

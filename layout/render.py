@@ -11,7 +11,7 @@ import klayout.lay as lay
 PROPERTIES = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # front-end and marker layers are hidden to keep the metals readable
-HIDDEN = {(64, 5), (64, 16), (65, 13), (66, 13), (86, 20), (93, 44), (94, 20), (95, 20)}
+HIDDEN = {(64, 5), (64, 16), (65, 13), (66, 13), (86, 20), (93, 44), (94, 20), (95, 20), (235, 4)}
 
 
 def render(gds, png, width=900):
