@@ -1563,11 +1563,12 @@ LEFT_VDD     = -62.0
 LEFT_VDDD    = -58.0
 LEFT_B2      = -53.5
 LEFT_VSS     = (-69.0, -66.0)
-LEFT_ON      = -12.0
+LEFT_ON      = -16.0
+LEFT_PRESET  = -18.0
 LEFT_VDD_BUF = -20.0
 # channel between the tank and the island (y)
-CHANNEL_TANKP = (55.0, 56.0)
-CHANNEL_TANKN = (57.0, 58.0)
+CHANNEL_TANKP = (55.25, 55.75)
+CHANNEL_TANKN = (57.25, 57.75)
 
 
 def leaf_pin(drawing, name, trans):
@@ -1649,13 +1650,16 @@ def draw_core(layout):
     d.box("met3", pair_src[0], pair_src[3] - 1.0, pair_src[2], pair_src[3] + 1.0)
     _, rail = leaf_pin(leaves["vco_bias"], "VSS", place["vco_bias"])
     vss_low, vss_high = rail[1], rail[3]
-    plate_x = -9.0
+    # met2 and met3 are kept out from under the TANKP trunk, so that the
+    # plate loads both tank nodes alike
+    plate_x = -13.0
+    plate_end = -TRUNK[1] - 0.6
     d.box("met1", plate_x, vss_low, rail[2], vss_high)
-    d.box("met2", plate_x, vss_low, rail[0] - 0.3, vss_low + 3.0)
-    d.box("met3", plate_x, vss_low, rail[2] + 0.04, vss_low + 3.0)
-    d.cuts("via", plate_x, vss_low, rail[0] - 0.3, vss_low + 3.0, 0.1)
-    d.cuts("via2", plate_x, vss_low, rail[0] - 0.3, vss_low + 3.0, 0.15)
-    d.cuts("via3", plate_x, vss_low, -TRUNK[1] - 0.6, vss_low + 3.0, 0.15)
+    d.box("met2", plate_x, vss_low, plate_end, vss_high)
+    d.box("met3", plate_x, vss_low, plate_end, vss_low + 3.0)
+    d.cuts("via", plate_x, vss_low, plate_end, vss_high, 0.1)
+    d.cuts("via2", plate_x, vss_low, plate_end, vss_low + 3.0, 0.15)
+    d.cuts("via3", plate_x, vss_low, plate_end, vss_low + 3.0, 0.15)
     vss_top = vss_high - 0.4
     d.box("met4", -CORE_HALF, vss_low, -TRUNK[1] - 0.6, vss_top)
     d.pin("met4", "VSS", -CORE_HALF, vss_low, -CORE_HALF + 2.0, vss_top)
@@ -1672,9 +1676,9 @@ def draw_core(layout):
 
     # PRESET: met2 from the edge, met3 over the bias
     d.stack(preset[0], preset[1], "met2", "met3")
-    hline("met2", -CORE_HALF, -14.0, preset[1], 0.5)
-    d.stack(-14.0, preset[1], "met2", "met3")
-    hline("met3", -14.0, slot_x, preset[1], 0.5)
+    hline("met2", -CORE_HALF, LEFT_PRESET, preset[1], 0.5)
+    d.stack(LEFT_PRESET, preset[1], "met2", "met3")
+    hline("met3", LEFT_PRESET, slot_x, preset[1], 0.5)
     d.pin("met2", "PRESET", -CORE_HALF, preset[1] - 0.25, -CORE_HALF + 1.0, preset[1] + 0.25)
 
     # VPRE to the slot
@@ -1812,9 +1816,9 @@ def draw_core(layout):
                                    ("TANKN", CHANNEL_TANKN, 17.0)):
         side = -1 if name == "TANKP" else 1
         a1, a2 = sorted((side * (TRUNK[0] + 0.4), side * (TRUNK[1] - 0.4)))
-        d.box("met3", min(a1, a2), y1, column + 0.5, y2)
+        d.box("met3", min(a1, a2), y1, column + 0.25, y2)
         d.cuts("via3", a1, y1, a2, y2, 0.15)
-        d.box("met3", column - 0.5, y1, column + 0.5, slot_y)
+        d.box("met3", column - 0.25, y1, column + 0.25, slot_y)
     d.box("met2", 20.5, tank_vss_y - 0.4, 21.5, slot_y)
 
     # ------------------------------------------------------------------
