@@ -1566,6 +1566,8 @@ LEFT_VSS     = (-69.0, -66.0)
 LEFT_ON      = -16.0
 LEFT_PRESET  = -18.0
 LEFT_VDD_BUF = -20.0
+PORT_ORDER   = ("TANKP", "TANKN", "VTUNE", "B2", "B1", "B0", "ON", "PRESET",
+                "OUTP", "OUTN", "VDD", "VDDD", "VSS")
 # channel between the tank and the island (y)
 CHANNEL_TANKP = (55.25, 55.75)
 CHANNEL_TANKN = (57.25, 57.75)
@@ -1592,6 +1594,7 @@ def middle(box):
 
 def draw_core(layout):
     d = Drawing(layout, "hebvco_core")
+    ports = {}
     leaves = {name: CELLS[name](layout) for name in
               ("vco_tank", "vco_pair", "vco_segment", "vco_bias", "vco_buffer")}
 
@@ -1634,7 +1637,7 @@ def draw_core(layout):
         for metal in ("met4", "met5"):
             d.box(metal, x1, tank_pin[1], x2, top)
         d.cuts("via4", x1, tank_pin[1], x2, top, 0.4, 1.6)
-        d.pin("met5", name, x1, top - 1.6, x2, top)
+        ports[name] = ("met5", x1, top - 1.6, x2, top)
 
         # drains: met3 over the island's bus, joined down to it and up to
         # the trunk along its whole length
@@ -1662,7 +1665,7 @@ def draw_core(layout):
     d.cuts("via3", plate_x, vss_low, plate_end, vss_low + 3.0, 0.15)
     vss_top = vss_high - 0.4
     d.box("met4", -CORE_HALF, vss_low, -TRUNK[1] - 0.6, vss_top)
-    d.pin("met4", "VSS", -CORE_HALF, vss_low, -CORE_HALF + 2.0, vss_top)
+    ports["VSS"] = ("met4", -CORE_HALF, vss_low, -CORE_HALF + 2.0, vss_top)
 
     # ------------------------------------------------------------------
     # Bias lines to the left edge and the detector's slot
@@ -1679,7 +1682,7 @@ def draw_core(layout):
     hline("met2", -CORE_HALF, LEFT_PRESET, preset[1], 0.5)
     d.stack(LEFT_PRESET, preset[1], "met2", "met3")
     hline("met3", LEFT_PRESET, slot_x, preset[1], 0.5)
-    d.pin("met2", "PRESET", -CORE_HALF, preset[1] - 0.25, -CORE_HALF + 1.0, preset[1] + 0.25)
+    ports["PRESET"] = ("met2", -CORE_HALF, preset[1] - 0.25, -CORE_HALF + 1.0, preset[1] + 0.25)
 
     # VPRE to the slot
     d.stack(vpre[0], vpre[1], "met2", "met3")
@@ -1697,7 +1700,7 @@ def draw_core(layout):
     hline("met2", -CORE_HALF, LEFT_ON, on_y, 0.5)
     d.stack(LEFT_ON, on_y, "met2", "met3")
     hline("met3", LEFT_ON, slot_x, on_y, 0.5)
-    d.pin("met2", "ON", -CORE_HALF, on_y - 0.25, -CORE_HALF + 1.0, on_y + 0.25)
+    ports["ON"] = ("met2", -CORE_HALF, on_y - 0.25, -CORE_HALF + 1.0, on_y + 0.25)
     on_buffer = pin("vco_buffer", "ON")
     vline("met2", on_bias[0], on_bias[1], middle(on_buffer)[1], 0.5)
     d.stack(on_bias[0], on_y, "met2", "met3")
@@ -1706,7 +1709,7 @@ def draw_core(layout):
     # met1 to the island's n-well ring
     vdd_y = vdd_bias[1]
     hline("met3", -CORE_HALF, slot_x, vdd_y, 1.0)
-    d.pin("met3", "VDD", -CORE_HALF, vdd_y - 0.5, -CORE_HALF + 1.0, vdd_y + 0.5)
+    ports["VDD"] = ("met3", -CORE_HALF, vdd_y - 0.5, -CORE_HALF + 1.0, vdd_y + 0.5)
     d.stack(vdd_bias[0], vdd_y, "met1", "met3")
     ring_x = 7.81
     vline("met1", ring_x, ISLAND_Y + 3.25, vdd_y + 0.2, 0.5)
@@ -1737,7 +1740,7 @@ def draw_core(layout):
         x, y = middle(pin("vco_buffer", name))
         d.stack(x, y, "met2", "met3")
         vline("met3", x, y - 0.25, top, 0.5)
-        d.pin("met3", name, x - 0.25, top - 1.0, x + 0.25, top)
+        ports[name] = ("met3", x - 0.25, top - 1.0, x + 0.25, top)
 
     # ------------------------------------------------------------------
     # BODY to the slot
@@ -1782,7 +1785,7 @@ def draw_core(layout):
     x = vddd_tank[0] + 0.6
     hline("met4", -CORE_HALF, x + 0.25, y, 1.0)
     d.stack(x, y, "met2", "met4")
-    d.pin("met4", "VDDD", -CORE_HALF, y - 0.5, -CORE_HALF + 1.0, y + 0.5)
+    ports["VDDD"] = ("met4", -CORE_HALF, y - 0.5, -CORE_HALF + 1.0, y + 0.5)
     vline("met3", LEFT_VDDD, y - 0.5, vddd_y + 0.5, 2.0)
     d.cuts("via3", LEFT_VDDD - 1.0, y - 0.5, LEFT_VDDD + 1.0, y + 0.5, 0.15)
 
@@ -1826,9 +1829,13 @@ def draw_core(layout):
     # ------------------------------------------------------------------
     for name in ("B2", "B1", "B0"):
         box = pin("vco_tank", name)
-        d.pin("met1", name, *box)
+        ports[name] = ("met1", *box)
     vtune = pin("vco_tank", "VTUNE")
-    d.pin("met3", "VTUNE", -1.0, vtune[1], 1.0, vtune[3])
+    ports["VTUNE"] = ("met3", -1.0, vtune[1], 1.0, vtune[3])
+
+    # labels in the subcircuit's port order
+    for name in PORT_ORDER:
+        d.pin(ports[name][0], name, *ports[name][1:])
 
     # outline, the slot included
     d.box("boundary", -CORE_HALF, 0, CORE_HALF, top)
