@@ -1554,6 +1554,8 @@ ISLAND_Y     = 107.6              # vco_pair origin after the turn
 ISLAND_X     = -2.5               # row centre on the axis
 TRUNK        = (1.2, 6.0)         # |x| of the TANKP / TANKN trunks, met4 + met5
 SLOT         = (15.0, 64.6, 75.0, 124.6)   # vco_detector, 6.7 um from the island's DNW
+DETECTOR     = (15.25, 66.0)      # lower left corner of the mirrored detector
+DETECTOR_JOG = 11.5               # x of TANKP's met3 drop to its pin
 
 # bus lines over the bias (y above ISLAND_Y)
 LINE_VDDD    = 11.0
@@ -1568,9 +1570,6 @@ LEFT_PRESET  = -18.0
 LEFT_VDD_BUF = -20.0
 PORT_ORDER   = ("TANKP", "TANKN", "VTUNE", "B2", "B1", "B0", "ON", "PRESET",
                 "OUTP", "OUTN", "VDD", "VDDD", "VSS")
-# channel between the tank and the island (y)
-CHANNEL_TANKP = (55.25, 55.75)
-CHANNEL_TANKN = (57.25, 57.75)
 
 
 def leaf_pin(drawing, name, trans):
@@ -1812,17 +1811,66 @@ def draw_core(layout):
     d.stack(ring_left, 20.0, "met2", "met4")
 
     # ------------------------------------------------------------------
-    # Tank nodes and VSS to the detector's slot
+    # Detector
     # ------------------------------------------------------------------
-    slot_y = SLOT[1]
-    for name, (y1, y2), column in (("TANKP", CHANNEL_TANKP, 19.0),
-                                   ("TANKN", CHANNEL_TANKN, 17.0)):
-        side = -1 if name == "TANKP" else 1
-        a1, a2 = sorted((side * (TRUNK[0] + 0.4), side * (TRUNK[1] - 0.4)))
-        d.box("met3", min(a1, a2), y1, column + 0.25, y2)
-        d.cuts("via3", a1, y1, a2, y2, 0.15)
-        d.box("met3", column - 0.25, y1, column + 0.25, slot_y)
-    d.box("met2", 20.5, tank_vss_y - 0.4, 21.5, slot_y)
+    # Mirrored, so that its tank inputs face the island. Its control pins
+    # then face the right edge, where each line from the bias drops to its
+    # pin in a met2 column of its own, the lowest pin farthest out.
+    leaves["vco_detector"] = CELLS["vco_detector"](layout)
+    outline = leaves["vco_detector"].cell.dbbox()
+    place["vco_detector"] = db.DTrans(db.DTrans.M90, db.DVector(DETECTOR[0] + outline.right,
+                                                                DETECTOR[1] - outline.bottom))
+    d.cell.insert(db.DCellInstArray(leaves["vco_detector"].cell.cell_index(),
+                                    place["vco_detector"]))
+
+    # TANKN straight from its bus, TANKP over the end of the row and down
+    # past the TANKN line in met3
+    tankn = middle(pin("vco_detector", "TANKN"))
+    tankp = middle(pin("vco_detector", "TANKP"))
+    bus_n = pin("vco_pair", "TANKN")
+    bus_p = pin("vco_pair", "TANKP")
+    hline("met2", bus_n[0], tankn[0], tankn[1], 0.3)
+    over = ISLAND_Y + 1.2
+    x_bus = middle(bus_p)[0]
+    d.box("met3", bus_p[0], ISLAND_Y, bus_p[2], over + 0.3)
+    d.stack(x_bus, over, "met2", "met3")
+    hline("met2", x_bus, DETECTOR_JOG, over, 0.3)
+    d.stack(DETECTOR_JOG, over, "met2", "met3")
+    vline("met3", DETECTOR_JOG, tankp[1], over, 0.5)
+    d.stack(DETECTOR_JOG, tankp[1], "met2", "met3")
+    hline("met2", DETECTOR_JOG, tankp[0], tankp[1], 0.3)
+
+    # BODY up to met4 beside the detector and over to the hold plate
+    body = middle(pin("vco_detector", "BODY"))
+    d.stack(DETECTOR[0] - 1.75, body_y, "met2", "met4")
+    hline("met4", DETECTOR[0] - 2.0, body[0], body_y, 1.0)
+
+    # control lines
+    for name, line_y, column in (("ON", on_y, 64.5), ("VPRE", vpre[1], 65.5),
+                                 ("PRESET", preset[1], 66.5)):
+        x, y = middle(pin("vco_detector", name))
+        hline("met3", slot_x - 0.5, column + 0.25, line_y, 0.5)
+        d.stack(column, line_y, "met2", "met3")
+        vline("met2", column, y - 0.15, line_y, 0.3)
+        hline("met2", x, column + 0.15, y, 0.3)
+
+    # supplies
+    x, y = middle(pin("vco_detector", "VDD"))
+    hline("met3", slot_x - 0.5, x + 0.5, vdd_y, 1.0)
+    d.stack(x, vdd_y, "met2", "met3")
+    vline("met2", x, y, vdd_y, 0.4)
+    rail = pin("vco_detector", "VDDD")
+    x, y = rail[0] + 0.8, middle(rail)[1]
+    hline("met3", slot_x - 0.5, x + 0.5, vddd_y, 1.0)
+    d.stack(x, vddd_y, "met1", "met3")
+    vline("met1", x, y, vddd_y, 0.4)
+    rail = pin("vco_detector", "VSS")
+    x, y = rail[2] - 2.0, middle(rail)[1]
+    vss_y = DETECTOR[1] - 1.2
+    d.box("met2", 20.5, tank_vss_y - 0.4, 21.5, vss_y + 0.3)
+    hline("met2", 20.5, x + 0.3, vss_y, 0.6)
+    d.stack(x, vss_y, "met1", "met2")
+    vline("met1", x, vss_y, y, 0.4)
 
     # ------------------------------------------------------------------
     # Band inputs and VTUNE
