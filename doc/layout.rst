@@ -55,7 +55,8 @@ The drawn cells and their sizes are listed below.
      - 47.8 x 48.6
      - resistor array, beta multiplier, start-up, switches and release logic, trough sampler, hold MIM
 
-hebvco_core is not drawn yet.
+The core cell, hebvco_core, places these leaves and is described in section
+7.
 
 2 vco_tank
 ==========
@@ -289,7 +290,199 @@ row, where six via stacks tie it to VSS outside the capm. BODY leaves the
 upper channel in a via stack centred 2 um left of the plate and reaches the
 met4 top plate in met4.
 
-7 Ports
+7 hebvco_core
+=============
+
+7.1 Floor plan
+--------------
+
+hebvco_core is 150.0 x 140.0 um, from x = -75 to 75 about its vertical axis
+and from y = 0 to 139.975. It holds the leaves as instances and draws only
+the wiring between them. The tank is placed at the bottom with its axis on
+the core's axis, so its bank, varactors and fixed MIMs stay symmetric about
+it. The pair and the segment are placed at one origin and turned a quarter
+(R270), so that the pair's row runs upright on the axis with its TANKP bus
+5 um left of it and its TANKN bus 5 um right of it, right under the two
+trunks. The segment's logic lies at the lower end of the island, 6.5 um
+above the tank. The bias is turned the same way and placed on the SRC end
+of the row at the top of the island, so SRC runs straight on in met3. The
+buffer sits on the axis 2.5 um above the bias, with its gate columns
+inside the trunks. vco_detector is placed mirrored in a slot right of the
+island and level with it (x 15 to 75, y 64.6 to 124.6), so that its tank
+inputs and its hold capacitor face the island and its sampler sees the
+same gradients as the pair. The slot's edge is 6.7 um from the island's
+deep n-well, which is more than the deep n-well spacing of 6.3 um, and
+the detector itself has none.
+
+The placements are listed below, in the core's coordinates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 20 48
+
+   * - Instance
+     - Turn
+     - Origin (um)
+     - Extent (um)
+   * - vco_tank
+     - R0
+     - 0, 0
+     - x -50.42 to 50.42, y 0 to 53.52
+   * - vco_pair
+     - R270
+     - -2.5, 107.6
+     - x -9.00 to 8.81, y 68.89 to 113.60
+   * - vco_segment
+     - R270
+     - -2.5, 107.6
+     - x -5.90 to 5.90, y 60.03 to 80.86
+   * - vco_bias
+     - R270
+     - -1.7, 124.125
+     - x -3.03 to 9.92, y 112.98 to 124.55
+   * - vco_buffer
+     - R0
+     - 0, 126.575
+     - x -6.30 to 6.30, y 127.05 to 139.18
+   * - vco_detector
+     - M90
+     - 63.0, 65.825
+     - x 15.25 to 63.00, y 66.00 to 114.57
+
+7.2 Routes
+----------
+
+TANKP and TANKN run as a mirrored pair of trunks in met4 and met5, each
+4.8 um wide, from 1.2 to 6.0 um either side of the axis. They start on the
+tank's met4 pins at y = 52.32 and end at the top edge, with a via4 every
+1.6 um (162 cuts a trunk). Over the island a met3 strip covers each drain
+bus for its 35.2 um, joined to the bus by 348 via2 cuts and to the trunk by
+348 via3 cuts, so the drains join their trunk along the whole row. The
+buffer's met4 gate columns lie inside the trunks.
+
+SRC leaves the pair's strap and enters the bias's met3 plate, which
+overlaps the pair's SRC pin by 0.5 um. The footer's VSS rail is covered for
+its whole length by a met1 plate 10.5 um wide (x -13.0 to -2.49), which
+carries 666 via1 cuts to a met2 plate and 106 via2 and 106 via3 cuts to a
+met4 plate 10.9 um high that runs to the VSS pin at the left edge. The met2
+and met3 of this plate are kept out from under the TANKP trunk, so that it
+loads both tank nodes alike.
+
+BODY leaves the right side of the island's tap ring in met2 at y = 90.6,
+rises to met4 beside the detector and runs in met4 over the hold
+capacitor's top plate to the detector's BODY pin. TANKN runs in met2 from
+its bus straight to the detector's pin at y = 107.3. TANKP leaves its met3
+strip above the end of the row in met2 at y = 108.8, drops in met3 at
+x = 11.5 past the TANKN line and enters its pin at y = 106.1 in met2.
+
+Five met3 lines cross over the bias and on over the detector: PRESET
+(y = 117.16), VDDD (118.6), VPRE (120.63), ON (122.2) and VDD (123.63).
+PRESET and ON enter from the left edge in met2. ON also runs down in met2
+at x = -16 to the segment's pad, and up in met2 from the bias's pad to the
+buffer's. VDD drops to the divider's upper head and runs on in met1 over
+the right side of the island's n-well ring. ON, VPRE and PRESET drop to
+the detector's right edge in met2 columns at x = 64.5, 65.5 and 66.5, the
+lowest pin in the outermost column, and VDD and VDDD drop to its upper
+rails in met2 and met1. VSS reaches the detector's lower rail in met2 from
+the tank's ring, below the detector.
+
+On the left side, VDD and VDDD run up in met3 (2 um) from met4 feeds into
+the tank's driver rails, and B2 runs from the tank's input column in met4
+and then met3 to the segment's pad. VSS runs down in met4 from the
+footer's plate to the tank's ring, and the segment's VSS rail drops to the
+ring in met1.
+
+7.3 Route resistance
+--------------------
+
+The resistance of the drawn routes is computed from the drawn geometry
+with the PDK's sheet resistances (0.125 ohm/sq for met1 and met2, 0.047 for
+met3 and met4, 0.029 for met5) and cut resistances (4.5 ohm a via1, 3.41 a
+via2 or via3, 0.38 a via4). Stacked met4 and met5 give 0.0179 ohm/sq. The
+extraction is capacitance only, so these figures must be added at the
+level above. The TANKP route and the TANKN route are mirror images and
+have the same figures, which are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 28 20
+
+   * - Piece of each trunk
+     - Drawn size
+     - Resistance (ohm)
+   * - tank pin (y 52.92) to the lower end of the drain bus (y 72.70)
+     - 19.78 x 4.8 um, 4.12 sq
+     - 0.074
+   * - along the drain bus (y 72.70 to 107.90)
+     - 35.20 x 4.8 um, 7.33 sq
+     - 0.131
+   * - upper end of the drain bus to the top pin (y 139.18)
+     - 31.28 x 4.8 um, 6.52 sq
+     - 0.117
+   * - drain bus to trunk
+     - 348 via2 and 348 via3 cuts
+     - 0.020
+   * - tank pin to top pin
+     - 86.26 x 4.8 um, 17.97 sq
+     - 0.322
+   * - drains to top pin (far end of the bus, half the bus)
+     - 
+     - 0.203
+   * - drains to tank pin (half the bus)
+     - 
+     - 0.159
+
+The drain current enters the bus evenly along the row, so half of the
+bus's resistance is counted for the drain at its far end.
+
+The SRC path from the pair's sources through the footer to the VSS pin is
+listed below, in the order the current flows. The leaves' pieces are those
+of section 5. The footer's rail is no longer in series, because the core's
+met1 plate covers it where the source columns meet it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 28 20
+
+   * - Piece
+     - Drawn size
+     - Resistance (ohm)
+   * - pair straps, met3 to the SRC pin, vias
+     - section 5
+     - 0.24
+   * - bias met3 plate, 8 via2, met2, 10 via1
+     - section 5
+     - 0.93
+   * - footer drain met1
+     - 3.7 x 0.26 um
+     - 0.89
+   * - footer channel
+     - W 7 um, L 0.15 um
+     - 99 to 335 (device)
+   * - footer sources to the rail
+     - 2 columns 1.2 x 0.26 um
+     - 0.29
+   * - core met1 plate, rail to the via1 array
+     - 4.2 um across, 11.3 um wide
+     - 0.05
+   * - 666 via1, met2 plate, 106 via2, 106 via3
+     - 6.4 x 11.3 um and 6.4 x 3.0 um
+     - 0.07
+   * - met4 plate to the VSS pin
+     - 64.2 x 10.9 um, 5.88 sq
+     - 0.28
+   * - total without the channel
+     -
+     - 2.75
+
+BODY runs 7.0 um in met2, 0.5 um wide, from the tap ring (x = 6.51) to a
+via stack at x = 13.5, and 15.3 um in met4, 1 um wide, to the centre of
+the detector's BODY pin, 22.3 um in all. With one via1 cut on the ring and
+one via2 and one via3 cut in the stack, that is 1.75 ohm of met2, 0.72
+ohm of met4 and 11.3 ohm of vias, 13.8 ohm in all. BODY carries only
+leakage and the detector's hold current.
+
+8 Ports
 =======
 
 Every port is labelled on metal in the cell's top level, with its pin shape
@@ -424,7 +617,40 @@ on the same layer. The ports and where each is reached are listed below.
      - met2
      - stub at the upper left, with no device on it
 
-8 Verification
+   * - hebvco_core
+     - TANKP, TANKN
+     - met5
+     - top edge, on the trunks, 4.8 um wide, 1.2 um either side of the axis
+   * -
+     - OUTN, OUTP
+     - met3
+     - top edge, 0.5 um wide, 4.65 um either side of the axis
+   * -
+     - VTUNE
+     - met3
+     - the tank's VTUNE track, 2.0 um above the lower edge, labelled on the axis
+   * -
+     - B2, B1, B0
+     - met1
+     - lower edge, the tank's pins at x = -39.9, -36.7 and -33.5
+   * -
+     - ON, PRESET
+     - met2
+     - left edge, 0.5 um wide at y = 122.2 and 117.16
+   * -
+     - VDD
+     - met3
+     - left edge, 1 um wide at y = 123.63
+   * -
+     - VDDD
+     - met4
+     - left edge, 1 um wide at y = 10.25
+   * -
+     - VSS
+     - met4
+     - left edge, y 113.1 to 124.0, the footer's plate
+
+9 Verification
 ==============
 
 Each drawn cell has its own sign-off configuration of kind analog with the
@@ -465,6 +691,10 @@ configuration after `make layout`. Mismatch was not simulated.
      - ceiling.body_v
      - 0.30 to 0.38 V
      - 0.325 (slow) to 0.354 V (slow_hot)
+   * - hebvco_core
+     - bias.pair_ma
+     - 0.45 to 3.0 mA
+     - 0.700 (slow) to 1.987 mA (fast_cold)
 
 The band testbench takes the AC resonance of the tank alone with the coil
 model, and fixed capacitors stand for the rest of the core. Its cpair of
@@ -751,7 +981,76 @@ figures are below, and every row that these runs judge is met.
 The extraction has a device for each finger, so its mismatch samples are
 not the same draws as those of the schematic.
 
+The core testbench holds the tank nodes at VDD through the coil model,
+whose halves are 3.19 ohm at DC, with ON high, PRESET and the band bits low
+and VTUNE at VDD/2, and reads the current into the coil's centre tap. With
+B2 low that is the pair's current through the footer. The figures below
+are from `signoff sim` of the schematic and from the sign-off run of the
+drawn core, with the detector placed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 12 12 12 12 12
+
+   * - Netlist
+     - Figure
+     - typical
+     - slow
+     - fast
+     - slow_hot
+     - fast_cold
+   * - schematic
+     - bias.pair_ma
+     - 1.260
+     - 0.707
+     - 1.837
+     - 0.722
+     - 1.978
+   * - extracted
+     - bias.pair_ma
+     - 1.260
+     - 0.700
+     - 1.845
+     - 0.717
+     - 1.987
+
+The capacitance that the core's extraction puts on the four routed nodes
+is listed below, as the sum of the C lines on each net. The extraction is
+flat, so the sum holds the leaves' own wiring too. The last column is the
+part added by the core, against the sum of the leaves extracted alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Net
+     - Core (fF)
+     - Largest terms (fF)
+     - Added by the core (fF)
+   * - TANKP
+     - 204.4
+     - VSS 87.7, SRC 24.5, TANKN 19.1
+     - 39.1
+   * - TANKN
+     - 200.8
+     - VSS 86.3, SRC 23.9, TANKP 19.1
+     - 35.1
+   * - BODY
+     - 186.0
+     - VDD 78.7, VSS 64.5, TANKP 15.6
+     - 0.4
+   * - SRC
+     - 55.3
+     - TANKP 24.5, TANKN 23.9
+     - 12.5
+
+The trunks add about 37 fF to each tank node, of which 8.7 fF lies
+between the two trunks. TANKP carries 3.6 fF more than TANKN, mostly
+because its line to the detector is longer and crosses the end of the
+row.
+
 The pictures doc/vco_tank.png, doc/vco_buffer.png, doc/vco_pair.png,
-doc/vco_segment.png, doc/vco_bias.png and doc/vco_detector.png are drawn
-from the GDS by `make pictures` (layout/render.py), with the implant and
-marker layers hidden.
+doc/vco_segment.png, doc/vco_bias.png, doc/vco_detector.png and
+doc/hebvco_core.png are drawn from the GDS by `make pictures`
+(layout/render.py), with the implant and marker layers and the core's
+outline hidden.

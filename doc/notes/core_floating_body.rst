@@ -4,9 +4,9 @@ Body of the core without the detector
 Seen
 ----
 
-Until the detector is placed, the core's bias bench gives 0.620 mA at
+Before the detector was placed, the core's bias bench gave 0.620 mA at
 slow_hot on the extraction against 0.722 mA on the schematic, and BODY
-reads 0.17 V against 0.36 V. At typical the two agree within 0.3 %.
+read 0.17 V against 0.36 V. At typical the two agreed within 0.3 %.
 
 Cause
 -----
@@ -18,5 +18,6 @@ pair's drains and sources balances, which moves with the corner.
 Fix
 ---
 
-None in the core. The pair_current row is wide enough for either case,
-and the row is judged with the detector in place once it is drawn.
+The detector was placed in its slot, with BODY on the hold capacitor's top
+plate. The extracted current is then 0.700 (slow) to 1.987 mA (fast_cold),
+within 1 % of the schematic at every corner.
