@@ -63,7 +63,11 @@ $(GDS)/%.gds: layout/hebvco_core.py
 # writes Magic's there.
 
 
+WIRING_hebvco_core := layout/hebvco_core.wiring.toml
+
 extracted: $(LAYOUT_CELLS:%=$(EXTRACTED)/%.spice)
+
+.SECONDARY: $(LAYOUT_CELLS:%=$(MERGED)/%.spice)
 
 $(MERGED)/%.spice: $(GDS)/%.gds signoff/%.toml circuit/%.spice scripts/merge_fingers.py
 	$(SIGNOFF) extract signoff/$*.toml $*
