@@ -5,6 +5,7 @@
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF    ?= signoff
+comma      := ,
 CONFIG   := signoff/hebvco.toml
 CORNER   ?= typical
 BUILD    := build/rtl
@@ -17,7 +18,7 @@ LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias vco_detector h
 MERGED       := build/extracted/merged
 EXTRACTED    := build/extracted/wired
 
-.PHONY: all rtl sequencer-tb layout extracted pictures wake bench-% unit test crossings plots clean
+.PHONY: all rtl sequencer-tb layout extracted pictures wake bench-% unit test crossings schematic-view results plots clean
 
 all: rtl extracted
 
@@ -112,6 +113,29 @@ test: rtl extracted unit
 
 crossings: rtl extracted
 	$(PYTHON) scripts/crossings.py --jobs 4 --out doc/crossings.rst
+
+# ------------------------------------------------------------------------------
+# Schematic view and the results table
+# ------------------------------------------------------------------------------
+# Outside sign-off. schematic-view runs every bench with a row on the
+# schematics at the five corners, without mismatch samples. results writes
+# the README's table from that and from a sign-off run (RUN, default the last
+# one here).
+
+RUN           ?= build/signoff/hebvco
+ROW_BENCHES   := wake tune junction powerdown noise detector
+SCHEMATIC_RUN := build/signoff/schematic
+
+schematic-view: rtl
+	for bench in $(ROW_BENCHES); do \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --schematic --samples 0 --out $(SCHEMATIC_RUN)/$$bench || exit 1; \
+	done
+
+results:
+	$(PYTHON) scripts/results_table.py \
+	    --view "extracted=$(RUN)/spec/values.csv" \
+	    --view "schematic=$(subst $(eval) ,$(comma),$(ROW_BENCHES:%=$(SCHEMATIC_RUN)/%/spec/values.csv))" \
+	    --out doc/results_table.md
 
 # ------------------------------------------------------------------------------
 # Plots from the last sign-off run

@@ -13,10 +13,11 @@
 * Sized as a resistor, not a switch. With the long pair the footer's drop
 * sets the trough floor at the strong corners, where the body has little
 * authority, and costs little at the weak ones. One um moves the swing by
-* about 0.15 V p-p at both ends of the window.
+* about 0.12 V p-p at both ends of the window. 9.6 um balances the two ends
+* once the drawn wiring loss of the tank and core is in.
 
-xfoot   SRC ON VSS VSS  sky130_fd_pr__nfet_01v8  w=7 l=0.15 nf=2
-+       ad=1.015 as=2.03 pd=7.58 ps=15.16
+xfoot   SRC ON VSS VSS  sky130_fd_pr__nfet_01v8  w=9.6 l=0.15 nf=2
++       ad=1.392 as=2.784 pd=10.18 ps=20.36
 
 * ------------------------------------------------------------------------------
 * Preset divider

@@ -96,11 +96,13 @@ of each in this design.
      - Only leaves are drawn cells, so a BODY open between detector and pair,
        or two deep n-wells too close, in the placed core would pass every row.
      - serious
-     - hebvco_core is to be drawn as a cell of its own with DRC, LVS and
-       extraction, and the binding benches are to run on its extracted
-       netlist.
-     - not built yet; the leaves are drawn with DRC, LVS and extraction of
-       their own, and hebvco_core stays listed in signoff/pending (core_cell)
+     - hebvco_core is drawn as a cell of its own (layout/hebvco_core.py),
+       with DRC, LVS and extraction, and the binding benches run on its flat
+       extraction.
+     - signoff/hebvco_core.toml (DRC in KLayout and Magic, LVS, the
+       pair_current row at five corners); every binding row of
+       signoff/hebvco.toml on the core's extraction; the planted slip
+       buffer_enable_on_vddd in the core's schematic, caught by LVS
    * - S2
      - With a plain AND clock gate, EN rising while REF is high passes a runt
        edge that the first synchroniser flop captures, so READY comes at
@@ -114,12 +116,17 @@ of each in this design.
      - Capacitance-only extraction leaves out the tank routes' resistance,
        about 3.5 ohm in series with 5 nH, which lowers Rp by about 29 %.
      - serious
-     - The schematic carries estimated series resistance for the routes to
-       the coil; the drawn routes will get resistors from their geometry.
-     - the SRC path from the pair's sources through the footer to VSS is
-       computed from the drawn pair and bias (4.1 ohm) and added in
-       hebvco_core; the tank routes and bank connections wait for the drawn
-       core, listed in signoff/pending (route_resistance)
+     - Magic's resistance extraction of the drawn tank gave an Rp 24 to 32 %
+       low, mostly in the VSS ring between the fixed MIMs, the varactor
+       gates and VTUNE. The tank was re-drawn with met5 straps and gates
+       fed from both ends, which left 4 to 10 %. That loss, the core's
+       trunks (0.32 ohm a side) and the feed to the coil are lumped in
+       series with the coil (vco_feed, 0.95 ohm a side), and the SRC path
+       (2.8 ohm) is added to the core's extraction on the pair's side of
+       the footer.
+     - tune and wake benches on the core's extraction with vco_feed at five
+       corners; bench/tank_rc.toml against the tank's own band bench (design
+       note "Tank wiring loss in the resistance extraction")
 
 3 Findings on the first circuit
 ===============================

@@ -50,7 +50,7 @@ The drawn cells and their sizes are listed below.
      - M5 and M6 in the island's bay, segment footer, NAND and inverter on VDDD
    * - vco_bias
      - 11.6 x 12.9
-     - 7 um footer, five-unit preset divider, divider switch, VSS rail
+     - 9.6 um footer, five-unit preset divider, divider switch, VSS rail
    * - vco_detector
      - 47.8 x 48.6
      - resistor array, beta multiplier, start-up, switches and release logic, trough sampler, hold MIM
@@ -181,12 +181,13 @@ VSS.
 5 vco_bias
 ==========
 
-The footer (nfet_01v8, 7 um at L 0.15) is two fingers of 3.5 um with the
+The footer (nfet_01v8, 9.6 um at L 0.15) is two fingers of 4.8 um with the
 drain stripe in the middle and the sources outside. The sources run
 straight down in met1 to the VSS rail 1.2 um below the diffusion. The drain
-stripe carries a column of 10 via1 cuts to a 0.5 um met2 strip, and a column
-of 8 via2 cuts to the SRC plate in met3, which is 3.4 um high like the
-pair's strap and ends at the cell's right edge. The gate bar on top is ON.
+stripe carries a column of via1 cuts over its length to a 0.5 um met2
+strip, and a column of via2 cuts to the SRC plate in met3, which is 3.4 um
+high like the pair's strap and ends at the cell's right edge. The gate bar
+on top is ON.
 
 The preset divider is five upright res_high_po units (w 0.35, l 7.1) at a
 pitch of 1.2 um, joined head to head at alternate ends in li. VDD enters at

@@ -1049,15 +1049,15 @@ def draw_bias(layout):
     # ------------------------------------------------------------------
     # Sources straight down to the rail; the drain stripe carries via1 and
     # via2 columns along its length up to the SRC plate in met3.
-    finger = 3.5
+    finger = 4.8
     foot = d.mos(8.4, 0.0, "nfet_01v8", finger, 0.15, 2, bar="top")
     first, drain, last = foot["stripes"]
     for sx in (first, last):
         d.box("met1", sx - 0.13, rail[0], sx + 0.13, 0.0)
     d.cuts("via", drain - 0.13, 0.1, drain + 0.13, finger - 0.1, 0.085)
     d.box("met2", drain - 0.25, 0.1, drain + 0.25, finger - 0.1)
-    d.cuts("via2", drain - 0.25, 0.1, drain + 0.25, finger - 0.1, 0.15)
     src = (0.0, SOURCE_STRAP[1] - SOURCE_STRAP[0])
+    d.cuts("via2", drain - 0.25, 0.1, drain + 0.25, min(finger, src[1]) - 0.1, 0.15)
     edge = last + 1.6
     d.box("met3", drain - 0.35, src[0], edge, src[1])
     d.pin("met3", "SRC", edge - 1.0, src[0], edge, src[1])
@@ -1074,7 +1074,7 @@ def draw_bias(layout):
     d.cuts("mcon", -0.3, rail[0], edge, rail[1], 0.12)
 
     # VDDD has no device here; it is a labelled stub for the level above
-    d.pin("met2", "VDDD", 8.4, 5.0, 9.6, 5.4)
+    d.pin("met2", "VDDD", 8.4, 6.0, 9.6, 6.4)
     return d
 
 
@@ -1701,7 +1701,8 @@ def draw_core(layout):
     hline("met3", LEFT_ON, slot_x, on_y, 0.5)
     ports["ON"] = ("met2", -CORE_HALF, on_y - 0.25, -CORE_HALF + 1.0, on_y + 0.25)
     on_buffer = pin("vco_buffer", "ON")
-    vline("met2", on_bias[0], on_bias[1], middle(on_buffer)[1], 0.5)
+    vline("met2", on_bias[0], on_bias[1], middle(on_buffer)[1] + 0.25, 0.5)
+    hline("met2", middle(on_buffer)[0], on_bias[0] + 0.25, middle(on_buffer)[1], 0.5)
     d.stack(on_bias[0], on_y, "met2", "met3")
 
     # VDD from the edge to the slot, down to the bias's divider and on in

@@ -107,3 +107,34 @@ end (slow_hot, code 7 at VTUNE 0.1 V) and 0.20 V p-p at the top (fast_cold).
 BODY's settled value now stays 25 mV or more under 0.40 V, against 5 mV in
 attempt 1, and at slow_hot it sits 35 mV higher than the divider gave. No
 third attempt was needed.
+
+Attempt 3: wider footer for the drawn wiring loss
+-------------------------------------------------
+
+Seen
+~~~~
+
+With the core drawn and its tank wiring in (the re-drawn tank's remaining
+loss, the core's trunks and the feed to the coil, 0.95 ohm a side in
+series with the coil, and the SRC path's 2.8 ohm), the tune bench at
+slow_hot gave 0.681 to 1.106 V p-p, with 11 of the 16 settings under
+0.9 V p-p, the lowest at code 3 with VTUNE at 0.1 V (segment off). At
+fast_cold it gave 2.101 to 2.374 V p-p. Both runs used the 7 um footer.
+The loss lowers Rp by about 15 % at the band's low end, and the pair at
+slow_hot sits near its start-up edge, where the swing falls faster than Rp.
+
+Tried
+~~~~~
+
+The footer widened, with everything else as drawn. A trial at 9 um, on a
+copy of the core's extraction with only the footer's width and junctions
+changed, gave 0.921 to 1.343 V p-p at slow_hot and 2.393 to 2.611 V p-p at
+fast_cold, so one um moves both ends by about 0.12 V p-p. 9.6 um puts the
+two margins close to equal, and was drawn (two fingers of 4.8 um, the
+core's ON line to the buffer re-joined where the footer's gate bar moved).
+
+Figures
+~~~~~~~
+
+The figures of the drawn 9.6 um footer at five corners are those of the
+final sign-off run in the README's results table.
