@@ -151,9 +151,12 @@ configuration that the README's results table gives.
        code 7 and VTUNE 0.1 V, 2.994 V p-p at fast with code 0 and VTUNE
        VDD - 0.1 V.
      - serious
-     - Pair at 2 x 80 um and L 0.5, footer cut to 7 um as a trough floor, a
+     - Pair at 2 x 80 um and L 0.5, a footer sized as a trough floor, a
        2 x 20 um segment switched on for codes 4 to 7, fixed MIM re-centred
-       (notes "Swing window at five corners" and "Ceiling reference").
+       (notes "Swing window at five corners" and "Ceiling reference"). The
+       drawn core's wiring loss took the low end back under 0.9 V p-p, and
+       the third attempt widened the footer from 7 to 9.6 um (note "Swing
+       window attempts").
      - row swing at five corners, all 16 settings; the plot
        doc/tune_swing_body.png
    * - F2
@@ -176,10 +179,11 @@ configuration that the README's results table gives.
        schematic and from Magic's extraction.
      - moderate
      - The drawn island (573.7 um2, 108.4 um) is 216 fF by the kit's card at
-       0.45 V of reverse bias. Magic extracts 78 fF of it, and the rest
-       (138 fF) is added to BODY in hebvco_core. Its leakage is about
-       0.5 pA at 70 C.
-     - detector bench; row body_voltage with the pair extracted
+       0.45 V of reverse bias. Magic extracts 79 fF of it in the core, and
+       the rest (137 fF) is added to BODY in the core's extraction
+       (layout/hebvco_core.wiring.toml). Its leakage is about 0.5 pA at
+       70 C.
+     - detector bench and row body_voltage on the core's extraction
    * - V1
      - The ceiling's highest point (ss, 0 C, VDDD 1.95 V, resistors low, with
        mismatch) is reached by no corner.
@@ -216,7 +220,9 @@ configuration that the README's results table gives.
      - The CPU budget was counted on schematics, and a coarse time step
        lowers the frequency.
      - moderate
-     - Every bench's time-out set from extracted runs (README, section 1).
+     - Every bench's time-out set to about twice its time on the drawn
+       core's extraction (README, section 1), with every device's fingers
+       merged back into one device, which halved the run time.
        The time step's error is -0.18 % (-1790 ppm) at the 9.9 ps maximum
        step against a 1 ps step, from bench/timestep.spice at typical on the
        extracted tank, which matches (wh)^2/12. The tune bench's
