@@ -118,12 +118,13 @@ crossings: rtl extracted
 # Schematic view and the results table
 # ------------------------------------------------------------------------------
 # Outside sign-off. schematic-view runs every bench with a row on the
-# schematics at the five corners, without mismatch samples. results writes
-# the README's table from that and from a sign-off run (RUN, default the last
-# one here).
+# schematics at the five corners. Mismatch is not run there, so the rows on
+# samples alone (the detector's) have no schematic figure. results writes the
+# README's table from that and from a sign-off run (RUN, default the last one
+# here).
 
 RUN           ?= build/signoff/hebvco
-ROW_BENCHES   := wake tune junction powerdown noise detector
+ROW_BENCHES   := wake tune junction powerdown noise
 SCHEMATIC_RUN := build/signoff/schematic
 
 schematic-view: rtl

@@ -6,7 +6,7 @@ an isolated p-well over deep n-well, and an adaptive body-bias loop drives
 that p-well. A symmetric NMOS detector samples the lower swing peak of the
 tank onto a MIM hold capacitor, so the body falls as the trough nears ground
 and rises towards a threshold-referenced ceiling as the swing shrinks. The
-pair is long-channel (2 x 80 um at L 0.5) on a 7 um footer whose drop sets
+pair is long-channel (2 x 80 um at L 0.5) on a 9.6 um footer whose drop sets
 the trough floor, and a quarter-size segment joins it at band codes 4 to 7.
 A sequencer clocked by the 32 MHz reference
 presets the body to 0.4 VDD, hands it to the loop and raises READY on the
@@ -120,9 +120,12 @@ which installs what it uses first.
 | `make bench-NAME CORNER=slow` | one bench at one corner (wake, tune, junction, powerdown, noise, detector, bracket, ceiling) |
 | `make rtl` | the Icarus image and the gate netlist of the sequencer |
 | `make layout` | the drawn cells, build/gds/CELL.gds, from layout/hebvco_core.py |
+| `make extracted` | each drawn cell's extraction as the benches simulate it: Magic's, fingers merged, computed wiring added |
 | `make pictures` | the PNG of each drawn cell in doc/ |
 | `make crossings` | each block's shortest bench at the corner crossings, written to doc/crossings.rst (outside sign-off) |
 | `make plots` | doc/tune_swing_body.png from the last sign-off run's tune bench |
+| `make schematic-view` | every bench with a row, on the schematics at five corners, without mismatch (outside sign-off) |
+| `make results RUN=...` | doc/results_table.md from a sign-off run and the schematic view |
 
 The tools used are ngspice 45 (with d_cosim), Icarus Verilog 13, Yosys,
 KLayout (the klayout module in `$PYTHON_EXE`), Magic and netgen, the sky130A
@@ -135,10 +138,10 @@ plots need matplotlib, which CI does not install.
 |---|---|
 | circuit/ | one SPICE subcircuit a block, the core and macro levels, the coil model, the co-simulated sequencer |
 | rtl/ | the sequencer in SystemVerilog and its self-checking Icarus testbench |
-| layout/ | the klayout.db script that draws the core's cells, and the cell picture writer |
+| layout/ | the klayout.db script that draws the core's cells, the cell picture writer, and the core's wiring that the extraction leaves out |
 | bench/ | ngspice decks, one a bench |
 | measure/ | the post scripts that take frequency, swing and settling from the transients |
-| scripts/ | the sequencer's synthesis script, its SPICE netlist writer, the crossings runner and the tune plot |
+| scripts/ | the sequencer's synthesis script, its SPICE netlist writer, the finger merge and wiring steps of the extraction, the crossings runner, the results table and the tune plot |
 | tests/ | tests of the measurement code, their cases, and the planted faults (tests/faults/) |
 | signoff/ | the macro's sign-off configuration, one configuration for each drawn cell, the five corners they share, the specification's limits and the pending list |
 | doc/ | block datasheets, the layout, the crossings, the design review table, design notes and plots |
