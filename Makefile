@@ -128,9 +128,12 @@ ROW_BENCHES   := wake tune junction powerdown noise
 SCHEMATIC_RUN := build/signoff/schematic
 
 schematic-view: rtl
+	pids=""; \
 	for bench in $(ROW_BENCHES); do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --schematic --samples 0 --out $(SCHEMATIC_RUN)/$$bench || exit 1; \
-	done
+	    $(SIGNOFF) sim $(CONFIG) $$bench --schematic --samples 0 --out $(SCHEMATIC_RUN)/$$bench & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 results:
 	$(PYTHON) scripts/results_table.py \
