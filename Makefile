@@ -100,11 +100,25 @@ bench-%: rtl extracted
 unit: sequencer-tb
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, because the
+# drawn cells' runs are short and fill the cores that the macro's last tune
+# runs leave idle. Each log is printed whole once its run is over.
+
 test: rtl extracted unit
+	mkdir -p build/logs
+	pids=""; \
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
-	    $(SIGNOFF) run $$config || exit 1; \
-	done
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & \
+	    pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; \
+	    cat build/logs/$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Corner crossings
