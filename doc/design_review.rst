@@ -191,8 +191,8 @@ configuration that the README's results table gives.
      - The tap is fed from a current that VDDD does not set, and its level
        is a resistor ratio, so the resistor corner moves it by a few mV.
      - row body_ceiling_mismatch (slow, VDDD 1.95 V, 8 samples, at most
-       0.351 V in the final run); the crossings in doc/crossings.rst,
-       whose highest BODY is 0.392 V at ff, 70 C with res and cap high
+       0.353 V in the final run); the crossings in doc/crossings.rst,
+       whose highest BODY is 0.396 V at ff, 70 C with res and cap high
        (code 7, VTUNE 0.1 V)
    * - V2
      - A ceiling that falls with temperature takes body away from slow_hot,
@@ -212,9 +212,9 @@ configuration that the README's results table gives.
      - The preset could end before the oscillation has grown at the weakest
        setting (359 ns after EN on the first circuit).
      - moderate
-     - The long pair starts within about 30 ns of ON at slow_hot with code 7
-       and VTUNE 0.1 V (start_ns 82.9 after EN, against the preset's end at
-       298.8 ns).
+     - The long pair starts within about 60 ns of ON at slow_hot with code 7
+       and VTUNE 0.1 V (start_ns 106.3 after EN on the drawn core, against
+       the preset's end at 298.8 ns).
      - rows wake_weakest_start and wake_weakest of the project's own
    * - V5
      - The CPU budget was counted on schematics, and a coarse time step

@@ -7,6 +7,7 @@ import concurrent.futures
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 CONFIG = "bench/crossings.toml"
 CORNERS = {
@@ -30,6 +31,8 @@ CASES = [
     ("junction", "BODY 0.40 V, 2.8 V p-p", {}, ["body_ua"], {"body_ua": (None, 1.0)}),
     ("powerdown", "EN low, REF running", {}, ["idd_ua"], {"idd_ua": (None, 5.0)}),
 ]
+
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 VDD = {"fast_low_hot": 0.72, "fast_low_cold": 0.72, "fast_passives_high": 0.88, "slow_passives_low": 0.72}
 
@@ -57,6 +60,12 @@ def run_case(index, case, corner):
                     figures.setdefault(name.strip(), value.strip())
             if not figures:
                 problem = tail.strip()
+    # The summary line names only the first figures of a long bench, so the
+    # rest are read from the run's own logs.
+    folder = Path(f"build/crossings/{bench}_{index}_{corner}/spec/{bench}")
+    for log in sorted(folder.glob("*/run.log")) + sorted(folder.glob("*/post.log")):
+        for match in FIGURE.finditer(log.read_text(errors="replace")):
+            figures.setdefault(match.group(1), match.group(2))
     if done.returncode != 0 and not figures:
         problem = problem or (done.stdout + done.stderr).strip().splitlines()[-1]
     return figures, problem
@@ -91,7 +100,7 @@ def report(results, path):
     lines += [f"* ``{name}``: {text}" for name, text in CORNERS.items()]
     lines += ["", "2 Results", "=========", "",
               "The figures below come from ``signoff sim bench/crossings.toml`` on commit",
-              f"{commit}, with the drawn cells extracted and the rest as schematics. The last column judges",
+              f"{commit}, with the drawn core extracted and the coil feed and sequencer as schematics. The last column judges",
               "the figures that a limit of the specification applies to, misses included.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Bench", "     - Setting", "     - Corner", "     - Figures", "     - Judged"]

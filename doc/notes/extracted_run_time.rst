@@ -39,3 +39,7 @@ sign-off run before.
 The noise post now picks the open-loop pair's devices from every device's
 contribution by pattern (measure.leeson), so the extraction's numbering no
 longer matters.
+
+With the whole core drawn and the configurations running side by side, the
+whole of .ci/run took 28 minutes on a clean clone of commit d805ad5 (tune
+8.9 to 11.6 minutes a run, wake 5.1 to 7.9).

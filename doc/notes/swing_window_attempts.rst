@@ -136,5 +136,21 @@ core's ON line to the buffer re-joined where the footer's gate bar moved).
 Figures
 ~~~~~~~
 
-The figures of the drawn 9.6 um footer at five corners are those of the
-final sign-off run in the README's results table.
+The sign-off run of the whole configuration on commit d805ad5, with the
+core drawn and extracted, gave the ranges below over all 16 settings.
+
+==========  ============  =============  ============
+Corner      Swing         Drain peak     BODY
+            (V p-p)       (V)            (V)
+==========  ============  =============  ============
+typical     1.800..2.018  1.240..1.289   0.335..0.352
+slow        1.207..1.582  1.009..1.093   0.330..0.339
+fast        2.019..2.265  1.380..1.437   0.360..0.380
+slow_hot    0.983..1.394  0.956..1.050   0.358..0.363
+fast_cold   2.499..2.698  1.512..1.553   0.299..0.328
+==========  ============  =============  ============
+
+The swing row holds at every corner, with 0.08 V p-p of margin at the low
+end (slow_hot) and 0.10 V p-p at the top (fast_cold). The margins are
+thinner than in attempt 2, because the drawn wiring loss widens the spread
+between the weak and strong corners.

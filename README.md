@@ -27,75 +27,117 @@ to 2.50 GHz with a 3-bit MIM bank and a MOS varactor on VTUNE.
 
 ## 1 Results
 
-The tank, buffer, pair, segment and bias are drawn cells, and every
-binding bench simulates their flat extraction (capacitance only). The
-detector and the wiring between the leaves (hebvco_core) are still
-schematics, with estimated wire capacitance, the drawn SRC path's
-resistance and the island's junction capacitance added in hebvco_core. Each
-figure below therefore comes from that mixed view, which signoff labels "on
-the schematic", except the junction current, which holds only drawn cells.
+Every cell of the core is drawn: the tank, buffer, pair, segment, bias and
+detector as leaves, and hebvco_core, which places them and carries the
+wiring between them. Each binding bench simulates the core's flat
+extraction. Magic's extraction is capacitance only, so two steps follow it
+(`make extracted`). The fingers of each device are merged back into one
+device with the schematic's width and finger count, which halves the run
+time, and the wiring that the extraction leaves out is added from the drawn
+geometry: the SRC path from the pair's sources through the footer (2.8 ohm)
+and the island's p-well to deep n-well junction on BODY (137 fF beyond
+Magic's share). The tank's wiring resistance, from Magic's resistance
+extraction of the drawn tank, and the core's trunks to the coil pins are
+lumped in series with the coil above the core (vco_feed, 0.95 ohm a side).
 The sequencer runs in ngspice's d_cosim with Icarus in the wake and tune
-benches, and as synthesised kit cells in the power-down bench.
+benches, and as synthesised kit cells in the power-down bench. The noise
+and junction benches hold the leaves' own extractions.
 
 The table gives each row of the specification and each row of the
-project's own with its limit and the figure at each of the five corners,
-from the sign-off run of the whole configuration (`make test` through
-`.ci/run`, empty HOME, CI=true) on a clean clone of commit 760b89e. A dash
-marks a row that is judged at fewer corners. Every binding row is met. The
-model, logic and flow rows have no bench yet and stand in signoff/pending.
+project's own with its limit at the five corners, in two views. The
+extracted figures come from the sign-off run of the whole configuration
+(`make test` through `.ci/run`, empty HOME, CI=true) on a clean clone of
+commit d805ad5, whose verdict was SIGNOFF OPEN with every binding row met.
+signoff's tables call these figures "schematic" because the macro's
+configuration is of kind models, but each of them was simulated on the
+netlists named above. The schematic figures come from `make
+schematic-view` on commit f9d4d98, whose circuits are those of d805ad5: the
+same benches with every cell as its schematic and no mismatch samples. The schematics carry no wiring, since the core is drawn,
+so the band sits higher and the swing at fast_cold lies over its limit
+there; the design is centred on the extracted core. Ranges run over the
+16 tune settings, the two B2 states of the junction bench, or the mismatch
+samples, and a dash marks a corner that a row does not reach.
 
-| Row | Limit | typical | slow | fast | slow_hot | fast_cold |
-|---|---|---|---|---|---|---|
-| wake_typical, wake_corners (wake.settle_ns) | at most 1500 ns | 331.9 | 508.0 | 121.4 | 517.8 | 95.6 |
-| wake_mismatch (8 samples) | at most 1500 ns | 145.2 to 363.9 | - | - | - | - |
-| startup (wake.start_ns) | at most 1500 ns | 60.2 | 75.5 | 56.9 | 83.9 | 55.3 |
-| startup_mismatch (8 samples) | at most 1500 ns | 58.2 to 59.8 | - | - | - | - |
-| ready_time (wake.ready_cycles) | 47 to 48.1 REF periods | 47.573 | 47.575 | 47.572 | 47.575 | 47.572 |
-| ready_swing (%) | at most 10 % | 0.005 | 0.036 | 0.004 | 0.027 | 0.004 |
-| ready_frequency (ppm) | at most 1000 ppm | 6.0 | 41.0 | 6.6 | 18.7 | 8.1 |
-| loop_stability (wake.ripple_pct) | at most 2 % | 0.069 | 0.061 | 0.096 | 0.094 | 0.104 |
-| drain_peak_wake (V) | at most 1.8 V | 1.251 | 1.038 | 1.425 | 0.988 | 1.491 |
-| body_voltage (wake.body_max_v) | at most 0.40 V | 0.362 | 0.341 | 0.384 | 0.364 | 0.369 |
-| power_enabled (mW) | at most 3.0 mW | 1.778 | - | - | - | - |
-| tuning_coverage (MHz uncovered) | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| swing, 16 settings (V p-p) | 0.9 to 2.8 | 1.775 to 2.017 | 1.232 to 1.581 | 2.106 to 2.362 | 1.033 to 1.400 | 2.352 to 2.602 |
-| drain_peak, 16 settings (V) | at most 1.8 V | 1.289 | 1.097 | 1.464 | 1.054 | 1.530 |
-| body_band, 16 settings (V) | at most 0.40 V | 0.336 to 0.355 | 0.330 to 0.338 | 0.352 to 0.375 | 0.358 to 0.362 | 0.313 to 0.346 |
-| body_current, both B2 states (uA) | at most 1 uA | -0.030 | -0.037 | -0.018 | 0.027 | -0.032 |
-| power_down (uA) | at most 5 uA | - | - | 0.443 | - | - |
-| phase_noise (stretch, dBc/Hz) | at most -112 | not measured | - | - | - | - |
-| band_overlap (stretch, %) | at least 20 % | 29.4 | **9.5** | 45.4 | 22.6 | 46.2 |
-| wake_weakest_start, code 7 at VTUNE 0.1 V (ns) | at most 290 ns | - | - | - | 94.1 | - |
-| wake_weakest, code 7 at VTUNE 0.1 V (ns) | at most 1500 ns | - | - | - | 144.5 | - |
-| body_ceiling_mismatch, VDDD 1.95 V, 8 samples (V) | at most 0.40 V | - | 0.319 to 0.351 | - | - | - |
+<!-- Table written by scripts/results_table.py (make results) from signoff's values.csv. -->
 
-The band runs from 2240 to 2609 MHz at typical, 2211 to 2600 at slow, 2275
-to 2623 at fast, 2196 to 2595 at slow_hot and 2275 to 2622 at fast_cold.
-The tune bench reads frequencies about 0.18 % low because of its 9.9 ps
-maximum time step (bench/timestep.spice). The junction current is the
-numerical residue of the junctions' charging current. The phase-noise
-estimate was not measured, because the noise bench names the pair's
-devices as in the schematic and the extraction numbers them finger by
-finger. Each drawn cell's own configuration (signoff/vco_*.toml) ended in
-SIGNOFF PASS in the same run, with zero DRC errors in KLayout's and Magic's
-decks, an LVS match and its row at five corners on the extraction.
+| Row | Limit | View | typical | slow | fast | slow_hot | fast_cold |
+|---|---|---|---|---|---|---|---|
+| wake_typical | at most 1500 ns | extracted | 315.1 | - | - | - | - |
+| wake_typical | at most 1500 ns | schematic | 126.3 | - | - | - | - |
+| wake_corners | at most 1500 ns | extracted | 315.1 | 504.5 | 141.1 | 519.8 | 311 |
+| wake_corners | at most 1500 ns | schematic | 126.3 | 507.6 | 107.6 | 550.1 | 334.7 |
+| wake_mismatch | at most 1500 ns | extracted | 134.3 to 339.6 | - | - | - | - |
+| ready_time | 47 to 48.1 REF periods | extracted | 47.57 | 47.58 | 47.57 | 47.58 | 47.57 |
+| ready_time | 47 to 48.1 REF periods | schematic | 47.57 | 47.58 | 47.57 | 47.58 | 47.57 |
+| ready_swing | at most 10 % | extracted | 0.004107 | 0.04834 | 0.003553 | 0.04024 | 0.00366 |
+| ready_swing | at most 10 % | schematic | 0.004298 | 0.008912 | 0.004271 | 0.008373 | 0.004885 |
+| ready_frequency | at most 1000 ppm | extracted | 6.347 | 49.46 | 6.922 | 26.3 | 14.9 |
+| ready_frequency | at most 1000 ppm | schematic | 8.883 | 16.89 | 7.41 | 9.262 | 4.966 |
+| startup | at most 1500 ns | extracted | 59.41 | 77.68 | 56.4 | 89.49 | 54.42 |
+| startup | at most 1500 ns | schematic | 57.05 | 66.82 | 55.43 | 71.19 | 53.97 |
+| startup_mismatch | at most 1500 ns | extracted | 58.27 to 59.46 | - | - | - | - |
+| loop_stability | at most 2 % | extracted | 0.05869 | 0.06532 | 0.06061 | 0.06894 | 0.04787 |
+| loop_stability | at most 2 % | schematic | 0.06734 | 0.05303 | 0.04574 | 0.06836 | 0.03641 |
+| tuning_coverage | at most 0 MHz | extracted | 0 | 0 | 0 | 0 | 0 |
+| tuning_coverage | at most 0 MHz | schematic | 0 | 0 | 2.688 | 0 | 0 |
+| swing | 0.9 to 2.8 V | extracted | 1.8 to 2.018 | 1.207 to 1.582 | 2.019 to 2.265 | 0.9834 to 1.394 | 2.499 to 2.698 |
+| swing | 0.9 to 2.8 V | schematic | 1.974 to 2.199 | 1.412 to 1.762 | 2.203 to 2.437 | 1.188 to 1.584 | 2.692 to 2.869 |
+| drain_peak | at most 1.8 V | extracted | 1.24 to 1.289 | 1.009 to 1.093 | 1.38 to 1.437 | 0.9562 to 1.05 | 1.512 to 1.553 |
+| drain_peak | at most 1.8 V | schematic | 1.292 to 1.342 | 1.065 to 1.142 | 1.433 to 1.485 | 1.008 to 1.099 | 1.57 to 1.61 |
+| drain_peak_wake | at most 1.8 V | extracted | 1.252 | 1.033 | 1.397 | 0.9825 | 1.526 |
+| drain_peak_wake | at most 1.8 V | schematic | 1.303 | 1.084 | 1.453 | 1.036 | 1.588 |
+| body_voltage | at most 0.4 V | extracted | 0.3579 | 0.341 | 0.3879 | 0.3644 | 0.3688 |
+| body_voltage | at most 0.4 V | schematic | 0.3485 | 0.3403 | 0.3795 | 0.3658 | 0.3744 |
+| body_band | at most 0.4 V | extracted | 0.3347 to 0.3516 | 0.3304 to 0.3391 | 0.36 to 0.38 | 0.3584 to 0.3633 | 0.2992 to 0.3275 |
+| body_band | at most 0.4 V | schematic | 0.3172 to 0.3419 | 0.3168 to 0.3374 | 0.3461 to 0.3696 | 0.3523 to 0.3628 | 0.2787 to 0.3078 |
+| body_current | at most 1 uA | extracted | -0.03836 to -0.03483 | -0.06302 to -0.05809 | -0.02184 to -0.01901 | 0.01223 to 0.0126 | -0.0373 to -0.03332 |
+| body_current | at most 1 uA | schematic | -0.04532 to -0.04241 | -0.09358 to -0.08878 | -0.02555 to -0.02338 | 0.002671 to 0.004144 | -0.04253 to -0.03947 |
+| power_enabled | at most 3 mW | extracted | 2.124 | - | - | - | - |
+| power_enabled | at most 3 mW | schematic | 2.126 | - | - | - | - |
+| power_down | at most 5 uA | extracted | - | - | 0.443 | - | - |
+| power_down | at most 5 uA | schematic | - | - | 0.4428 | - | - |
+| phase_noise | at most -112 dBc/Hz (stretch) | extracted | -118 | - | - | - | - |
+| phase_noise | at most -112 dBc/Hz (stretch) | schematic | -117.7 | - | - | - | - |
+| band_overlap | at least 20 % (stretch) | extracted | 33.93 | 14.93 | 46.69 | 25.81 | 51.29 |
+| band_overlap | at least 20 % (stretch) | schematic | 36.82 | 13.35 | 49.16 | 20.97 | 53.2 |
+| wake_weakest_start | at most 290 ns | extracted | - | - | - | 106.3 | - |
+| wake_weakest_start | at most 290 ns | schematic | - | - | - | 80.97 | - |
+| wake_weakest | at most 1500 ns | extracted | - | - | - | 116.2 | - |
+| wake_weakest | at most 1500 ns | schematic | - | - | - | 404.6 | - |
+| body_ceiling_mismatch | at most 0.4 V | extracted | - | 0.318 to 0.3533 | - | - | - |
 
-Each bench's time for one run in that sign-off run is listed below. Eight
-ngspice runs of one thread each shared the 8-core machine.
+The band runs from 2213 to 2567 MHz at typical, 2185 to 2563 at slow, 2252
+to 2589 at fast, 2170 to 2558 at slow_hot and 2242 to 2567 at fast_cold
+(extracted, code 7 at VTUNE 0.1 V to code 0 at VDD - 0.1 V). The tune bench
+reads frequencies about 0.18 % low because of its 9.9 ps maximum time step
+(bench/timestep.spice). The junction current is the numerical residue of
+the junctions' charging current. The phase-noise figure is a Leeson
+estimate from .noise with BODY held at 0.31 V, not a periodic noise
+analysis. The stretch row band_overlap is missed at slow (14.9 %). Each
+drawn cell's own configuration (signoff/vco_*.toml and
+signoff/hebvco_core.toml) ended in SIGNOFF PASS in the same run, with zero
+DRC errors in KLayout's and Magic's decks, an LVS match and its row at five
+corners on the extraction. The planted layout fault (vco_bias) and the
+core's schematic slip (hebvco_core, caught by LVS) were caught. The planted
+reversed deep n-well diode was not: it makes the power-down transient time
+out, and it stands in signoff/pending.
+
+Each bench's time for one run in that sign-off run is listed below, with
+eight configurations running side by side on the 8-core machine, one
+thread an ngspice run.
 
 | Bench | Time of one run | Time-out (minutes) |
 |---|---|---|
-| tune (5.7 us) | 15.6 to 19.5 min | 45 |
-| wake (2.26 us) | 8.5 to 8.8 min | 25 |
-| detector (1.2 us) | 4.2 min | 30 |
-| noise | 1.5 min | 2 |
-| powerdown (0.63 us, fast) | 0.8 min | 4 |
-| junction | under 0.2 min | 1 |
+| tune (5.7 us) | 8.9 to 11.6 min | 26 |
+| wake (2.26 us) | 5.1 to 7.9 min | 16 |
+| detector (1.2 us) | 2.0 to 2.2 min | 5 |
+| noise | 0.5 min | 2 |
+| powerdown (0.63 us, fast) | 0.6 min | 2 |
+| junction | under 0.1 min | 1 |
 
-The whole of `.ci/run` took 41 minutes, of which the macro's configuration
-took 38. That is over the 30 minute aim, because the extraction makes every
-finger of a drawn device a device of its own (tune took about 14 minutes a
-run on the schematic).
+The whole of `.ci/run` took 28 minutes on that clean clone. The wake
+time-out was raised from 12 to 16 minutes after the run, to keep about
+twice the longest run.
 
 ## 2 Sign-off
 
