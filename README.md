@@ -48,15 +48,17 @@ project's own with its limit at the five corners, in two views. The
 extracted figures come from the sign-off run of the whole configuration
 (`make test` through `.ci/run`, empty HOME, CI=true) on a clean clone of
 commit d805ad5, whose verdict was SIGNOFF OPEN with every binding row met.
-signoff's tables call these figures "schematic" because the macro's
-configuration is of kind models, but each of them was simulated on the
-netlists named above. The schematic figures come from `make
-schematic-view` on commit f9d4d98, whose circuits are those of d805ad5: the
-same benches with every cell as its schematic and no mismatch samples. The schematics carry no wiring, since the core is drawn,
-so the band sits higher and the swing at fast_cold lies over its limit
-there; the design is centred on the extracted core. Ranges run over the
-16 tune settings, the two B2 states of the junction bench, or the mismatch
-samples, and a dash marks a corner that a row does not reach.
+signoff's tables label these figures "schematic", but each run's netlist
+(cells.spice in its folder) holds the core's extraction as described above.
+The schematic figures come from `make schematic-view` on commit f9d4d98,
+whose circuits are those of d805ad5: the same benches with every cell as
+its schematic and no mismatch samples. The core's schematic carries none of
+the drawn wiring capacitance or the SRC path (the coil feed above the core
+is the same in both views), so there the band sits higher, 2.7 MHz at the
+bottom of the band is uncovered at fast, and six settings at fast_cold lie
+over 2.8 V p-p. The design is centred on the extracted core. Ranges run
+over the 16 tune settings, the two B2 states of the junction bench, or the
+mismatch samples, and a dash marks a corner that a row does not reach.
 
 <!-- Table written by scripts/results_table.py (make results) from signoff's values.csv. -->
 
