@@ -5,6 +5,8 @@
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF    ?= signoff
+empty      :=
+space      := $(empty) $(empty)
 comma      := ,
 CONFIG   := signoff/hebvco.toml
 CORNER   ?= typical
@@ -62,7 +64,6 @@ $(GDS)/%.gds: layout/hebvco_core.py
 # leaves out, computed from the drawn layout (layout/*.wiring.toml). Each
 # cell's own configuration names no extracted netlist, so signoff extract
 # writes Magic's there.
-
 
 WIRING_hebvco_core := layout/hebvco_core.wiring.toml
 
@@ -152,7 +153,7 @@ schematic-view: rtl
 results:
 	$(PYTHON) scripts/results_table.py \
 	    --view "extracted=$(RUN)/spec/values.csv" \
-	    --view "schematic=$(subst $(eval) ,$(comma),$(ROW_BENCHES:%=$(SCHEMATIC_RUN)/%/spec/values.csv))" \
+	    --view "schematic=$(subst $(space),$(comma),$(ROW_BENCHES:%=$(SCHEMATIC_RUN)/%/spec/values.csv))" \
 	    --out doc/results_table.md
 
 # ------------------------------------------------------------------------------

@@ -70,7 +70,8 @@ Coutn       outn        0           20f
 
 xfeed       tankp tankn vdd                                 vco_feed
 
-* wiring as in the core, and the detector's input estimate
+* Estimated core wiring and detector input. The drawn core adds about
+* 37 fF a side on the tank nodes, against the 15 fF here.
 Cwire_p     tankp       0           15f
 Cwire_n     tankn       0           15f
 Cwire_src   src         0           8f

@@ -7,7 +7,7 @@
 *   routes from the core edge to the coil, 75 um of met4 and met5,
 *   6 um wide, estimated                                              0.25
 *   core trunk from the coil pin to the tank, 17.97 squares of
-*   stacked met4 and met5, 0.0179 ohm/sq, and 348 via2 and via3       0.32
+*   stacked met4 and met5 at 0.0179 ohm/sq                            0.32
 *   bank, varactor and fixed MIM wiring inside vco_tank                0.38
 *   total, each side                                                  0.95 ohm
 *

@@ -2,11 +2,13 @@
 # ==============================================================================
 # lumped_wiring.py    Add computed wiring to a capacitance-only extraction
 # ==============================================================================
-"""Add the resistors and capacitors of a wiring file to an extracted netlist.
+"""Add the splits and capacitors of a wiring file to an extracted netlist.
 
 A split moves the terminals that a model's devices have on a net to a new
 node, and joins the two through the route's resistance, so a path that the
-extraction gives as one node gets its drawn resistance where it lies.
+extraction gives as one node gets its drawn resistance where it lies. A
+resistor between two different nets is not offered, because LVS takes an
+extracted resistor as wire and would join them.
 """
 
 import sys
@@ -26,9 +28,12 @@ def number(entry, key):
 
 
 def apply(netlist, wiring):
-    unknown = set(wiring) - {"split", "resistor", "capacitor"}
+    unknown = set(wiring) - {"split", "capacitor"}
     if unknown:
         raise WiringError("unknown wiring entries: %s" % ", ".join(sorted(unknown)))
+    for entry in wiring.get("split", []) + wiring.get("capacitor", []):
+        if not (isinstance(entry.get("name"), str) and entry["name"]):
+            raise WiringError("every wiring entry needs a name")
     lines = netlist.splitlines()
     ends = [k for k, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(ends) != 1:
@@ -63,14 +68,13 @@ def apply(netlist, wiring):
             raise WiringError("split %s: no %s has a terminal on %s" % (split.get("name"), model, net))
         added.append("R%s %s %s %.6g" % (split["name"], node, net, ohms))
 
-    for kind, prefix, unit in (("resistor", "R", "ohms"), ("capacitor", "C", "farads")):
-        for element in wiring.get(kind, []):
-            ends_of = element.get("nets")
-            if not (isinstance(ends_of, list) and len(ends_of) == 2
-                    and all(net in nets for net in ends_of)):
-                raise WiringError("%s %s needs two nets of the netlist" % (kind, element.get("name")))
-            added.append("%s%s %s %s %.6g" % (prefix, element["name"], ends_of[0], ends_of[1],
-                                               number(element, unit)))
+    for capacitor in wiring.get("capacitor", []):
+        ends_of = capacitor.get("nets")
+        if not (isinstance(ends_of, list) and len(ends_of) == 2
+                and all(net in nets for net in ends_of)):
+            raise WiringError("capacitor %s needs two nets of the netlist" % capacitor["name"])
+        added.append("C%s %s %s %.6g" % (capacitor["name"], ends_of[0], ends_of[1],
+                                          number(capacitor, "farads")))
 
     if not added:
         raise WiringError("the wiring file adds nothing")
@@ -78,16 +82,12 @@ def apply(netlist, wiring):
 
 
 def main(argv):
-    if len(argv) < 4:
-        sys.exit("usage: lumped_wiring.py NETLIST.spice WIRING.toml [WIRING.toml ...] OUT.spice")
-    wiring = {}
-    for path in argv[2:-1]:
-        with open(path, "rb") as handle:
-            for kind, entries in tomllib.load(handle).items():
-                wiring.setdefault(kind, []).extend(entries)
+    if len(argv) != 4:
+        sys.exit("usage: lumped_wiring.py NETLIST.spice WIRING.toml OUT.spice")
+    with open(argv[2], "rb") as handle:
+        wiring = tomllib.load(handle)
     text = apply(Path(argv[1]).read_text(), wiring)
-    Path(argv[-1]).write_text("* Wiring added by scripts/lumped_wiring.py from %s\n"
-                              % " ".join(argv[2:-1]) + text)
+    Path(argv[3]).write_text("* Wiring added by scripts/lumped_wiring.py from %s\n" % argv[2] + text)
 
 
 if __name__ == "__main__":

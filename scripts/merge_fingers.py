@@ -60,17 +60,15 @@ def parse_mos(line):
 def merge(text):
     """Return the netlist with parallel fingers merged, and the device counts."""
     groups = {}
-    order = []
-    out = []
-    count_in = 0
+    lines = []
+    ends = None
     for line in logical_lines(text):
         device = parse_mos(line)
         if device is None:
-            if line.lower().startswith(".ends"):
-                out.append(("devices", None))
-            out.append(("line", line))
+            if ends is None and line.lower().startswith(".ends"):
+                ends = len(lines)
+            lines.append(line)
             continue
-        count_in += 1
         name, (drain, gate, source, body), model, params = device
         if float(params.get("m", 1)) != 1 or float(params.get("nf", 1)) != 1:
             raise NetlistError("already multiplied or fingered: %s" % line)
@@ -80,18 +78,15 @@ def merge(text):
             sizes["ad"], sizes["as"] = sizes["as"], sizes["ad"]
             sizes["pd"], sizes["ps"] = sizes["ps"], sizes["pd"]
         key = (drain, gate, source, body, model, params["w"], params["l"])
-        if key not in groups:
-            groups[key] = {"name": name, "fingers": 0, **{k: 0.0 for k in SUMMED}}
-            order.append(key)
-        group = groups[key]
+        group = groups.setdefault(key, {"name": name, "fingers": 0, **{k: 0.0 for k in SUMMED}})
         group["fingers"] += 1
         for k in SUMMED:
             group[k] += sizes[k]
 
+    if groups and ends is None:
+        raise NetlistError("no .ends after the transistors")
     merged = []
-    for key in order:
-        drain, gate, source, body, model, width, length = key
-        group = groups[key]
+    for (drain, gate, source, body, model, width, length), group in groups.items():
         fingers = group["fingers"]
         line = "%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%s" % (
             group["name"], drain, gate, source, body, model,
@@ -100,16 +95,9 @@ def merge(text):
         if fingers > 1:
             line += " nf=%d" % fingers
         merged.append(line)
-
-    if count_in and not any(kind == "devices" for kind, _ in out):
-        raise NetlistError("no .ends after the transistors")
-    lines = []
-    for kind, line in out:
-        if kind == "devices":
-            lines.extend(merged)
-            merged = []
-        else:
-            lines.append(line)
+    if groups:
+        lines[ends:ends] = merged
+    count_in = sum(group["fingers"] for group in groups.values())
     return "\n".join(lines) + "\n", count_in, len(groups)
 
 

@@ -46,10 +46,9 @@ def test_capacitor_is_added_inside_the_subcircuit():
     assert text.index("Cisland") < text.index(".ends")
 
 
-def test_resistor_across_the_tank():
-    text = apply(NETLIST, {"resistor": [{"name": "tank_loss", "nets": ["TANKP", "TANKN"],
-                                         "ohms": 2200}]})
-    assert instance(text, "Rtank_loss")[1:] == ["TANKP", "TANKN", "2200"]
+def test_entry_without_a_name_fails():
+    with pytest.raises(WiringError, match="name"):
+        apply(NETLIST, {"capacitor": [{"nets": ["BODY", "VSS"], "farads": 1e-15}]})
 
 
 def test_unknown_net_fails():
@@ -74,6 +73,6 @@ def test_empty_wiring_fails():
         apply(NETLIST, {})
 
 
-def test_misspelt_kind_fails():
+def test_unknown_kind_fails():
     with pytest.raises(WiringError, match="unknown"):
-        apply(NETLIST, {"resistors": [{"name": "x", "nets": ["TANKP", "TANKN"], "ohms": 1}]})
+        apply(NETLIST, {"resistor": [{"name": "x", "nets": ["TANKP", "TANKN"], "ohms": 1}]})
