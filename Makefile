@@ -20,7 +20,7 @@ LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias vco_detector h
 MERGED       := build/extracted/merged
 EXTRACTED    := build/extracted/wired
 
-.PHONY: all rtl sequencer-tb layout extracted pictures wake bench-% unit test crossings schematic-view results plots clean
+.PHONY: all rtl sequencer-tb layout extracted pictures wake bench-% unit test crossings schematic-view results plots datasheet clean
 
 all: rtl extracted
 
@@ -157,11 +157,24 @@ results:
 	    --out doc/results_table.md
 
 # ------------------------------------------------------------------------------
-# Plots from the last sign-off run
+# Plots and the datasheet from a sign-off run
 # ------------------------------------------------------------------------------
+# RUN_NAME is how titles and tables name the run. The wake envelope is drawn
+# from the slow_hot wake bench of RUN unless WAKE_DATA names another one.
+
+RUN_NAME  ?= the sign-off run in $(RUN)
+WAKE_DATA ?= $(RUN)/spec/wake/slow_hot/wake.dat
 
 plots:
-	$(PYTHON) scripts/plot_tune.py --runs build/signoff/hebvco/spec/tune --out doc/tune_swing_body.png
+	$(PYTHON) scripts/plot_tune.py --runs $(RUN)/spec/tune --out doc/tune_swing_body.png \
+	    --title "tune bench, extracted core, $(RUN_NAME)"
+	$(PYTHON) scripts/plot_band.py --runs $(RUN)/spec/tune --out doc/tune_curves.png \
+	    --title "tune bench, extracted core, $(RUN_NAME); lines join the two VTUNE ends"
+	$(PYTHON) scripts/plot_wake.py --data $(WAKE_DATA) --out doc/wake_envelope.png \
+	    --title "wake bench, extracted core, slow_hot, code 3, mid VTUNE ($(WAKE_DATA))"
+
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py --run $(RUN) --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

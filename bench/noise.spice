@@ -4,19 +4,18 @@ hebvco phase-noise estimate inputs from .noise, AC and the settled carrier
 * ==============================================================================
 * ngspice has no periodic noise analysis, so pn_1mhz_dbc from this bench is a
 * Leeson estimate and is printed as one. The deck holds two copies of the
-* core at code 3 and mid VTUNE. The oscillator copy gives the settled swing
-* and frequency from a transient. The open-loop copy gives the tank Q from
-* AC and the pair's noise current density at the tank from .noise, at the
-* same bias. measure.leeson combines them.
+* core at code 3 and mid VTUNE. The closed-loop copy is the core itself,
+* started from noise with the body loop running, and gives the settled
+* BODY, swing and frequency from a transient. The open-loop copy, built of
+* the leaves, gives the tank Q from AC and the pair's noise current density
+* at the tank from .noise, with its BODY held at the value that the closed
+* loop settled to. measure.leeson combines them.
 
 .include circuit/vco_feed.spice
+.include circuit/hebvco_core.spice
 
 * KLU gives wrong .noise results, so the sparse solver is forced here.
 .options sparse
-
-* BODY is held at its settled value instead of being driven by the detector:
-* 0.31 V, from the detector bench at typical on the schematic.
-.param body_settled = 0.31
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -48,35 +47,35 @@ Vb1         b1_src      0           {vddd}
 Rb1         b1_src      b1          100
 Vb0         b0_src      0           {vddd}
 Rb0         b0_src      b0          100
-Von         on_src      0           {vddd}
+Von2        on2_src     0           {vddd}
+Ron2        on2_src     on2         100
+Vpreset2    preset2_src 0           0
+Rpreset2    preset2_src preset2     100
+
+* The open-loop copy's BODY is set to the closed loop's settled value
+* before the AC and noise runs, so this value is never used.
+Vbody2      body2_src   0           0
+Rbody2      body2_src   body2       1k
+
+* The closed-loop copy's ON and PRESET rise together as the sequencer
+* raises them, and the preset is released 150 ns later, well after the
+* oscillation has started at every corner. Smooth edges avoid the
+* "timestep too small" stops of PWL corners on long runs.
+Bon         on_src      0           V = {vddd}*0.5*(1 + tanh((time - 2n)/91p))
 Ron         on_src      on          100
-Vpreset     preset_src  0           0
+Bpreset     preset_src  0           V = {vddd}*0.25*(1 + tanh((time - 2n)/91p))*(1 - tanh((time - 152n)/91p))
 Rpreset     preset_src  preset      100
 
-Vbody       body_src    0           {body_settled}
-Rbody       body_src    body        1k
-
 * ------------------------------------------------------------------------------
-* Oscillator copy
+* Closed-loop copy
 * ------------------------------------------------------------------------------
+* The coil's noise is held for 1 ns, as in the tune bench, because only
+* settled figures are taken here.
 
-xpair       tankp tankn src body vdd                        vco_pair
-xsegment    tankp tankn body on b2 vddd 0                   vco_segment
-xbias       src vpre on preset vdd vddd 0                   vco_bias
-xtank       tankp tankn vtune b2 b1 b0 vdd vddd 0           vco_tank
-xbuffer     tankp tankn outp outn on vdd vddd 0             vco_buffer
+xcore       tankp tankn vtune b2 b1 b0 on preset outp outn vdd vddd 0   hebvco_core
+xfeed       tankp tankn vdd                                             vco_feed  noise_step=1n
 Coutp       outp        0           20f
 Coutn       outn        0           20f
-
-xfeed       tankp tankn vdd                                 vco_feed
-
-* Estimated core wiring and detector input. The drawn core adds about
-* 37 fF a side on the tank nodes, against the 15 fF here.
-Cwire_p     tankp       0           15f
-Cwire_n     tankn       0           15f
-Cwire_src   src         0           8f
-Cdet_p      tankp       0           5f
-Cdet_n      tankn       0           5f
 
 * ------------------------------------------------------------------------------
 * Open-loop copy
@@ -88,20 +87,22 @@ Cdet_n      tankn       0           5f
 * sits at the DC operating point of the closed pair. The 100 pF at each SRC
 * stands for the virtual ground that SRC is for differential signals.
 
-xpairp2     tankp2 vdd2 srcp2 body vdd2                     vco_pair
-xpairn2     vdd2 tankn2 srcn2 body vdd2                     vco_pair
+xpairp2     tankp2 vdd2 srcp2 body2 vdd2                    vco_pair
+xpairn2     vdd2 tankn2 srcn2 body2 vdd2                    vco_pair
 * The segment is off at code 3 and adds only its capacitance.
-xsegment2   tankp2 tankn2 body on b2 vddd 0                 vco_segment
-xbiasp2     srcp2 vprep2 on preset vdd2 vddd 0              vco_bias
-xbiasn2     srcn2 vpren2 on preset vdd2 vddd 0              vco_bias
+xsegment2   tankp2 tankn2 body2 on2 b2 vddd 0               vco_segment
+xbiasp2     srcp2 vprep2 on2 preset2 vdd2 vddd 0            vco_bias
+xbiasn2     srcn2 vpren2 on2 preset2 vdd2 vddd 0            vco_bias
 Csrcp2      srcp2       0           100p
 Csrcn2      srcn2       0           100p
 xtank2      tankp2 tankn2 vtune2 b2 b1 b0 vdd2 vddd 0       vco_tank
-xbuffer2    tankp2 tankn2 outp2 outn2 on vdd2 vddd 0        vco_buffer
+xbuffer2    tankp2 tankn2 outp2 outn2 on2 vdd2 vddd 0       vco_buffer
 Coutp2      outp2       0           20f
 Coutn2      outn2       0           20f
 
-xfeed2      tankp2 tankn2 vdd2                              vco_feed
+* The coil's noise source runs in the transient too, so it is held for
+* 1 ns here as well to add no breakpoints of its own.
+xfeed2      tankp2 tankn2 vdd2                              vco_feed  noise_step=1n
 
 Cwire_p2    tankp2      0           15f
 Cwire_n2    tankn2      0           15f
@@ -115,6 +116,34 @@ Iprobe      tankn2      tankp2      dc 0 ac 1
 set wr_singlescale
 set wr_vecnames
 echo "temp_c $temp" > noise_temp.txt
+
+* ------------------------------------------------------------------------------
+* Settled body and carrier
+* ------------------------------------------------------------------------------
+* The closed loop starts from the coil's seeded noise alone. After the
+* preset's release BODY settles with a time constant of 100 ns at typical
+* and about 200 ns at slow_hot, so the run ends 550 ns after the release
+* and BODY is its mean over the last 40 ns. The 20 ps maximum step is
+* coarser than the sign-off benches' 9.9 ps. BODY moves slowly enough not
+* to care, and the carrier's frequency then reads up to about 0.8 % low,
+* which moves the estimate by under 0.1 dB.
+
+save v(tankp) v(tankn) v(xcore.body)
+tran 20p 700n 600n 20p
+let vdiff = v(tankp) - v(tankn)
+wrdata noise_carrier.dat vdiff
+meas tran body_settled_v avg v(xcore.body) from=660n to=700n
+meas tran body_before_v avg v(xcore.body) from=600n to=640n
+echo "body_v $&body_settled_v" > noise_body.txt
+echo "body_before_v $&body_before_v" >> noise_body.txt
+
+* The saves above would also strip the AC and noise plots, so they are
+* dropped before those runs. The operating point shows the held value.
+delete all
+alter vbody2 dc = $&body_settled_v
+op
+let body_held_v = v(body2)
+echo "body_held_v $&body_held_v" >> noise_body.txt
 
 * ------------------------------------------------------------------------------
 * Tank impedance
@@ -139,18 +168,6 @@ let f_to = f_open + 2e6
 noise v(tankp2, tankn2) iprobe lin 5 $&f_from $&f_to 1
 setplot noise1
 wrdata noise_density.dat all
-
-* ------------------------------------------------------------------------------
-* Settled carrier
-* ------------------------------------------------------------------------------
-* The oscillator starts from the coil's seeded noise alone. At the slow
-* corner the swing still grows by 0.1 % a cycle at 95 ns, so the record runs
-* to 140 ns and the last 20 ns are used.
-
-save tankp tankn
-tran 5p 140n 100n 5p
-let vdiff = v(tankp) - v(tankn)
-wrdata noise_carrier.dat vdiff
 .endc
 
 .end

@@ -62,6 +62,7 @@ Coutn       outn        0           20f
 xready_load ready 0 0 vddd vddd ready_in                        sky130_fd_sc_hd__buf_1
 
 .save v(xdut.tankp) v(xdut.tankn) v(xdut.xcore.body) v(en) v(ready)
+.save v(xdut.on) v(xdut.preset)
 .save v(vdd_src) v(vddd_src) i(vvdd) i(vvddd)
 
 .control
@@ -69,11 +70,14 @@ set wr_singlescale
 set wr_vecnames
 tran 5p 2.26u 0 9.9p
 
-* waveform for the post script
+* waveform for the post script, with the body loop's signals for the plots
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 let en = v(en)
 let ready = v(ready)
-wrdata wake.dat vdiff en ready
+let body = v(xdut.xcore.body)
+let on = v(xdut.on)
+let preset = v(xdut.preset)
+wrdata wake.dat vdiff en ready body on preset
 
 * peaks over EN to 2.2 us, start-up included
 meas tran peak_tankp max v(xdut.tankp) from=0 to=2.25u

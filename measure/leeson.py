@@ -21,6 +21,13 @@ TANK_FILE    = "noise_tank.dat"
 DENSITY_FILE = "noise_density.dat"
 CARRIER_FILE = "noise_carrier.dat"
 TEMP_FILE    = "noise_temp.txt"
+BODY_FILE    = "noise_body.txt"
+
+# BODY must have stopped moving in the closed loop, and the open-loop copy
+# must hold the value that it settled to.
+BODY_RANGE   = (0.0, 0.6)
+BODY_DRIFT   = 5e-3
+BODY_HELD    = 1e-3
 
 # The open-loop pair's transistors, whatever the netlist names them; the
 # per-source parts (thermal, flicker) of each are left out.
@@ -53,6 +60,36 @@ def read_temperature(path):
     if not -60 <= celsius <= 200:
         raise MeasureError(f"{path}: temperature {celsius} C is out of range")
     return celsius + 273.15
+
+
+def read_body(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    values = {}
+    for fields in lines:
+        if len(fields) != 2:
+            raise MeasureError(f"{path}: expected 'NAME VALUE' lines")
+        try:
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}: {fields[0]} '{fields[1]}' is not a number") from None
+    missing = [name for name in ("body_v", "body_before_v", "body_held_v") if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+
+    body = values["body_v"]
+    if not BODY_RANGE[0] <= body <= BODY_RANGE[1]:
+        raise MeasureError(f"{path}: the settled BODY of {body:.4g} V is out of range")
+    drift = body - values["body_before_v"]
+    if abs(drift) > BODY_DRIFT:
+        raise MeasureError(f"{path}: BODY still moved {drift * 1e3:.3g} mV in the last 60 ns")
+    if abs(values["body_held_v"] - body) > BODY_HELD:
+        raise MeasureError(f"{path}: the open-loop copy holds BODY at {values['body_held_v']:.4g} V, "
+                           f"not at the settled {body:.4g} V")
+    return body, drift
 
 
 # ------------------------------------------------------------------------------
@@ -144,11 +181,14 @@ def estimate(folder):
                            f"so the oscillator copy did not start")
 
     temperature = read_temperature(os.path.join(folder, TEMP_FILE))
+    body, drift = read_body(os.path.join(folder, BODY_FILE))
     noise_factor = 1 + active * rp / (4 * BOLTZMANN * temperature)
     power = (swing / 2) ** 2 / (2 * rp)
     pn = phase_noise_dbc(noise_factor, temperature, power, frequency, q, OFFSET)
 
     return [
+        ("estimate_body_v",          body),
+        ("estimate_body_drift_mv",   drift * 1e3),
         ("estimate_tank_ghz",        f_open / 1e9),
         ("estimate_tank_rp_ohm",     rp),
         ("estimate_tank_q",          q),
@@ -168,7 +208,10 @@ def main(argv=None):
     if not folder:
         raise MeasureError("no folder given and SIGNOFF_DIR is not set")
     figures = estimate(folder)
+    body = dict(figures)["estimate_body_v"]
     print("pn_1mhz_dbc is a Leeson estimate from .noise and the tank Q, not a simulated phase noise")
+    print(f"the active noise is the .noise of the open-loop pair's devices at the tank, with BODY held "
+          f"at {body:.4g} V, the closed loop's settled value")
     print_figures(figures)
 
 

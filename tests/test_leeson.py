@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from measure.carrier import MeasureError, run
-from measure.leeson import (BOLTZMANN, estimate, main, phase_noise_dbc, read_temperature,
-                            tank_resonance)
+from measure.leeson import (BOLTZMANN, estimate, main, phase_noise_dbc, read_body,
+                            read_temperature, tank_resonance)
 
 RP        = 800.0
 LDIFF     = 5e-9
@@ -17,6 +17,7 @@ F0        = 2.45e9
 ACTIVE    = 2e-22
 AMPLITUDE = 1.0
 CELSIUS   = 27.0
+BODY      = 0.3486
 
 DEVICES = [
     "onoise.m.xpairp2.xm1.msky130_fd_pr__nfet_01v8_lvt",
@@ -72,7 +73,13 @@ def bench_folder(folder, active=ACTIVE, amplitude=AMPLITUDE, carrier=F0):
                 {"time": time, "vdiff": amplitude * np.sin(2 * np.pi * carrier * time + 0.3)})
 
     (folder / "noise_temp.txt").write_text(f"temp_c {CELSIUS:g}\n")
+    write_body(folder / "noise_body.txt")
     return folder
+
+
+def write_body(path, settled=BODY, before=BODY - 2e-4, held=BODY):
+    path.write_text(f"body_v {settled:g}\nbody_before_v {before:g}\nbody_held_v {held:g}\n")
+    return str(path)
 
 
 def figures_of(folder, **changes):
@@ -113,6 +120,8 @@ def test_bench_folder_known_answer(tmp_path):
     assert figures["estimate_carrier_mw"] == pytest.approx(0.625, rel=5e-3)
     assert figures["estimate_carrier_ghz"] == pytest.approx(2.45, rel=1e-4)
     assert figures["pn_1mhz_dbc"] == pytest.approx(-117.072, abs=0.1)
+    assert figures["estimate_body_v"] == pytest.approx(BODY)
+    assert figures["estimate_body_drift_mv"] == pytest.approx(0.2, rel=1e-3)
 
 
 def test_more_noise_and_less_swing_both_raise_the_estimate(tmp_path):
@@ -139,7 +148,7 @@ def test_carrier_within_the_band_is_accepted(tmp_path):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["noise_tank.dat", "noise_density.dat",
-                                  "noise_carrier.dat", "noise_temp.txt"])
+                                  "noise_carrier.dat", "noise_temp.txt", "noise_body.txt"])
 def test_missing_file_fails(tmp_path, name):
     (bench_folder(tmp_path) / name).unlink()
     with pytest.raises(MeasureError):
@@ -189,6 +198,26 @@ def test_garbled_temperature_fails(tmp_path, text):
         read_temperature(str(path))
 
 
+@pytest.mark.parametrize("changes, message", [
+    ({"before": BODY - 0.02}, "still moved"),
+    ({"before": BODY + 0.02}, "still moved"),
+    ({"held": 0.20}, "holds BODY at 0.2 V"),
+    ({"settled": 0.9, "before": 0.9, "held": 0.9}, "out of range"),
+])
+def test_body_not_settled_or_not_held_fails(tmp_path, changes, message):
+    with pytest.raises(MeasureError, match=message):
+        read_body(write_body(tmp_path / "noise_body.txt", **changes))
+
+
+@pytest.mark.parametrize("text", ["", "body_v 0.35\n", "body_v warm\nbody_before_v 0.35\nbody_held_v 0.35\n",
+                                  "body_v 0.35 V\n"])
+def test_garbled_body_fails(tmp_path, text):
+    path = tmp_path / "noise_body.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_body(str(path))
+
+
 def test_main_exits_nonzero_on_missing_folder(tmp_path, capsys):
     with pytest.raises(SystemExit) as exit_info:
         run(lambda: main([str(tmp_path / "absent")]))
@@ -200,4 +229,5 @@ def test_main_prints_the_labelled_estimate(tmp_path, capsys):
     main([str(bench_folder(tmp_path))])
     out = capsys.readouterr().out
     assert "Leeson estimate" in out
+    assert "BODY held at 0.3486 V" in out
     assert "pn_1mhz_dbc = -117.0" in out

@@ -1,0 +1,654 @@
+.. ==============================================================================
+.. datasheet.rst    hebvco 2.4 GHz LC-VCO datasheet
+.. ==============================================================================
+
+=======================================
+hebvco 2.4 GHz LC-VCO macro, datasheet
+=======================================
+
+1 Description
+=============
+
+hebvco is a 2.4 GHz LC-VCO hard macro on SKY130 for the radio of a
+low-power wireless sensor chip. It wakes from power-down to a settled
+carrier in 1.5 us at every corner from 0.72 to 0.88 V and 0 to 70 C, and
+raises READY when the carrier may be used.
+
+A tail-less cross-coupled pair of nfet_01v8_lvt (2 x 80 um at L 0.5) sits in
+an isolated p-well over deep n-well. An adaptive body-bias loop drives that
+p-well (BODY). A symmetric NMOS detector samples the lower swing peak of the
+tank onto a MIM hold capacitor, so BODY falls as the trough nears ground and
+rises towards a threshold-referenced ceiling as the swing shrinks. The
+pair's 9.6 um footer sets the trough floor, and a quarter-size segment joins
+the pair at band codes 4 to 7. A sequencer on VDDD, clocked by the 32 MHz
+reference, presets BODY to 0.4 VDD, hands it to the loop and raises READY.
+The carrier is tuned by a 3-bit MIM bank (B[2:0]) and a MOS varactor on
+VTUNE. The 5 nH centre-tapped coil is placed outside the drawn core.
+
+The block diagram is shown below.
+
+::
+
+   VDD -- coil centre tap (5 nH differential, Q 12, outside the core)
+            | TANKP / TANKN
+            +-- vco_pair (M1, M2 lvt, body = BODY) -- SRC -- vco_bias (footer, 0.4 VDD divider) -- VSS
+            +-- vco_segment (M5, M6 lvt on BODY, own footer on ON and B2)
+            +-- vco_tank (varactor on VTUNE, 3-bit MIM bank on B[2:0])
+            +-- vco_detector (trough sampler, hold capacitor, ceiling reference) -- BODY
+            +-- vco_buffer -- OUTP / OUTN
+   REF, EN -- hebvco_sequencer (VDDD) -- ON, PRESET --> vco_bias, vco_detector, vco_buffer
+                                      +-- READY
+
+2 Pins
+======
+
+The macro's pins are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 54
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - VDD
+     - supply
+     - 0.72 to 0.88 V
+     - core, detector, buffer and coil centre tap
+   * - VDDD
+     - supply
+     - 1.60 to 1.95 V
+     - sequencer, band drivers and switch drivers
+   * - VSS
+     - ground
+     - 0 V
+     - common ground
+   * - VTUNE
+     - analog in
+     - 0 to VDD
+     - fine tuning, a higher VTUNE gives a higher frequency
+   * - B2, B1, B0
+     - in, VDDD
+     - static
+     - band code, B2 the MSB, a higher code adds capacitance
+   * - EN
+     - in, VDDD
+     - asynchronous
+     - wake when high, power-down when low
+   * - REF
+     - in, VDDD
+     - 32 MHz
+     - reference clock, may run in power-down
+   * - OUTP, OUTN
+     - out, VDD
+     - 2.38 to 2.50 GHz
+     - buffered differential carrier, for a 20 fF load each
+   * - READY
+     - out, VDDD
+     - 
+     - carrier settled
+
+3 Operating conditions
+======================
+
+Every figure in this datasheet is judged at each corner below, unless its
+row names fewer. VDDD takes the value of the standard cells' Liberty corner.
+
+.. generated conditions begin
+
+.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+
+The macro is specified at the five corners below. Resistors and capacitors
+take the corner named in the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - VDDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - typical
+     - tt
+     - 0.80
+     - 1.80
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 0.72
+     - 1.60
+     - 0
+     - high
+   * - fast
+     - ff
+     - 0.88
+     - 1.95
+     - 70
+     - low
+   * - slow_hot
+     - ss
+     - 0.72
+     - 1.60
+     - 70
+     - high
+   * - fast_cold
+     - ff
+     - 0.88
+     - 1.95
+     - 0
+     - low
+
+.. generated conditions end
+
+4 Electrical characteristics
+============================
+
+The figures below come from signoff's runs of the benches. The wake, tune,
+power-down and detector benches simulate the flat extraction of the drawn
+core (hebvco_core), with the fingers of each device merged and the wiring
+that a capacitance-only extraction leaves out added from the drawn
+geometry. The coil is the model above the core in every bench. signoff's
+own tables label these figures "schematic", because the benches name the
+cells, but the netlist of every run holds the extraction. The junction
+bench holds the leaves' own extractions, and the noise bench holds the
+extracted core and the leaves. The view column gives this for each row.
+
+.. generated electrical begin
+
+.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+
+The table below gives each row of the specification and of the project's own
+that is not a wake-up, power, model or logic figure, from the clean-clone
+sign-off run of commit d805ad5. Min and Max run over every corner, setting
+and sample of the row, and Typ over those at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 12 9 16 22 14
+
+   * - Row
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Corners
+     - View
+   * - loop_stability
+     - 0.04787
+     - 0.05869
+     - 0.06894
+     - at most 2 %
+     - all five
+     - extracted core
+   * - tuning_coverage
+     - 0
+     - 0
+     - 0
+     - at most 0 MHz
+     - all five
+     - extracted core
+   * - swing
+     - 0.9834
+     - 1.8 to 2.018
+     - 2.698
+     - 0.9 to 2.8 V
+     - all five
+     - extracted core
+   * - drain_peak
+     - 0.9562
+     - 1.24 to 1.289
+     - 1.553
+     - at most 1.8 V
+     - all five
+     - extracted core
+   * - drain_peak_wake
+     - 0.9825
+     - 1.252
+     - 1.526
+     - at most 1.8 V
+     - all five
+     - extracted core
+   * - body_voltage
+     - 0.341
+     - 0.3579
+     - 0.3879
+     - at most 0.4 V
+     - all five
+     - extracted core
+   * - body_band
+     - 0.2992
+     - 0.3347 to 0.3516
+     - 0.38
+     - at most 0.4 V
+     - all five
+     - extracted core
+   * - body_current
+     - -0.06302
+     - -0.03836 to -0.03483
+     - 0.0126
+     - at most 1 uA
+     - all five
+     - extracted leaves
+   * - phase_noise
+     - -118
+     - -118
+     - -118
+     - at most -112 dBc/Hz (stretch)
+     - typical
+     - extracted core and leaves
+   * - band_overlap
+     - 14.93
+     - 33.93
+     - 51.29
+     - at least 20 % (stretch)
+     - all five
+     - extracted core
+   * - body_ceiling_mismatch
+     - 0.318
+     - -
+     - 0.3533
+     - at most 0.4 V
+     - slow, 8 samples (vddd=1.95)
+     - extracted core
+
+.. generated electrical end
+
+The swing, drain peak and BODY rows run over the 16 tune settings (band
+codes 0 to 7 at VTUNE 0.1 V and at VDD - 0.1 V), and the junction current
+over the two B2 states. The tune bench reads frequencies about 0.18 % low
+because of its 9.9 ps maximum time step.
+
+The phase-noise row is a Leeson estimate, not a periodic noise analysis,
+which ngspice lacks. The noise bench first runs the extracted core closed
+loop from noise at code 3 and mid VTUNE, and takes the settled BODY, swing
+and frequency from that transient. BODY is the mean over the last 40 ns of
+a 700 ns run. The active devices' noise is then taken from a .noise of an
+open-loop copy of the leaves, whose pair cannot regenerate and whose BODY is
+held at the closed loop's settled value. The noise of the pair's devices at
+the tank, referred to a current, gives the noise factor, and AC gives the
+tank's Q. Note that the sign-off run of commit d805ad5 held BODY at a fixed
+0.31 V in this bench. The bench as it now stands, run alone at typical with
+`signoff sim` on the commit that adds this datasheet, settled BODY at 0.349
+V and gave -118.6 dBc/Hz at 1 MHz.
+
+5 Wake-up timing
+================
+
+The sequencer counts rising REF edges after EN rises. Its schedule is given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 10 10 60
+
+   * - REF edge
+     - ON
+     - PRESET
+     - READY
+     - Event
+   * - before 2
+     - 0
+     - 0
+     - 0
+     - power-down, BODY held at VSS by the discharge switch
+   * - 2
+     - 1
+     - 1
+     - 0
+     - footer, buffer and divider on, BODY preset to 0.4 VDD, the oscillation grows from noise
+   * - 10
+     - 1
+     - 0
+     - 0
+     - preset released, the detector drives BODY
+   * - 48
+     - 1
+     - 0
+     - 1
+     - READY
+
+EN low resets the schedule at once. ON and READY are gated by EN, so
+power-down does not wait for a REF edge. The settle time is measured from EN
+to the last time before 2.0 us at which the carrier lies outside 10 % of its
+settled swing or 0.1 % of its settled frequency, and the start time from EN
+to the swing's first reaching 90 % of its settled value.
+
+.. generated wake begin
+
+.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+
+The wake-up figures of the clean-clone sign-off run of commit d805ad5 are
+listed below, counted from the rising edge of EN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 12 9 16 22 14
+
+   * - Row
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Corners
+     - View
+   * - wake_typical
+     - 315.1
+     - 315.1
+     - 315.1
+     - at most 1500 ns
+     - typical
+     - extracted core
+   * - wake_corners
+     - 141.1
+     - 315.1
+     - 519.8
+     - at most 1500 ns
+     - all five
+     - extracted core
+   * - wake_mismatch
+     - 134.3
+     - 134.3 to 339.6
+     - 339.6
+     - at most 1500 ns
+     - typical, 8 samples
+     - extracted core
+   * - ready_time
+     - 47.57
+     - 47.57
+     - 47.58
+     - 47 to 48.1 REF periods
+     - all five
+     - extracted core
+   * - ready_swing
+     - 0.003553
+     - 0.004107
+     - 0.04834
+     - at most 10 %
+     - all five
+     - extracted core
+   * - ready_frequency
+     - 6.347
+     - 6.347
+     - 49.46
+     - at most 1000 ppm
+     - all five
+     - extracted core
+   * - startup
+     - 54.42
+     - 59.41
+     - 89.49
+     - at most 1500 ns
+     - all five
+     - extracted core
+   * - startup_mismatch
+     - 58.27
+     - 58.27 to 59.46
+     - 59.46
+     - at most 1500 ns
+     - typical, 8 samples
+     - extracted core
+   * - wake_weakest_start
+     - 106.3
+     - -
+     - 106.3
+     - at most 290 ns
+     - slow_hot (bit0=1 bit1=1 bit2=1 vtune_v=0.1)
+     - extracted core
+   * - wake_weakest
+     - 116.2
+     - -
+     - 116.2
+     - at most 1500 ns
+     - slow_hot (bit0=1 bit1=1 bit2=1 vtune_v=0.1)
+     - extracted core
+
+.. generated wake end
+
+The wake-up envelope at slow_hot is shown below, with BODY, ON, PRESET and
+READY. It comes from the wake bench on the extracted core at slow_hot, code
+3 and mid VTUNE, run alone with `signoff sim` and no mismatch samples on
+the commit that adds this datasheet, and is drawn by ``make plots``.
+
+.. image:: wake_envelope.png
+
+6 Tuning curves
+===============
+
+.. generated band begin
+
+.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+
+Each band code's frequency at VTUNE 0.1 V and at VDD - 0.1 V is given below
+in MHz, from the tune bench of the clean-clone sign-off run of commit
+d805ad5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - typical
+     - slow
+     - fast
+     - slow_hot
+     - fast_cold
+   * - 0
+     - 2473 to 2567
+     - 2487 to 2563
+     - 2483 to 2589
+     - 2474 to 2558
+     - 2467 to 2567
+   * - 1
+     - 2434 to 2524
+     - 2441 to 2515
+     - 2449 to 2551
+     - 2427 to 2509
+     - 2432 to 2529
+   * - 2
+     - 2395 to 2481
+     - 2397 to 2468
+     - 2415 to 2513
+     - 2381 to 2460
+     - 2398 to 2491
+   * - 3
+     - 2359 to 2442
+     - 2348 to 2424
+     - 2383 to 2478
+     - 2336 to 2415
+     - 2367 to 2457
+   * - 4
+     - 2308 to 2385
+     - 2294 to 2358
+     - 2337 to 2424
+     - 2284 to 2354
+     - 2326 to 2410
+   * - 5
+     - 2275 to 2349
+     - 2256 to 2318
+     - 2308 to 2392
+     - 2245 to 2313
+     - 2297 to 2378
+   * - 6
+     - 2243 to 2314
+     - 2220 to 2280
+     - 2279 to 2361
+     - 2206 to 2273
+     - 2268 to 2346
+   * - 7
+     - 2213 to 2282
+     - 2185 to 2244
+     - 2252 to 2331
+     - 2170 to 2235
+     - 2242 to 2317
+
+.. generated band end
+
+The tuning curves are plotted below for typical, slow and fast, from the
+tune bench of the sign-off run named in each picture's title, on the
+extracted core. The bench sets VTUNE only to 0.1 V and to VDD - 0.1 V, so
+each code is drawn as a straight line between its two measured points, and
+the varactor's curvature between them is not shown.
+
+.. image:: tune_curves.png
+
+The settled swing and BODY at each of the 16 settings and every corner are
+plotted below from the same run. The dashed lines are the limits.
+
+.. image:: tune_swing_body.png
+
+7 Power
+=======
+
+The enabled power is the settled mean from VDD and VDDD in the wake bench.
+The sequencer runs there in d_cosim, so its own power is not in that
+figure. The power-down current is taken from a transient with EN low and
+REF running, with the sequencer as synthesised kit cells.
+
+.. generated power begin
+
+.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+
+The supply power and the power-down current of the clean-clone sign-off run
+of commit d805ad5 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 12 9 16 22 14
+
+   * - Row
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Corners
+     - View
+   * - power_enabled
+     - 2.124
+     - 2.124
+     - 2.124
+     - at most 3 mW
+     - typical
+     - extracted core
+   * - power_down
+     - 0.443
+     - -
+     - 0.443
+     - at most 5 uA
+     - fast
+     - extracted core
+
+The sequencer's own power will be taken from the OpenROAD flow's power
+report (flow.power_uw), which the clean-clone sign-off run of commit d805ad5
+does not hold.
+
+.. generated power end
+
+8 Layout
+========
+
+The drawn core, hebvco_core, is 150.0 x 140.0 um. It holds every block but
+the coil and the sequencer, and its placement and wiring are described in
+the hebvco core layout, section 7. The picture below is drawn from the GDS
+by ``make pictures``.
+
+.. image:: hebvco_core.png
+
+9 Unmet and pending rows
+========================
+
+.. generated misses begin
+
+.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+
+The rows that the clean-clone sign-off run of commit d805ad5 does not meet,
+or does not measure, are listed below with the figure nearest to failing and
+the reason kept in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 12 40
+
+   * - Row
+     - Limit
+     - Figure
+     - Status
+     - Reason
+   * - model_wake
+     - at most 15 %
+     - -
+     - not measured
+     - the SystemVerilog model and its model bench are not built yet
+   * - logic_bench
+     - at most 0
+     - -
+     - not measured
+     - the command bench around the model that prints logic.failures is not built yet
+   * - logic_reset
+     - at most 0
+     - -
+     - not measured
+     - the command bench that prints logic.unknown_outputs is not built yet
+   * - flow_routing
+     - at most 0
+     - -
+     - not measured
+     - the sequencer has not been through the OpenROAD flow yet
+   * - flow_setup
+     - at least 0 ns
+     - -
+     - not measured
+     - the sequencer has not been through the OpenROAD flow yet
+   * - flow_hold
+     - at least 0 ns
+     - -
+     - not measured
+     - the sequencer has not been through the OpenROAD flow yet
+   * - band_overlap
+     - at least 20 % (stretch)
+     - 14.93 at slow
+     - missed (stretch)
+     - the stretch row band_overlap is unmet at slow: 14.9 % against 20 % (typical 33.9, fast 46.7, slow_hot 25.8, fast_cold 51.3, from the sign-off run of d805ad5)
+
+The pending list also holds the parts and faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 60
+
+   * - Item
+     - Reason
+   * - hebvco:faults:dnw_diode_reversed
+     - the reversed deep n-well diode is forward biased from VDD to the substrate, and ngspice's power-down transient then takes femtosecond steps and times out, which is an error and not a failed row; the slip is not caught
+   * - model
+     - the real-number SystemVerilog model of frequency, envelope and wake-up, with its parameters from stepped block runs at each corner, is not built yet
+   * - logic_benches
+     - the self-checking Icarus bench of the sequencer around the model and its reset test are not built yet
+   * - flow
+     - the script that takes the sequencer through the stock OpenROAD flow on sky130hd at slow and fast with a 5 % derate is not written yet
+   * - datasheet
+     - the datasheet is not written yet
+   * - fault_circuit_model
+     - the planted circuit fault that moves a figure of the model is not written yet
+   * - fault_logic
+     - the planted logic fault is not written yet
+   * - band_overlap_stretch
+     - the stretch row band_overlap is unmet at slow: 14.9 % against 20 % (typical 33.9, fast 46.7, slow_hot 25.8, fast_cold 51.3, from the sign-off run of d805ad5)
+
+.. generated misses end
+
+10 Model and logic
+==================
+
+The figures of this section come from the model, logic and flow benches.
+
+.. generated later begin
+
+.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+
+The clean-clone sign-off run of commit d805ad5 holds no figure of the model,
+logic or flow benches.
+
+.. generated later end
