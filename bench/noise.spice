@@ -122,8 +122,9 @@ echo "temp_c $temp" > noise_temp.txt
 * ------------------------------------------------------------------------------
 * The closed loop starts from the coil's seeded noise alone. After the
 * preset's release BODY settles with a time constant of 100 ns at typical
-* and about 200 ns at slow_hot, so the run ends 550 ns after the release
-* and BODY is its mean over the last 40 ns. The 20 ps maximum step is
+* and about 200 ns at slow_hot. The run ends 550 ns after the release and
+* BODY is its mean over the last 40 ns, which is settled at typical (0.2 mV
+* drift in 60 ns) but still about 10 mV low at slow_hot (2 mV drift). The 20 ps maximum step is
 * coarser than the sign-off benches' 9.9 ps. BODY moves slowly enough not
 * to care, and the carrier's frequency then reads up to about 0.8 % low,
 * which moves the estimate by under 0.1 dB.

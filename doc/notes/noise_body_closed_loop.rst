@@ -24,7 +24,9 @@ PRESET in the sequencer's order and the preset released at 152 ns, and
 takes BODY as its mean over 660 to 700 ns. The open-loop copy's BODY source
 is then altered to that value before AC and .noise. A 20 ps maximum step
 serves the transient, so the whole testbench took 56 s at typical against
-about 30 s before.
+about 30 s before. At slow_hot, where the bench is not a sign-off row, BODY
+still drifted by 2 mV in the last 60 ns and read 0.353 V, about 10 mV short
+of the wake testbench's settled value there.
 
 Two hazards were met while the deck was changed. The closed-loop copy's ON
 and PRESET are smooth sources of time, which read 0 at the operating point
