@@ -20,7 +20,7 @@ LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias vco_detector h
 MERGED       := build/extracted/merged
 EXTRACTED    := build/extracted/wired
 
-.PHONY: all rtl sequencer-tb layout extracted pictures wake bench-% unit test crossings schematic-view results plots datasheet clean
+.PHONY: all rtl sequencer-tb layout extracted pictures wake bench-% unit test crossings schematic-view results plots datasheet model-sweep clean
 
 all: rtl extracted
 
@@ -175,6 +175,21 @@ plots:
 
 datasheet:
 	$(PYTHON) scripts/datasheet_tables.py --run $(RUN) --name "$(RUN_NAME)"
+
+# ------------------------------------------------------------------------------
+# Model sweep
+# ------------------------------------------------------------------------------
+# Outside sign-off. The model band bench at the five corners, compared with
+# the tune bench of RUN at its 16 settings; writes doc/model_sweep.rst,
+# misses included.
+
+SWEEP_RUN      := build/signoff/model_sweep
+SWEEP_RUN_NAME ?= make model-sweep on commit $(shell git rev-parse --short HEAD)
+
+model-sweep: rtl extracted
+	$(SIGNOFF) sim $(CONFIG) model_band --samples 0 --out $(SWEEP_RUN)
+	$(PYTHON) scripts/model_sweep.py --band $(SWEEP_RUN)/spec/model_band --tune $(RUN)/spec/tune \
+	    --band-run "$(SWEEP_RUN_NAME)" --tune-run "$(RUN_NAME)" --out doc/model_sweep.rst
 
 clean:
 	rm -rf build
