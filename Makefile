@@ -20,15 +20,23 @@ LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias vco_detector h
 MERGED       := build/extracted/merged
 EXTRACTED    := build/extracted/wired
 
-.PHONY: all rtl sequencer-tb layout extracted pictures wake bench-% unit test crossings schematic-view results plots clean
+.PHONY: all rtl sequencer-tb flow layout extracted pictures wake bench-% unit test crossings schematic-view results plots clean
 
 all: rtl extracted
 
 # ------------------------------------------------------------------------------
 # Sequencer
 # ------------------------------------------------------------------------------
-# The co-simulated sequencer runs from the Icarus image, and the power-down
-# bench runs the Yosys netlist as the kit's transistor-level cells.
+# The co-simulated sequencer runs from the Icarus image. The power-down bench
+# runs the gate netlist of the OpenROAD flow's own synthesis as the kit's
+# transistor-level cells, so it holds the same cells as the routed block.
+# Synthesis runs in a folder of its own, from scratch, because the flow's
+# make does not redo it when only its settings change.
+
+FLOW_BUILD   := build/flow
+SYNTH_BUILD  := $(BUILD)/flow
+FLOW_NETLIST := $(SYNTH_BUILD)/results/sky130hd/hebvco_sequencer/base/1_2_yosys.v
+FLOW_SOURCES := scripts/flow.sh flow/config.mk flow/constraint.sdc flow/corner_slack.tcl
 
 rtl: $(BUILD)/hebvco_sequencer.vvp $(BUILD)/hebvco_sequencer_gates.spice
 
@@ -36,10 +44,10 @@ $(BUILD)/hebvco_sequencer.vvp: $(SEQUENCER_RTL)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -o $@ $<
 
-$(BUILD)/hebvco_sequencer_gates.spice: $(SEQUENCER_RTL) scripts/synth_sequencer.tcl scripts/gates_to_spice.py
-	mkdir -p $(BUILD)
-	TMPDIR=/tmp yosys -q -c scripts/synth_sequencer.tcl
-	$(PYTHON) scripts/gates_to_spice.py $(BUILD)/hebvco_sequencer_synth.json $@
+$(BUILD)/hebvco_sequencer_gates.spice: $(SEQUENCER_RTL) $(FLOW_SOURCES) scripts/gates_to_spice.py
+	rm -rf $(SYNTH_BUILD)
+	scripts/flow.sh $(SYNTH_BUILD) synth
+	$(PYTHON) scripts/gates_to_spice.py $(FLOW_NETLIST) $@
 
 $(BUILD)/hebvco_sequencer_tb.vvp: rtl/hebvco_sequencer_tb.sv $(SEQUENCER_RTL)
 	mkdir -p $(BUILD)
@@ -47,6 +55,16 @@ $(BUILD)/hebvco_sequencer_tb.vvp: rtl/hebvco_sequencer_tb.sv $(SEQUENCER_RTL)
 
 sequencer-tb: $(BUILD)/hebvco_sequencer_tb.vvp
 	vvp -N $<
+
+# ------------------------------------------------------------------------------
+# OpenROAD flow
+# ------------------------------------------------------------------------------
+# The whole flow from a clean folder, with its figures. Sign-off runs the
+# same script in its own folder (the flow bench).
+
+flow:
+	rm -rf $(FLOW_BUILD)
+	scripts/flow.sh $(FLOW_BUILD)
 
 # ------------------------------------------------------------------------------
 # Layout
