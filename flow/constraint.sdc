@@ -20,9 +20,8 @@ set_timing_derate -late  1.05
 
 set_input_transition 0.2 [all_inputs]
 
-# EN has no phase relation to REF. The clock-gate latch, the two-flop
-# synchroniser and the synchroniser's reset absorb it, so no path from EN is
-# timed against REF.
+# EN is asynchronous to REF and is taken up by the clock-gate latch and the
+# reset synchroniser, so no path from EN is timed.
 set_false_path -from [get_ports EN]
 
 # ------------------------------------------------------------------------------
