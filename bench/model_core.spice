@@ -5,7 +5,8 @@ hebvco model fit: core start-up, preset and body loop at one setting
 * The core with its coil, ON and PRESET driven from sources as the sequencer
 * drives them: both rise at 10 ns, PRESET falls at 210 ns and ON at 560 ns.
 * The model takes its growth rate, preset, body loop and power-down decay
-* from this run.
+* from this run. The coil's noise is held for 1 ns, as in the model bench's
+* transistor wake-up, so that both start from the same noise.
 
 .include circuit/vco_feed.spice
 
@@ -58,7 +59,7 @@ Rpreset     preset_src  preset      100
 * ------------------------------------------------------------------------------
 
 xcore       tankp tankn vtune b2 b1 b0 on preset outp outn vdd vddd 0   hebvco_core
-xfeed       tankp tankn vdd                                             vco_feed
+xfeed       tankp tankn vdd                                             vco_feed  noise_step=1n
 Coutp       outp        0           20f
 Coutn       outn        0           20f
 

@@ -56,7 +56,11 @@ Ren         en_src      en          100
 * Macro and its loads
 * ------------------------------------------------------------------------------
 
-xdut        vdd vddd 0 vtune b2 b1 b0 en ref outp outn ready    hebvco
+* The coil's noise is held for 50 ps, white up to 10 GHz, so the start-up
+* from noise is the real one. The model bench holds it for 1 ns instead.
+.param coil_noise_step = 50p
+
+xdut        vdd vddd 0 vtune b2 b1 b0 en ref outp outn ready    hebvco  coil_noise_step={coil_noise_step}
 Coutp       outp        0           20f
 Coutn       outn        0           20f
 xready_load ready 0 0 vddd vddd ready_in                        sky130_fd_sc_hd__buf_1
