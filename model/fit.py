@@ -16,8 +16,8 @@ VTUNE_POINTS = 5
 PRESET_SPAN = 40e-9
 GROWN_LEVEL = 0.9
 CLOSING_CONSTANTS = 5
-GROWTH_LOW = 0.02
-GROWTH_HIGH = 0.30
+GROWTH_LOW = 1e-4
+GROWTH_HIGH = 0.10
 LOOP_SKIP = 5e-9
 OFF_SPAN = 10e-9
 
@@ -182,17 +182,18 @@ def fit_core(path):
     # ---------------------------------------------------------------------------
     # Growth from noise
     # ---------------------------------------------------------------------------
-    # ln A rises linearly while the swing is small, and its line taken back
-    # to ON gives the noise-equivalent start.
+    # ln A rises linearly while the swing lies between 0.01 % and 10 % of its
+    # preset level, well above the coil's noise, and its line taken back to ON
+    # gives the noise-equivalent start. At fast_cold that span is five cycles.
 
     growing = ((carrier.end > on_time) & (carrier.end < release_time)
                & (swing > GROWTH_LOW * preset_swing) & (swing < GROWTH_HIGH * preset_swing))
     first_grown = np.flatnonzero((carrier.end > on_time) & (swing > GROWTH_HIGH * preset_swing))
     if first_grown.size == 0:
-        raise FitError("core run: the swing never grows past 30 % of its preset level")
+        raise FitError("core run: the swing never grows past 10 % of its preset level")
     growing &= np.arange(swing.size) < first_grown[0]
-    if np.count_nonzero(growing) < 4:
-        raise FitError("core run: fewer than four cycles on the growth")
+    if np.count_nonzero(growing) < 3:
+        raise FitError("core run: fewer than three cycles on the growth")
     growth_rate, intercept = np.polyfit(middle[growing], np.log(swing[growing]), 1)
     if growth_rate <= 0:
         raise FitError("core run: the swing does not grow")
