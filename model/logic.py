@@ -46,8 +46,10 @@ def compile_bench(source, folder):
     name = os.path.splitext(os.path.basename(source))[0]
     image = os.path.join(folder, f"{name}.vvp")
     log = os.path.join(folder, f"{name}.iverilog.log")
+    # The top is named, because without its bench the model would be the top
+    # and run without end.
     with open(log, "w") as output:
-        status = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", image,
+        status = subprocess.run(["iverilog", "-g2012", "-s", name, "-I", folder, "-o", image,
                                  *[os.path.join(ROOT, path) for path in [*MODEL_SOURCES, source]]],
                                 stdout=output, stderr=subprocess.STDOUT).returncode
     if status != 0 or not os.path.isfile(image):
