@@ -55,15 +55,16 @@ xcore    tankp tankn vtune b2 b1 b0 on preset outp outn vdd vddd 0   hebvco_core
 cload_p  outp    0      20f
 cload_n  outn    0      20f
 
-xfeed    tankp tankn vdd                                             vco_feed
+xfeed    tankp tankn vdd                                             vco_feed  noise_step=1n
 
 * ------------------------------------------------------------------------------
 * Start-up noise
 * ------------------------------------------------------------------------------
-* The coil model's own seeded noise current (50 ps hold) starts the
-* oscillator. A second source held for 10 ps was dropped, because its
-* breakpoints doubled the run time and the body_ceiling_mismatch row runs
-* this bench eight times.
+* The coil model's own seeded noise current starts the oscillator. It is
+* held for 1 ns rather than 50 ps, because this bench judges the body's
+* level and not the start-up, and each new noise value is a breakpoint that
+* the body_ceiling_mismatch row pays for eight times. A second source held
+* for 10 ps was dropped for the same reason.
 
 * ------------------------------------------------------------------------------
 * Run and figures

@@ -5,8 +5,7 @@ hebvco model fit: core start-up, preset and body loop at one setting
 * The core with its coil, ON and PRESET driven from sources as the sequencer
 * drives them: both rise at 10 ns, PRESET falls at 210 ns and ON at 560 ns.
 * The model takes its growth rate, preset, body loop and power-down decay
-* from this run. The coil's noise is held for 1 ns, as in the model bench's
-* transistor wake-up, so that both start from the same noise.
+* from this run. The coil's noise is held for 1 ns, as in the wake bench.
 
 .include circuit/vco_feed.spice
 

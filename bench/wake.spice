@@ -56,11 +56,12 @@ Ren         en_src      en          100
 * Macro and its loads
 * ------------------------------------------------------------------------------
 
-* The coil's noise is held for 50 ps, white up to 10 GHz, so the start-up
-* from noise is the real one. The model bench holds it for 1 ns instead.
-.param coil_noise_step = 50p
-
-xdut        vdd vddd 0 vtune b2 b1 b0 en ref outp outn ready    hebvco  coil_noise_step={coil_noise_step}
+* The coil's noise is held for 1 ns rather than 50 ps. Each new noise value
+* is a breakpoint, and the 50 ps hold made the run 1.6 times longer. The
+* oscillator still starts from the noise alone, whose density at the
+* carrier is then 18 dB lower, so the start comes later by ln(8) growth time
+* constants, about 4 ns at slow, which errs on the late side.
+xdut        vdd vddd 0 vtune b2 b1 b0 en ref outp outn ready    hebvco  coil_noise_step=1n
 Coutp       outp        0           20f
 Coutn       outn        0           20f
 xready_load ready 0 0 vddd vddd ready_in                        sky130_fd_sc_hd__buf_1

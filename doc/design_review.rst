@@ -67,15 +67,16 @@ fix, and the bench or test that now covers it.
      - moderate
      - Only the synchroniser takes EN as reset; every other flop is reset from
        its output; ON and READY gated by EN.
-     - sequencer testbench (EN glitch cases); row logic_bench when its bench
-       lands
+     - sequencer testbench (EN glitch cases); row logic_bench (logic bench
+       EN glitches before and after READY, EN falling in the preset)
    * - R7
      - Contiguous 20 ns windows quantise settle_ns by 25 to 33 %.
      - moderate
      - The window slides by one carrier period; the model is measured by the
        same code.
-     - tests/test_wake.py (known settling time); row model_wake when the
-       model lands
+     - tests/test_wake.py (known settling time); row model_wake (the model
+       bench measures the model's and the transistors' wake-up with
+       measure.wake)
 
 2 Cases from the second review
 ==============================
@@ -235,3 +236,81 @@ configuration that the README's results table gives.
      - The junction bench holds the pair, the segment and their footers in
        both B2 states, each with its own body source, and prints both.
      - row body_current
+
+4 Cases on the model, the logic and the flow
+============================================
+
+The model, its benches, the logic benches and the flow changed the plan in
+the cases below. The table gives each case, its severity, the fix and the
+row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At code 3 and mid VTUNE the preset leaves the carrier within 15 % of
+       the 0.1 % settling band at typical, fast and fast_cold, so the
+       settling time jumps between about 130 and 330 ns on a few ppm and a
+       model compared there misses the 15 % limit on any small error.
+     - serious
+     - The model bench compares the model's and the transistors' wake-up at
+       code 4 with VTUNE at VDD - 0.1 V, where the preset's offset is clear
+       of the band at every corner (note "Settling time that jumps on a few
+       ppm").
+     - row model_wake at five corners
+   * - M2
+     - The model bench runs a wake-up of its own on the drawn core, and with
+       it the whole CI took 36.6 minutes on a clean clone, against the 30
+       minutes that it aims at.
+     - moderate
+     - The wake and detector benches hold the coil's noise for 1 ns instead
+       of 50 ps, as the tune bench already did, which cut the wake-up from
+       467 to 297 s at typical. The start then comes later by about 4 ns at
+       slow. The logic bench steps the model at 20 ps (note "CI time with
+       the model benches").
+     - CI wall time in the README's results; rows startup and
+       wake_weakest_start
+   * - M3
+     - A slip in a drawn cell's schematic is caught by that cell's LVS
+       before any row sees it, so a planted fault in the tank (a bank unit
+       dropped) can never show that the model tracks the circuit.
+     - moderate
+     - The model-moving fault is planted in the coil model, which is not
+       drawn: both halves written as half of 5 nH without the coupling. It
+       lowers the band by a fifth, and the model band bench (about 1.5
+       minutes a corner) catches it through the model's own band, ahead of
+       the tune bench (about 10 minutes a corner).
+     - fault coil_halves_uncoupled on row model_coverage of the project's
+       own
+   * - M4
+     - The model's swing at settings other than the core run's scales with
+       the tank's Rp, while the body loop holds the transistors' swing
+       flatter across the band.
+     - minor
+     - None in the model. Only the frequency is compared with the
+       transistors at every setting, in make model-sweep.
+     - doc/model_sweep.rst (outside sign-off)
+   * - L1
+     - In the model the swing and frequency settle long before READY, so
+       the logic bench's checks of them at READY pass with a wide margin
+       and would not see a slower loop.
+     - minor
+     - None in the logic bench. The transistors' settling at READY is held
+       by rows ready_swing and ready_frequency on the wake bench.
+     - rows ready_swing and ready_frequency
+   * - L2
+     - EN reaches the sequencer asynchronously to REF, so no input delay
+       describes it, and an unconstrained input would leave its paths
+       untimed in the flow without saying so.
+     - moderate
+     - EN is a false path in the flow's constraints, with the reason (the
+       clock-gating latch and the reset synchroniser take it). The READY
+       edge for EN in either REF phase is shown by the logic bench and the
+       sequencer testbench.
+     - rows logic_bench, flow_setup and flow_hold

@@ -146,11 +146,8 @@ the settling time jumps between the end of the start-up and the end of the
 loop's tail on a few ppm. At code 4 and the top of VTUNE the offset is
 clear of the band at every corner.
 
-The coil's noise is held for 1 ns in the core run and in the transistors'
-wake-up, against 50 ps in the wake bench. Each new noise value is a
-breakpoint, so the wake-up runs about 1.6 times faster (297 s against
-467 s at typical on one core), and the fit and the comparison start from
-the same noise.
+The core run holds the coil's noise for 1 ns, as the wake bench does, so
+the fit and the comparison start from the same noise.
 
 6 Model band bench
 ==================

@@ -21,11 +21,6 @@ CODE = 4
 VTUNE_FROM_TOP = 0.1
 TEMPERATURE_STEP = 10.0
 
-# The coil's noise is held for 1 ns in the core run and in the transistor
-# wake-up, where the wake bench holds it for 50 ps. Each new noise value is a
-# breakpoint, so the coarser hold makes the run about 1.6 times faster, and
-# the model and the transistors start from the same noise.
-COIL_NOISE_STEP = "1n"
 SEQUENCER_IMAGE = "build/rtl/hebvco_sequencer.vvp"
 MODEL_SOURCES = ["rtl/hebvco_sequencer.sv", "rtl/hebvco_model.sv", "rtl/hebvco_model_wake_tb.sv"]
 
@@ -211,8 +206,7 @@ def main():
     link = os.path.join(wake_folder, "sequencer.vvp")
     if not os.path.lexists(link):
         os.symlink(os.path.join(ROOT, SEQUENCER_IMAGE), link)
-    deck = compose("bench/wake.spice", wake_folder, header, netlist,
-                   [*setting, ("coil_noise_step", COIL_NOISE_STEP)])
+    deck = compose("bench/wake.spice", wake_folder, header, netlist, setting)
     ngspice(deck, wake_folder, "run.log")
     transistor_settle = wake.measure(os.path.join(wake_folder, "wake.dat"))["settle_ns"]
 

@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module hebvco_model (
+module hebvco_model #(
+    parameter real STEP_NS = 0.01
+) (
     input  logic       REF,
     input  logic       EN,
     input  logic [2:0] BAND,
@@ -24,7 +26,6 @@ module hebvco_model (
     `include "hebvco_model_params.svh"
 
     localparam real PI        = 3.14159265358979;
-    localparam real STEP_NS   = 0.01;
     localparam real STEP      = STEP_NS * 1e-9;
     localparam int  SETTINGS  = 8;
 

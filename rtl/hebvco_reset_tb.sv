@@ -23,7 +23,9 @@ module hebvco_reset_tb;
 
     int code;
 
-    hebvco_model dut (
+    // A 20 ps model step is fine enough for the envelope and the body, which
+    // are all that the logic checks read, and halves the run.
+    hebvco_model #(.STEP_NS(0.02)) dut (
         .REF         (REF),
         .EN          (EN),
         .BAND        (band),

@@ -152,40 +152,47 @@ built, with its best figure.
 ## 3 Build and test
 
 The test command is `make test`. It builds the sequencer's Icarus image and
-gate netlist from the RTL and the drawn cells' GDS from the layout script, runs the sequencer's self-checking Icarus
-testbench and the measurement tests (pytest), then runs
-`signoff run` on every configuration in signoff/. CI calls it from `.ci/run`,
-which installs what it uses first.
+its gate netlist (synthesised with the OpenROAD flow's own settings), the
+drawn cells' GDS and their extractions, runs the sequencer's self-checking
+Icarus testbench and the tests of the measurement, fit and flow code
+(pytest), then runs `signoff run` on every configuration in signoff/. CI
+calls it from `.ci/run`, which installs what it uses first.
 
 | Command | What it does |
 |---|---|
-| `make test` | build, sequencer testbench, measurement tests, `signoff run` on each configuration |
+| `make test` | build, sequencer testbench, pytest, `signoff run` on each configuration |
 | `make wake` | the main job: the wake-up bench at typical, with its figures |
-| `make bench-NAME CORNER=slow` | one bench at one corner (wake, tune, junction, powerdown, noise, detector, bracket, ceiling) |
+| `make bench-NAME CORNER=slow` | one bench at one corner (wake, tune, junction, powerdown, noise, detector, model, model_band, logic, flow, bracket, ceiling) |
 | `make rtl` | the Icarus image and the gate netlist of the sequencer |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd into build/flow |
 | `make layout` | the drawn cells, build/gds/CELL.gds, from layout/hebvco_core.py |
 | `make extracted` | each drawn cell's extraction as the benches simulate it: Magic's, fingers merged, computed wiring added |
 | `make pictures` | the PNG of each drawn cell in doc/ |
 | `make crossings` | each block's shortest bench at the corner crossings, written to doc/crossings.rst (outside sign-off) |
-| `make plots` | doc/tune_swing_body.png from the last sign-off run's tune bench |
+| `make model-sweep RUN=...` | the model's band at five corners against the tune bench of a sign-off run, written to doc/model_sweep.rst (outside sign-off) |
+| `make plots RUN=...` | the datasheet's plots from a sign-off run |
+| `make datasheet RUN=...` | the datasheet's tables from a sign-off run |
 | `make schematic-view` | every bench with a row, on the schematics at five corners, without mismatch (outside sign-off) |
 | `make results RUN=...` | doc/results_table.md from a sign-off run and the schematic view |
 
 The tools used are ngspice 45 (with d_cosim), Icarus Verilog 13, Yosys,
-KLayout (the klayout module in `$PYTHON_EXE`), Magic and netgen, the sky130A
-PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and signoff. The
-plots need matplotlib, which CI does not install.
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout (the
+klayout module in `$PYTHON_EXE`), Magic and netgen, the sky130A PDK under
+`$PDK_ROOT`, Python 3 with NumPy and pytest, and signoff. The plots need
+matplotlib, which CI does not install.
 
 ## 4 Contents
 
 | Path | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, the core and macro levels, the coil model, the co-simulated sequencer |
-| rtl/ | the sequencer in SystemVerilog and its self-checking Icarus testbench |
+| rtl/ | the sequencer, the real-number model of the macro, and their Icarus testbenches |
+| model/ | the model's fit from the block runs, the model, model band and logic benches |
+| flow/ | the sequencer's OpenROAD flow settings and constraints |
 | layout/ | the klayout.db script that draws the core's cells, the cell picture writer, and the core's wiring that the extraction leaves out |
-| bench/ | ngspice decks, one a bench |
-| measure/ | the post scripts that take frequency, swing and settling from the transients |
-| scripts/ | the sequencer's synthesis script, its SPICE netlist writer, the finger merge and wiring steps of the extraction, the crossings runner, the results table and the tune plot |
-| tests/ | tests of the measurement code, their cases, and the planted faults (tests/faults/) |
+| bench/ | ngspice decks, one a bench, and the model's block runs |
+| measure/ | the post scripts that take frequency, swing and settling from the transients, and the flow's report reader |
+| scripts/ | the flow script, the gate netlist writer, the finger merge and wiring steps of the extraction, the crossings runner, the results and datasheet tables, the model sweep and the plots |
+| tests/ | tests of the measurement, fit and flow code, their cases, and the planted faults (tests/faults/) |
 | signoff/ | the macro's sign-off configuration, one configuration for each drawn cell, the five corners they share, the specification's limits and the pending list |
-| doc/ | block datasheets, the layout, the crossings, the design review table, design notes and plots |
+| doc/ | the datasheet, the model, block datasheets, the layout, the crossings, the design review table, design notes and plots |
