@@ -642,7 +642,13 @@ The pending list also holds the parts and faults below.
 10 Model and logic
 ==================
 
-The figures of this section come from the model, logic and flow benches.
+The real-number SystemVerilog model (doc/model.rst) takes its parameters at
+each corner from short runs of the drawn tank and core, and is compared with
+the transistors' wake-up at code 4 with VTUNE at VDD - 0.1 V. The model band
+bench reads the fitted model's band over every code and VTUNE. The logic
+benches run the sequencer's RTL inside the model in Icarus, and the flow
+bench takes the sequencer through the stock OpenROAD flow on sky130hd
+(doc/sequencer.rst). The figures of this section come from those benches.
 
 .. generated later begin
 

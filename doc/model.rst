@@ -10,7 +10,8 @@ hebvco_model is a real-number SystemVerilog model of the macro
 carrier's frequency from band code, VTUNE and temperature, the swing
 envelope from its growth out of noise to its settled level, the body loop,
 and the wake-up from EN through ON, PRESET and READY. Icarus runs it on a
-fixed 10 ps step. Its parameters are written for one corner at a time by
+fixed step, 10 ps by default (parameter STEP_NS) and 20 ps in the logic
+benches. Its parameters are written for one corner at a time by
 the model bench's fit (``model/fit.py``) from short transistor runs of the
 extracted cells, and reach the model through the include file
 ``hebvco_model_params.svh``. No parameter comes from a committed table.

@@ -34,15 +34,16 @@ BENCH_VIEW = {
     "detector":  "extracted core",
     "noise":     "extracted core and leaves",
     "junction":  "extracted leaves",
-    "model":     "model",
-    "logic":     "model",
-    "flow":      "flow",
+    "model":      "model against extracted core",
+    "model_band": "model",
+    "logic":      "model",
+    "flow":       "flow",
 }
 
 WAKE_FIGURES  = {"wake.settle_ns", "wake.start_ns", "wake.ready_cycles",
                  "wake.ready_swing_error_pct", "wake.ready_freq_error_ppm"}
 POWER_FIGURES = {"wake.power_mw", "powerdown.idd_ua", "flow.power_uw"}
-LATER_BENCHES = {"model", "logic", "flow"}
+LATER_BENCHES = {"model", "model_band", "logic", "flow"}
 
 
 # ------------------------------------------------------------------------------
