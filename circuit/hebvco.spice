@@ -16,11 +16,8 @@ xsequencer  REF EN ON PRESET READY VDDD VSS                              hebvco_
 xfeed       TANKP TANKN VDD                                               vco_feed  noise_step={coil_noise_step}
 
 * The island's deep n-well (42.2 x 16.8 um drawn, 710 um2, 118 um around)
-* sits on VDD over the substrate. Magic extracts no device for it. The
-* card's series resistance, 900 ohm um2 over the area, reaches ngspice as a
-* few picoohm through its area scaling, so it is written out here: 1.27 ohm.
+* sits on VDD over the substrate. Magic extracts no device for it.
 
-xdnw        VSS DNW     sky130_fd_pr__model__parasitic__diode_ps2dn  area=709.6 perim=118.0
-Rdnw        DNW VDD     1.27
+xdnw        VSS VDD     sky130_fd_pr__model__parasitic__diode_ps2dn  area=709.6 perim=118.0
 
 .ends hebvco
