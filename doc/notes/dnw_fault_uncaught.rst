@@ -14,12 +14,12 @@ transient of the same deck had not finished after 2 minutes either.
 Cause
 -----
 
-The kit's ps2dn card is written for an area in square metres: its series
-resistance is 900e-12 and its knee current 2.08e-9/1e-12, both divided or
-multiplied by the instance's area. Given in square micrometres, as the
-extraction and this design give it, the series resistance reaches ngspice
-as about a picoohm and the high-injection terms are off by 1e12, and the
-forward-biased diode leaves the transient taking femtosecond steps.
+The kit's ps2dn card scales its series resistance (900e-12) and its knee
+current (2.08e-9/1e-12) by the instance's area as if that were in square
+metres. Given in square micrometres, as the extraction and this design give
+it, the series resistance reaches ngspice as about a picoohm. Writing that
+resistance out did not cure the run (below), so the knee current, scaled
+the same way, is the likely remaining cause. It was not traced further.
 
 Fix
 ---
