@@ -189,7 +189,7 @@ plots:
 	$(PYTHON) scripts/plot_band.py --runs $(RUN)/spec/tune --out doc/tune_curves.png \
 	    --title "tune bench, extracted core, $(RUN_NAME); lines join the two VTUNE ends"
 	$(PYTHON) scripts/plot_wake.py --data $(WAKE_DATA) --out doc/wake_envelope.png \
-	    --title "wake bench, extracted core, slow_hot, code 3, mid VTUNE ($(WAKE_DATA))"
+	    --title "wake bench, extracted core, slow_hot, code 3, mid VTUNE, $(RUN_NAME)"
 
 datasheet:
 	$(PYTHON) scripts/datasheet_tables.py --run $(RUN) --name "$(RUN_NAME)"

@@ -97,7 +97,7 @@ row names fewer. VDDD takes the value of the standard cells' Liberty corner.
 
 .. generated conditions begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
 
 The macro is specified at the five corners below. Resistors and capacitors
 take the corner named in the last column.
@@ -159,11 +159,11 @@ extracted core and the leaves. The view column gives this for each row.
 
 .. generated electrical begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
 
 The table below gives each row of the specification and of the project's own
 that is not a wake-up, power, model or logic figure, from the clean-clone
-sign-off run of commit d805ad5. Min and Max run over every corner, setting
+sign-off run of commit 27306b2. Min and Max run over every corner, setting
 and sample of the row, and Typ over those at typical.
 
 .. list-table::
@@ -178,9 +178,9 @@ and sample of the row, and Typ over those at typical.
      - Corners
      - View
    * - loop_stability
-     - 0.04787
-     - 0.05869
-     - 0.06894
+     - 0.02323
+     - 0.03054
+     - 0.03561
      - at most 2 %
      - all five
      - extracted core
@@ -206,16 +206,16 @@ and sample of the row, and Typ over those at typical.
      - all five
      - extracted core
    * - drain_peak_wake
-     - 0.9825
-     - 1.252
-     - 1.526
+     - 0.9835
+     - 1.253
+     - 1.527
      - at most 1.8 V
      - all five
      - extracted core
    * - body_voltage
-     - 0.341
+     - 0.3419
      - 0.3579
-     - 0.3879
+     - 0.3878
      - at most 0.4 V
      - all five
      - extracted core
@@ -234,9 +234,9 @@ and sample of the row, and Typ over those at typical.
      - all five
      - extracted leaves
    * - phase_noise
-     - -118
-     - -118
-     - -118
+     - -118.6
+     - -118.6
+     - -118.6
      - at most -112 dBc/Hz (stretch)
      - typical
      - extracted core and leaves
@@ -248,9 +248,9 @@ and sample of the row, and Typ over those at typical.
      - all five
      - extracted core
    * - body_ceiling_mismatch
-     - 0.318
+     - 0.3188
      - -
-     - 0.3533
+     - 0.3539
      - at most 0.4 V
      - slow, 8 samples (vddd=1.95)
      - extracted core
@@ -270,10 +270,8 @@ a 700 ns run. The active devices' noise is then taken from a .noise of an
 open-loop copy of the leaves, whose pair cannot regenerate and whose BODY is
 held at the closed loop's settled value. The noise of the pair's devices at
 the tank, referred to a current, gives the noise factor, and AC gives the
-tank's Q. Note that the sign-off run of commit d805ad5 held BODY at a fixed
-0.31 V in this bench. The bench as it now stands, run alone at typical with
-`signoff sim` on the commit that adds this datasheet, settled BODY at 0.349
-V and gave -118.6 dBc/Hz at 1 MHz.
+tank's Q. In the clean-clone sign-off run of commit 27306b2 BODY settled at
+0.349 V at typical, and the estimate was -118.6 dBc/Hz at 1 MHz.
 
 5 Wake-up timing
 ================
@@ -319,9 +317,9 @@ to the swing's first reaching 90 % of its settled value.
 
 .. generated wake begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
 
-The wake-up figures of the clean-clone sign-off run of commit d805ad5 are
+The wake-up figures of the clean-clone sign-off run of commit 27306b2 are
 listed below, counted from the rising edge of EN.
 
 .. list-table::
@@ -336,23 +334,23 @@ listed below, counted from the rising edge of EN.
      - Corners
      - View
    * - wake_typical
-     - 315.1
-     - 315.1
-     - 315.1
+     - 314.4
+     - 314.4
+     - 314.4
      - at most 1500 ns
      - typical
      - extracted core
    * - wake_corners
-     - 141.1
-     - 315.1
-     - 519.8
+     - 139.5
+     - 314.4
+     - 523.7
      - at most 1500 ns
      - all five
      - extracted core
    * - wake_mismatch
-     - 134.3
-     - 134.3 to 339.6
-     - 339.6
+     - 135.2
+     - 135.2 to 340.2
+     - 340.2
      - at most 1500 ns
      - typical, 8 samples
      - extracted core
@@ -364,44 +362,44 @@ listed below, counted from the rising edge of EN.
      - all five
      - extracted core
    * - ready_swing
-     - 0.003553
-     - 0.004107
-     - 0.04834
+     - 0.001919
+     - 0.002129
+     - 0.03975
      - at most 10 %
      - all five
      - extracted core
    * - ready_frequency
-     - 6.347
-     - 6.347
-     - 49.46
+     - 6.165
+     - 6.202
+     - 39.05
      - at most 1000 ppm
      - all five
      - extracted core
    * - startup
-     - 54.42
-     - 59.41
-     - 89.49
+     - 54.84
+     - 59.46
+     - 89.45
      - at most 1500 ns
      - all five
      - extracted core
    * - startup_mismatch
-     - 58.27
-     - 58.27 to 59.46
-     - 59.46
+     - 58.54
+     - 58.54 to 59.37
+     - 59.37
      - at most 1500 ns
      - typical, 8 samples
      - extracted core
    * - wake_weakest_start
-     - 106.3
+     - 105.9
      - -
-     - 106.3
+     - 105.9
      - at most 290 ns
      - slow_hot (bit0=1 bit1=1 bit2=1 vtune_v=0.1)
      - extracted core
    * - wake_weakest
-     - 116.2
+     - 115.8
      - -
-     - 116.2
+     - 115.8
      - at most 1500 ns
      - slow_hot (bit0=1 bit1=1 bit2=1 vtune_v=0.1)
      - extracted core
@@ -420,11 +418,11 @@ the commit that adds this datasheet, and is drawn by ``make plots``.
 
 .. generated band begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
 
 Each band code's frequency at VTUNE 0.1 V and at VDD - 0.1 V is given below
 in MHz, from the tune bench of the clean-clone sign-off run of commit
-d805ad5.
+27306b2.
 
 .. list-table::
    :header-rows: 1
@@ -509,10 +507,10 @@ REF running, with the sequencer as synthesised kit cells.
 
 .. generated power begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
 
 The supply power and the power-down current of the clean-clone sign-off run
-of commit d805ad5 are listed below.
+of commit 27306b2 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -533,16 +531,15 @@ of commit d805ad5 are listed below.
      - typical
      - extracted core
    * - power_down
-     - 0.443
+     - 0.4437
      - -
-     - 0.443
+     - 0.4437
      - at most 5 uA
      - fast
      - extracted core
 
-The sequencer's own power will be taken from the OpenROAD flow's power
-report (flow.power_uw), which the clean-clone sign-off run of commit d805ad5
-does not hold.
+The sequencer's own power is 19.2 uW by the OpenROAD flow's power report
+(flow.power_uw) in the clean-clone sign-off run of commit 27306b2.
 
 .. generated power end
 
@@ -561,9 +558,9 @@ by ``make pictures``.
 
 .. generated misses begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
 
-The rows that the clean-clone sign-off run of commit d805ad5 does not meet,
+The rows that the clean-clone sign-off run of commit 27306b2 does not meet,
 or does not measure, are listed below with the figure nearest to failing and
 the reason kept in the pending list.
 
@@ -576,41 +573,11 @@ the reason kept in the pending list.
      - Figure
      - Status
      - Reason
-   * - model_wake
-     - at most 15 %
-     - -
-     - not measured
-     - the SystemVerilog model and its model bench are not built yet
-   * - logic_bench
-     - at most 0
-     - -
-     - not measured
-     - the command bench around the model that prints logic.failures is not built yet
-   * - logic_reset
-     - at most 0
-     - -
-     - not measured
-     - the command bench that prints logic.unknown_outputs is not built yet
-   * - flow_routing
-     - at most 0
-     - -
-     - not measured
-     - the sequencer has not been through the OpenROAD flow yet
-   * - flow_setup
-     - at least 0 ns
-     - -
-     - not measured
-     - the sequencer has not been through the OpenROAD flow yet
-   * - flow_hold
-     - at least 0 ns
-     - -
-     - not measured
-     - the sequencer has not been through the OpenROAD flow yet
    * - band_overlap
      - at least 20 % (stretch)
      - 14.93 at slow
      - missed (stretch)
-     - the stretch row band_overlap is unmet at slow: 14.9 % against 20 % (typical 33.9, fast 46.7, slow_hot 25.8, fast_cold 51.3, from the sign-off run of d805ad5)
+     - the stretch row band_overlap is unmet at slow: 14.9 % against 20 % (typical 33.9, fast 46.7, slow_hot 25.8, fast_cold 51.3, from the sign-off runs of d805ad5 and 27306b2)
 
 The pending list also holds the parts and faults below.
 
@@ -622,20 +589,8 @@ The pending list also holds the parts and faults below.
      - Reason
    * - hebvco:faults:dnw_diode_reversed
      - the reversed deep n-well diode is forward biased from VDD to the substrate, and ngspice's power-down transient then takes femtosecond steps and times out, which is an error and not a failed row; the slip is not caught
-   * - model
-     - the real-number SystemVerilog model of frequency, envelope and wake-up, with its parameters from stepped block runs at each corner, is not built yet
-   * - logic_benches
-     - the self-checking Icarus bench of the sequencer around the model and its reset test are not built yet
-   * - flow
-     - the script that takes the sequencer through the stock OpenROAD flow on sky130hd at slow and fast with a 5 % derate is not written yet
-   * - datasheet
-     - the datasheet is not written yet
-   * - fault_circuit_model
-     - the planted circuit fault that moves a figure of the model is not written yet
-   * - fault_logic
-     - the planted logic fault is not written yet
    * - band_overlap_stretch
-     - the stretch row band_overlap is unmet at slow: 14.9 % against 20 % (typical 33.9, fast 46.7, slow_hot 25.8, fast_cold 51.3, from the sign-off run of d805ad5)
+     - the stretch row band_overlap is unmet at slow: 14.9 % against 20 % (typical 33.9, fast 46.7, slow_hot 25.8, fast_cold 51.3, from the sign-off runs of d805ad5 and 27306b2)
 
 .. generated misses end
 
@@ -652,9 +607,70 @@ bench takes the sequencer through the stock OpenROAD flow on sky130hd
 
 .. generated later begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/clean_ci/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
 
-The clean-clone sign-off run of commit d805ad5 holds no figure of the model,
-logic or flow benches.
+The figures of the model, logic and flow benches in the clean-clone sign-off
+run of commit 27306b2 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 12 9 16 22 14
+
+   * - Row
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Corners
+     - View
+   * - model_wake
+     - 0.5236
+     - 2.353
+     - 4.063
+     - at most 15 %
+     - all five
+     - model against extracted core
+   * - logic_bench
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - typical
+     - model
+   * - logic_reset
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - typical
+     - model
+   * - flow_routing
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - typical
+     - flow
+   * - flow_setup
+     - 0.284
+     - 0.284
+     - 0.284
+     - at least 0 ns
+     - typical
+     - flow
+   * - flow_hold
+     - 0.109
+     - 0.109
+     - 0.109
+     - at least 0 ns
+     - typical
+     - flow
+   * - model_coverage
+     - 0
+     - 0
+     - 0
+     - at most 0 MHz
+     - all five
+     - model
 
 .. generated later end

@@ -78,6 +78,11 @@ def cell(found):
     return "%.4g" % low if low == high else "%.4g to %.4g" % (low, high)
 
 
+# Benches whose figures are not a circuit view: the model's and the flow's
+# own, whatever view the run simulates.
+OWN_VIEW = {"model": "model", "model_band": "model", "logic": "model", "flow": "flow"}
+
+
 def table(rows, views):
     lines = ["| Row | Limit | View | " + " | ".join(CORNERS) + " |",
              "|---" * (3 + len(CORNERS)) + "|"]
@@ -87,7 +92,7 @@ def table(rows, views):
             if found is None:
                 continue
             lines.append("| %s | %s | %s | %s |" % (
-                row["name"], limit_text(row), label,
+                row["name"], limit_text(row), OWN_VIEW.get(row.get("figure", "").split(".")[0], label),
                 " | ".join(cell(found.get(corner)) for corner in CORNERS)))
     return "\n".join(lines) + "\n"
 

@@ -40,73 +40,92 @@ Magic's share). The tank's wiring resistance, from Magic's resistance
 extraction of the drawn tank, and the core's trunks to the coil pins are
 lumped in series with the coil above the core (vco_feed, 0.95 ohm a side).
 The sequencer runs in ngspice's d_cosim with Icarus in the wake and tune
-benches, and as synthesised kit cells in the power-down bench. The noise
-and junction benches hold the leaves' own extractions.
+benches, and as synthesised kit cells in the power-down bench. The junction
+bench holds the leaves' own extractions, and the noise bench the core's
+for its closed loop and the leaves' for its open-loop copy.
+
+The real-number SystemVerilog model (doc/model.rst) takes its parameters at
+each corner from short runs of the drawn tank and core that its own bench
+makes, and is compared there with the transistors' wake-up through the
+same measurement. The logic benches run the sequencer's RTL inside the
+model in Icarus, and the flow bench takes the sequencer through the stock
+OpenROAD flow on sky130hd at the slow and fast corners with a 5 % derate
+(doc/sequencer.rst). The datasheet is doc/datasheet.rst.
 
 The table gives each row of the specification and each row of the
-project's own with its limit at the five corners, in two views. The
-extracted figures come from the sign-off run of the whole configuration
+project's own with its limit at the five corners. The extracted, model and
+flow figures come from the sign-off run of the whole configuration
 (`make test` through `.ci/run`, empty HOME, CI=true) on a clean clone of
-commit d805ad5, whose verdict was SIGNOFF OPEN with every binding row met.
-signoff's tables label these figures "schematic", but each run's netlist
-(cells.spice in its folder) holds the core's extraction as described above.
-The schematic figures come from `make schematic-view` on commit f9d4d98,
-whose circuits are those of d805ad5: the same benches with every cell as
-its schematic and no mismatch samples. The core's schematic carries none of
-the drawn wiring capacitance or the SRC path (the coil feed above the core
-is the same in both views), so there the band sits higher, 2.7 MHz at the
-bottom of the band is uncovered at fast, and six settings at fast_cold lie
-over 2.8 V p-p. The design is centred on the extracted core. Ranges run
-over the 16 tune settings, the two B2 states of the junction bench, or the
-mismatch samples, and a dash marks a corner that a row does not reach.
+commit 27306b2, whose verdict was SIGNOFF OPEN with every row met (28 of
+28) and the one uncaught planted fault below open. signoff's tables label
+the extracted figures "schematic", but each run's netlist (cells.spice in
+its folder) holds the core's extraction as described above. The schematic
+figures come from `make schematic-view`: the wake and noise benches on
+commit 4f4fb4c, and the tune, junction and power-down benches on commit
+f9d4d98, whose circuits and benches are the same for those three. Every
+cell is its schematic there and no mismatch is run. The core's schematic
+carries none of the drawn wiring capacitance or the SRC path (the coil
+feed above the core is the same in both views), so there the band sits
+higher, 2.7 MHz at the bottom of the band is uncovered at fast, and six
+settings at fast_cold lie over 2.8 V p-p. The design is centred on the
+extracted core. Ranges run over the 16 tune settings, the two B2 states of
+the junction bench, or the mismatch samples, and a dash marks a corner
+that a row does not reach.
 
 <!-- Table written by scripts/results_table.py (make results) from signoff's values.csv. -->
 
 | Row | Limit | View | typical | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|---|
-| wake_typical | at most 1500 ns | extracted | 315.1 | - | - | - | - |
-| wake_typical | at most 1500 ns | schematic | 126.3 | - | - | - | - |
-| wake_corners | at most 1500 ns | extracted | 315.1 | 504.5 | 141.1 | 519.8 | 311 |
-| wake_corners | at most 1500 ns | schematic | 126.3 | 507.6 | 107.6 | 550.1 | 334.7 |
-| wake_mismatch | at most 1500 ns | extracted | 134.3 to 339.6 | - | - | - | - |
+| wake_typical | at most 1500 ns | extracted | 314.4 | - | - | - | - |
+| wake_typical | at most 1500 ns | schematic | 125.3 | - | - | - | - |
+| wake_corners | at most 1500 ns | extracted | 314.4 | 510.6 | 139.5 | 523.7 | 312.4 |
+| wake_corners | at most 1500 ns | schematic | 125.3 | 514.4 | 107.7 | 554.2 | 335.3 |
+| wake_mismatch | at most 1500 ns | extracted | 135.2 to 340.2 | - | - | - | - |
 | ready_time | 47 to 48.1 REF periods | extracted | 47.57 | 47.58 | 47.57 | 47.58 | 47.57 |
 | ready_time | 47 to 48.1 REF periods | schematic | 47.57 | 47.58 | 47.57 | 47.58 | 47.57 |
-| ready_swing | at most 10 % | extracted | 0.004107 | 0.04834 | 0.003553 | 0.04024 | 0.00366 |
-| ready_swing | at most 10 % | schematic | 0.004298 | 0.008912 | 0.004271 | 0.008373 | 0.004885 |
-| ready_frequency | at most 1000 ppm | extracted | 6.347 | 49.46 | 6.922 | 26.3 | 14.9 |
-| ready_frequency | at most 1000 ppm | schematic | 8.883 | 16.89 | 7.41 | 9.262 | 4.966 |
-| startup | at most 1500 ns | extracted | 59.41 | 77.68 | 56.4 | 89.49 | 54.42 |
-| startup | at most 1500 ns | schematic | 57.05 | 66.82 | 55.43 | 71.19 | 53.97 |
-| startup_mismatch | at most 1500 ns | extracted | 58.27 to 59.46 | - | - | - | - |
-| loop_stability | at most 2 % | extracted | 0.05869 | 0.06532 | 0.06061 | 0.06894 | 0.04787 |
-| loop_stability | at most 2 % | schematic | 0.06734 | 0.05303 | 0.04574 | 0.06836 | 0.03641 |
+| ready_swing | at most 10 % | extracted | 0.002129 | 0.03902 | 0.003389 | 0.03975 | 0.001919 |
+| ready_swing | at most 10 % | schematic | 0.002287 | 0.01176 | 0.009376 | 0.005731 | 0.003007 |
+| ready_frequency | at most 1000 ppm | extracted | 6.202 | 39.05 | 10.23 | 23.18 | 6.165 |
+| ready_frequency | at most 1000 ppm | schematic | 5.86 | 24.19 | 11.44 | 11.41 | 8.597 |
+| startup | at most 1500 ns | extracted | 59.46 | 78.09 | 56.83 | 89.45 | 54.84 |
+| startup | at most 1500 ns | schematic | 58.76 | 69.45 | 56.66 | 73.82 | 54.45 |
+| startup_mismatch | at most 1500 ns | extracted | 58.54 to 59.37 | - | - | - | - |
+| loop_stability | at most 2 % | extracted | 0.03054 | 0.03561 | 0.03352 | 0.02323 | 0.0255 |
+| loop_stability | at most 2 % | schematic | 0.02794 | 0.03952 | 0.02822 | 0.03126 | 0.03891 |
 | tuning_coverage | at most 0 MHz | extracted | 0 | 0 | 0 | 0 | 0 |
 | tuning_coverage | at most 0 MHz | schematic | 0 | 0 | 2.688 | 0 | 0 |
 | swing | 0.9 to 2.8 V | extracted | 1.8 to 2.018 | 1.207 to 1.582 | 2.019 to 2.265 | 0.9834 to 1.394 | 2.499 to 2.698 |
 | swing | 0.9 to 2.8 V | schematic | 1.974 to 2.199 | 1.412 to 1.762 | 2.203 to 2.437 | 1.188 to 1.584 | 2.692 to 2.869 |
 | drain_peak | at most 1.8 V | extracted | 1.24 to 1.289 | 1.009 to 1.093 | 1.38 to 1.437 | 0.9562 to 1.05 | 1.512 to 1.553 |
 | drain_peak | at most 1.8 V | schematic | 1.292 to 1.342 | 1.065 to 1.142 | 1.433 to 1.485 | 1.008 to 1.099 | 1.57 to 1.61 |
-| drain_peak_wake | at most 1.8 V | extracted | 1.252 | 1.033 | 1.397 | 0.9825 | 1.526 |
-| drain_peak_wake | at most 1.8 V | schematic | 1.303 | 1.084 | 1.453 | 1.036 | 1.588 |
-| body_voltage | at most 0.4 V | extracted | 0.3579 | 0.341 | 0.3879 | 0.3644 | 0.3688 |
-| body_voltage | at most 0.4 V | schematic | 0.3485 | 0.3403 | 0.3795 | 0.3658 | 0.3744 |
+| drain_peak_wake | at most 1.8 V | extracted | 1.253 | 1.034 | 1.398 | 0.9835 | 1.527 |
+| drain_peak_wake | at most 1.8 V | schematic | 1.304 | 1.085 | 1.454 | 1.037 | 1.588 |
+| body_voltage | at most 0.4 V | extracted | 0.3579 | 0.3419 | 0.3878 | 0.365 | 0.3689 |
+| body_voltage | at most 0.4 V | schematic | 0.3483 | 0.3416 | 0.3795 | 0.3665 | 0.3745 |
 | body_band | at most 0.4 V | extracted | 0.3347 to 0.3516 | 0.3304 to 0.3391 | 0.36 to 0.38 | 0.3584 to 0.3633 | 0.2992 to 0.3275 |
 | body_band | at most 0.4 V | schematic | 0.3172 to 0.3419 | 0.3168 to 0.3374 | 0.3461 to 0.3696 | 0.3523 to 0.3628 | 0.2787 to 0.3078 |
 | body_current | at most 1 uA | extracted | -0.03836 to -0.03483 | -0.06302 to -0.05809 | -0.02184 to -0.01901 | 0.01223 to 0.0126 | -0.0373 to -0.03332 |
 | body_current | at most 1 uA | schematic | -0.04532 to -0.04241 | -0.09358 to -0.08878 | -0.02555 to -0.02338 | 0.002671 to 0.004144 | -0.04253 to -0.03947 |
 | power_enabled | at most 3 mW | extracted | 2.124 | - | - | - | - |
 | power_enabled | at most 3 mW | schematic | 2.126 | - | - | - | - |
-| power_down | at most 5 uA | extracted | - | - | 0.443 | - | - |
+| power_down | at most 5 uA | extracted | - | - | 0.4437 | - | - |
 | power_down | at most 5 uA | schematic | - | - | 0.4428 | - | - |
-| phase_noise | at most -112 dBc/Hz (stretch) | extracted | -118 | - | - | - | - |
-| phase_noise | at most -112 dBc/Hz (stretch) | schematic | -117.7 | - | - | - | - |
+| model_wake | at most 15 % | model | 2.353 | 4.063 | 1.289 | 1.017 | 0.5236 |
+| logic_bench | at most 0 | model | 0 | - | - | - | - |
+| logic_reset | at most 0 | model | 0 | - | - | - | - |
+| flow_routing | at most 0 | flow | 0 | - | - | - | - |
+| flow_setup | at least 0 ns | flow | 0.284 | - | - | - | - |
+| flow_hold | at least 0 ns | flow | 0.109 | - | - | - | - |
+| phase_noise | at most -112 dBc/Hz (stretch) | extracted | -118.6 | - | - | - | - |
+| phase_noise | at most -112 dBc/Hz (stretch) | schematic | -118.2 | - | - | - | - |
 | band_overlap | at least 20 % (stretch) | extracted | 33.93 | 14.93 | 46.69 | 25.81 | 51.29 |
 | band_overlap | at least 20 % (stretch) | schematic | 36.82 | 13.35 | 49.16 | 20.97 | 53.2 |
-| wake_weakest_start | at most 290 ns | extracted | - | - | - | 106.3 | - |
-| wake_weakest_start | at most 290 ns | schematic | - | - | - | 80.97 | - |
-| wake_weakest | at most 1500 ns | extracted | - | - | - | 116.2 | - |
-| wake_weakest | at most 1500 ns | schematic | - | - | - | 404.6 | - |
-| body_ceiling_mismatch | at most 0.4 V | extracted | - | 0.318 to 0.3533 | - | - | - |
+| wake_weakest_start | at most 290 ns | extracted | - | - | - | 105.9 | - |
+| wake_weakest_start | at most 290 ns | schematic | - | - | - | 83.87 | - |
+| wake_weakest | at most 1500 ns | extracted | - | - | - | 115.8 | - |
+| wake_weakest | at most 1500 ns | schematic | - | - | - | 412.4 | - |
+| model_coverage | at most 0 MHz | model | 0 | 0 | 0 | 0 | 0 |
+| body_ceiling_mismatch | at most 0.4 V | extracted | - | 0.3188 to 0.3539 | - | - | - |
 
 The band runs from 2213 to 2567 MHz at typical, 2185 to 2563 at slow, 2252
 to 2589 at fast, 2170 to 2558 at slow_hot and 2242 to 2567 at fast_cold
@@ -114,15 +133,30 @@ to 2589 at fast, 2170 to 2558 at slow_hot and 2242 to 2567 at fast_cold
 reads frequencies about 0.18 % low because of its 9.9 ps maximum time step
 (bench/timestep.spice). The junction current is the numerical residue of
 the junctions' charging current. The phase-noise figure is a Leeson
-estimate from .noise with BODY held at 0.31 V, not a periodic noise
-analysis. The stretch row band_overlap is missed at slow (14.9 %). Each
-drawn cell's own configuration (signoff/vco_*.toml and
+estimate from .noise with BODY held at the closed loop's settled value
+(0.349 V at typical), not a periodic noise analysis. The stretch row
+band_overlap is missed at slow (14.9 %).
+
+The model's wake-up lies within 0.5 to 4.1 % of the transistors' at code 4
+and VTUNE VDD - 0.1 V (model 124.8, 402.6, 107.9, 503.5 and 341.8 ns
+against 121.9, 419.6, 106.5, 508.7 and 340.0 ns at typical, slow, fast,
+slow_hot and fast_cold). The model's band covers 2.38 to 2.50 GHz at every
+corner. Against the tune bench's 16 settings its frequency is within
+0.1 % at the fit point and up to 1.42 % low at VTUNE 0.1 V (doc/model_sweep.rst,
+17 of 80 settings over 1 %). The logic bench made 46 checks with no
+failure and the reset bench found no unknown output. The routed sequencer
+has no routing violation, 0.284 ns of setup slack (slow) and 0.109 ns of
+hold slack (fast), and draws 19.2 uW at 32 MHz by the flow's power report,
+which the enabled power above leaves out.
+
+Each drawn cell's own configuration (signoff/vco_*.toml and
 signoff/hebvco_core.toml) ended in SIGNOFF PASS in the same run, with zero
 DRC errors in KLayout's and Magic's decks, an LVS match and its row at five
-corners on the extraction. The planted layout fault (vco_bias) and the
-core's schematic slip (hebvco_core, caught by LVS) were caught. The planted
-reversed deep n-well diode was not: it makes the power-down transient time
-out, and it stands in signoff/pending.
+corners on the extraction. Of the planted faults, the layout fault
+(vco_bias) and the core's schematic slip (hebvco_core) were caught by LVS,
+the uncoupled coil halves by row model_coverage, and the early READY count
+by row logic_bench. The reversed deep n-well diode was not: it makes the
+power-down transient time out, and it stands in signoff/pending.
 
 Each bench's time for one run in that sign-off run is listed below, with
 eight configurations running side by side on the 8-core machine, one
@@ -130,16 +164,19 @@ thread an ngspice run.
 
 | Bench | Time of one run | Time-out (minutes) |
 |---|---|---|
-| tune (5.7 us) | 8.9 to 11.6 min | 26 |
-| wake (2.26 us) | 5.1 to 7.9 min | 16 |
-| detector (1.2 us) | 2.0 to 2.2 min | 5 |
-| noise | 0.5 min | 2 |
-| powerdown (0.63 us, fast) | 0.6 min | 2 |
+| tune (5.7 us) | 9.1 to 11.6 min | 26 |
+| wake (2.26 us) | 3.4 to 6.5 min | 16 |
+| model (fit, model and transistor wake-up) | 4.7 to 5.6 min | 12 |
+| detector (1.2 us) | 1.4 to 1.6 min | 5 |
+| logic (fit and two Icarus benches) | 1.6 min | 4 |
+| flow | 1.3 min | 4 |
+| model_band (fit and model band) | 0.7 to 0.9 min | 3 |
+| noise | 0.8 min | 2 |
+| powerdown (0.63 us, fast) | 0.8 min | 2 |
 | junction | under 0.1 min | 1 |
 
-The whole of `.ci/run` took 28 minutes on that clean clone. The wake
-time-out was raised from 12 to 16 minutes after the run, to keep about
-twice the longest run.
+The whole of `.ci/run` took 25.1 minutes on that clean clone: the
+macro's spec check 1299 s and its faults 156 s.
 
 ## 2 Sign-off
 
