@@ -2,21 +2,18 @@
 # band.py    Model band bench: the fitted model's frequency plan
 # ==============================================================================
 
-import os
 import re
-import subprocess
 
 import numpy as np
 
 from measure.carrier import MeasureError, print_figures, run
-from model.bench import ROOT, environment, fit_parameters
+from model.bench import environment, fit_parameters, icarus
 
 BAND_LOW = 2.38e9
 BAND_HIGH = 2.50e9
 BAND_STEP = 0.5e6
 CODES = 8
 POINTS = 17
-SOURCES = ["rtl/hebvco_sequencer.sv", "rtl/hebvco_model.sv", "rtl/hebvco_model_band_tb.sv"]
 
 SETTING = re.compile(r"^setting code (\d) vtune (\S+) frequency (\S+) swing (\S+)$")
 
@@ -67,22 +64,9 @@ def main():
     vdd = float(environment("SIGNOFF_VDD"))
     fit_parameters(folder)
 
-    image = os.path.join(folder, "band.vvp")
-    compile_log = os.path.join(folder, "iverilog.log")
-    with open(compile_log, "w") as output:
-        status = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", image,
-                                 *[os.path.join(ROOT, source) for source in SOURCES]],
-                                stdout=output, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise MeasureError(f"iverilog failed; see {compile_log}")
-    result = subprocess.run(["vvp", "-N", image, f"+temperature={temperature:g}", f"+vdd={vdd:g}"],
-                            capture_output=True, text=True)
-    with open(os.path.join(folder, "band.log"), "w") as output:
-        output.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stdout.lower():
-        raise MeasureError(f"the model's band run failed; see {os.path.join(folder, 'band.log')}")
-
-    print_figures(band_figures(read_band(result.stdout)))
+    printed = icarus(folder, "rtl/hebvco_model_band_tb.sv",
+                     [f"+temperature={temperature:g}", f"+vdd={vdd:g}"])
+    print_figures(band_figures(read_band(printed)))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,6 @@
 import os
 import re
 import subprocess
-import sys
 
 from measure import wake
 from measure.carrier import MeasureError, print_figures, run
@@ -22,7 +21,7 @@ VTUNE_FROM_TOP = 0.1
 TEMPERATURE_STEP = 10.0
 
 SEQUENCER_IMAGE = "build/rtl/hebvco_sequencer.vvp"
-MODEL_SOURCES = ["rtl/hebvco_sequencer.sv", "rtl/hebvco_model.sv", "rtl/hebvco_model_wake_tb.sv"]
+MODEL_SOURCES = ["rtl/hebvco_sequencer.sv", "rtl/hebvco_model.sv"]
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -125,24 +124,36 @@ def ngspice(deck, folder, log):
 # Model in Icarus
 # ------------------------------------------------------------------------------
 
-def model_wake(folder, vtune, temperature, vddd):
-    image = os.path.join(folder, "model.vvp")
-    compile_log = os.path.join(folder, "iverilog.log")
-    with open(compile_log, "w") as output:
-        status = subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", image,
-                                 *[os.path.join(ROOT, source) for source in MODEL_SOURCES]],
-                                stdout=output, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise MeasureError(f"iverilog failed; see {compile_log}")
+def icarus(folder, testbench, arguments):
+    """Compiles the model with testbench as its top into folder, runs it and
+    returns what it printed. A run that prints an error fails."""
+    name = os.path.splitext(os.path.basename(testbench))[0]
+    image = os.path.join(folder, f"{name}.vvp")
+    log = os.path.join(folder, f"{name}.log")
 
-    record = os.path.join(folder, "model_wake.dat")
-    result = subprocess.run(["vvp", "-N", image, f"+code={CODE}", f"+vtune={vtune:.6f}",
-                             f"+temperature={temperature:g}", f"+vddd={vddd:g}", f"+out={record}"],
-                            capture_output=True, text=True)
-    with open(os.path.join(folder, "vvp.log"), "w") as output:
+    # The top is named, because without its testbench the model would be
+    # the top and run without end.
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", name, "-I", folder, "-o", image,
+                               *[os.path.join(ROOT, path) for path in [*MODEL_SOURCES, testbench]]],
+                              capture_output=True, text=True)
+    with open(log, "w") as output:
+        output.write(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0 or not os.path.isfile(image):
+        raise MeasureError(f"iverilog failed on {testbench}; see {log}")
+
+    result = subprocess.run(["vvp", "-N", image, *arguments], capture_output=True, text=True)
+    with open(log, "a") as output:
         output.write(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stdout.lower():
-        raise MeasureError(f"the model run failed; see {os.path.join(folder, 'vvp.log')}")
+        raise MeasureError(f"the run of {name} failed; see {log}")
+    return result.stdout
+
+
+def model_wake(folder, vtune, temperature, vddd):
+    record = os.path.join(folder, "model_wake.dat")
+    icarus(folder, "rtl/hebvco_model_wake_tb.sv",
+           [f"+code={CODE}", f"+vtune={vtune:.6f}", f"+temperature={temperature:g}",
+            f"+vddd={vddd:g}", f"+out={record}"])
     return record
 
 

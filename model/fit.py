@@ -123,7 +123,7 @@ def settling_fit(time, values, taus=None):
     best = None
     for tau in taus:
         basis = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
-        coefficients, residual, _, _ = np.linalg.lstsq(basis, values, rcond=None)
+        coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
         error = float(np.sum((basis @ coefficients - values) ** 2))
         if best is None or error < best[0]:
             best = (error, tau, coefficients)
