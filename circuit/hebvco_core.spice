@@ -15,4 +15,13 @@ xbias       SRC VPRE ON PRESET VDD VDDD VSS                  vco_bias
 xtank       TANKP TANKN VTUNE B2 B1 B0 VDD VDDD VSS          vco_tank
 xbuffer     TANKP TANKN OUTP OUTN ON VDD VDDD VSS            vco_buffer
 
+* ------------------------------------------------------------------------------
+* Second hold capacitor
+* ------------------------------------------------------------------------------
+* Placed beside the tank, right of the TANKN trunk, where the core has room
+* the detector lacks. BODY's noise above the loop's pole falls with the
+* whole hold capacitance.
+
+xhold       BODY VSS  sky130_fd_pr__cap_mim_m3_1  w=22 l=50
+
 .ends hebvco_core

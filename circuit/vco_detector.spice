@@ -28,54 +28,68 @@ xrel    SAMPLE RELEASE BODY VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
 * ------------------------------------------------------------------------------
 * Ceiling reference
 * ------------------------------------------------------------------------------
-* A beta multiplier sets a PTAT current of 1.2 uA from the lvt pair XMA and
-* XMB (8 to 1 in current density) across RS. Two mirror units copy it into
-* CEILING, which sees RB to VSS and RA in series with the lvt diode XMD, so
+* A beta multiplier sets a PTAT current of 4.3 uA from the lvt pair XMA and
+* XMB (8 to 1 in current density) across RS. The output copies half of it
+* into CEILING, which sees RB to VSS and RA in series with the lvt diode XMD, so
 * CEILING is RB / (RA + RB) times (Vgs of XMD + PTAT drop across RA). The
 * PTAT term outweighs the falling Vgs, so CEILING rises by about 0.5 mV/K,
 * as the pair's threshold falls. Every level is set by resistor ratios, so
 * the resistor corner moves it by a few mV only.
+*
+* The core runs at four times the output's current, because its noise
+* reaches BODY through the output as a fraction of the output's current
+* that falls as the square root of the core's. At the old 1.2 uA the core
+* gave 125 of BODY's 134 nV/sqrt(Hz) at 1 MHz. Every device of the core is
+* four times its old width at the old current density, so the levels and
+* the PTAT slope are those of the old core.
 
 * mirror on VDDD, lvt so that a 1.60 V supply leaves headroom for the cascode.
-* PGATE is the slow node of the loop. It carries four and a half units
-* rather than seven, and 1.7 times the current per unit, because a shorter L
-* with the old current settled faster but doubled the mismatch. L 4 keeps
-* the units in strong inversion, where their offset costs least current.
-xpa     NGATE   PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4
-+       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb     PGATE   PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=4
-+       ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PGATE is the slow node of the loop. L 4 keeps the units in strong
+* inversion, where their offset costs least current. XPA and XPB are two
+* units each of the output's size, so that the output takes exactly half
+* the core's current with the same finger layout. The units were single
+* 1 um fingers before the core's current was raised four times, and a
+* 4-finger XPB then gave the output 5 % less than half.
+xpa1    NGATE   PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=4 nf=2
++       ad=0.29 as=0.58 pd=2.58 ps=5.16
+xpa2    NGATE   PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=4 nf=2
++       ad=0.29 as=0.58 pd=2.58 ps=5.16
+xpb1    PGATE   PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=4 nf=2
++       ad=0.29 as=0.58 pd=2.58 ps=5.16
+xpb2    PGATE   PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=4 nf=2
++       ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* XMA sits in moderate inversion, and twice as wide as for 0.7 uA to keep
-* about that density. L 0.5, since a longer one slowed the start-up at ss, 0 C.
-xma     NGATE   NGATE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
-+       ad=2.9 as=4.35 pd=21.16 ps=31.74
+* XMA sits in moderate inversion. L 0.5, since a longer one slowed the
+* start-up at ss, 0 C. Its fingers are 20 um, as are XMB's.
+xma     NGATE   NGATE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.5 nf=4
++       ad=11.6 as=17.4 pd=81.16 ps=121.74
 
 * eight units of XMA, a PTAT difference of n Vt ln 8
-xmb1    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
-+       ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb2    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
-+       ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb3    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
-+       ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb4    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
-+       ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb5    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
-+       ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb6    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
-+       ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb7    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
-+       ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb8    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
-+       ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb1    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.5 nf=4
++       ad=11.6 as=17.4 pd=81.16 ps=121.74
+xmb2    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.5 nf=4
++       ad=11.6 as=17.4 pd=81.16 ps=121.74
+xmb3    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.5 nf=4
++       ad=11.6 as=17.4 pd=81.16 ps=121.74
+xmb4    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.5 nf=4
++       ad=11.6 as=17.4 pd=81.16 ps=121.74
+xmb5    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.5 nf=4
++       ad=11.6 as=17.4 pd=81.16 ps=121.74
+xmb6    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.5 nf=4
++       ad=11.6 as=17.4 pd=81.16 ps=121.74
+xmb7    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.5 nf=4
++       ad=11.6 as=17.4 pd=81.16 ps=121.74
+xmb8    BDRAIN  NGATE   DEGEN   VSS   sky130_fd_pr__nfet_01v8_lvt  w=80 l=0.5 nf=4
++       ad=11.6 as=17.4 pd=81.16 ps=121.74
 
 * XCAS holds the drain of XMB near 0.5 V whatever VDDD does. Without it
 * the drain follows VDDD and its DIBL moved CEILING by 16 mV over 1.60 to
-* 1.95 V. XCAS and the CASBIAS diodes are small and XPC is half a unit,
-* because CASBIAS lagged the start-up kick, and the late turn-on of XMB
-* pulled PGATE far past its level.
-xcas    PGATE   CASBIAS BDRAIN  VSS   sky130_fd_pr__nfet_01v8_lvt  w=5 l=0.5 nf=2
-+       ad=0.725 as=1.45 pd=5.58 ps=11.16
+* 1.95 V. The CASBIAS diodes are small and XPC is a quarter of an output
+* unit, because CASBIAS lagged the start-up kick, and the late turn-on of
+* XMB pulled PGATE far past its level. XCAS has the current density it had
+* with the old core.
+xcas    PGATE   CASBIAS BDRAIN  VSS   sky130_fd_pr__nfet_01v8_lvt  w=20 l=0.5 nf=4
++       ad=2.9 as=4.35 pd=21.16 ps=31.74
 xpc     CASBIAS PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=0.5 l=4
 +       ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmc1    CASBIAS CASBIAS CASMID  VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=1
@@ -83,17 +97,17 @@ xmc1    CASBIAS CASBIAS CASMID  VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=1
 xmc2    CASMID  CASMID  VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=1
 +       ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* RS, six 10 um units (about 63 kohm)
+* RS, two strings of three 10 um units (about 15.7 kohm)
 xrs1    DEGEN     DS1       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrs2    DS1       DS2       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrs3    DS2       DS3       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrs4    DS3       DS4       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrs3    DS2       VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrs4    DEGEN     DS4       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrs5    DS4       DS5       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 xrs6    DS5       VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 
-* Output, two mirror units. With one unit and twice the resistance the
-* ceiling's source resistance doubled, and BODY took 300 ns to reach it
-* after the release at slow_hot.
+* Output, 2.1 uA. With half of it and twice the resistance the ceiling's
+* source resistance doubled, and BODY took 300 ns to reach it after the
+* release at slow_hot.
 xpo     CEILING PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=4 nf=2
 +       ad=0.29 as=0.58 pd=2.58 ps=5.16
 
@@ -177,8 +191,10 @@ xc1     BODY VSS  sky130_fd_pr__cap_mim_m3_1  w=25.5 l=25.5
 * Preset and discharge switches
 * ------------------------------------------------------------------------------
 
-xpre    VPRE PRESET BODY VSS  sky130_fd_pr__nfet_01v8  w=1 l=0.15
-+       ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XPRE is twice its old width, because the hold capacitance on BODY at the
+* core's level slowed the preset, and the weakest start, with it.
+xpre    VPRE PRESET BODY VSS  sky130_fd_pr__nfet_01v8  w=2 l=0.15
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdis    BODY ONB VSS VSS      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
 +       ad=0.122 as=0.122 pd=1.42 ps=1.42
 
