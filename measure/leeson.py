@@ -1,5 +1,5 @@
 # ==============================================================================
-# leeson.py    Leeson phase-noise estimate from the noise bench
+# leeson.py    Phase-noise estimate from the noise bench
 # ==============================================================================
 
 import math
@@ -14,20 +14,32 @@ from measure.carrier import read_table as read_shared_table
 
 BOLTZMANN    = 1.380649e-23
 OFFSET       = 1e6
-SETTLED_SPAN = 20e-9
 CARRIER_BAND = 0.10
+
+# spans of the closed-loop transient, as the deck runs it
+SETTLED_SPAN = (680e-9, 700e-9)
+LOW_SPAN     = (800e-9, 900e-9)
+HIGH_SPAN    = (1000e-9, 1100e-9)
+
+BODY_OFFSETS = (1e5, 1e6, 3e6)
 
 TANK_FILE    = "noise_tank.dat"
 DENSITY_FILE = "noise_density.dat"
 CARRIER_FILE = "noise_carrier.dat"
 TEMP_FILE    = "noise_temp.txt"
 BODY_FILE    = "noise_body.txt"
+BODY_DENSITY = "noise_body_density.dat"
 
 # BODY must have stopped moving in the closed loop, and the open-loop copy
 # must hold the value that it settled to.
 BODY_RANGE   = (0.0, 0.6)
 BODY_DRIFT   = 5e-3
 BODY_HELD    = 1e-3
+FORCE_MISS   = 5e-3
+
+BODY_NAMES = ("body_v", "body_before_v", "body_held_v", "force_conductance_s",
+              "force_low_target_v", "force_low_v", "force_high_target_v", "force_high_v",
+              "body_dc_v", "ceiling_conductance_s", "loop_conductance_s", "body_noise_op_v")
 
 # The open-loop pair's transistors, whatever the netlist names them; the
 # per-source parts (thermal, flicker) of each are left out.
@@ -76,7 +88,7 @@ def read_body(path):
             values[fields[0]] = float(fields[1])
         except ValueError:
             raise MeasureError(f"{path}: {fields[0]} '{fields[1]}' is not a number") from None
-    missing = [name for name in ("body_v", "body_before_v", "body_held_v") if name not in values]
+    missing = [name for name in BODY_NAMES if name not in values]
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
 
@@ -89,7 +101,26 @@ def read_body(path):
     if abs(values["body_held_v"] - body) > BODY_HELD:
         raise MeasureError(f"{path}: the open-loop copy holds BODY at {values['body_held_v']:.4g} V, "
                            f"not at the settled {body:.4g} V")
-    return body, drift
+    for level in ("low", "high"):
+        miss = values[f"force_{level}_v"] - values[f"force_{level}_target_v"]
+        if abs(miss) > FORCE_MISS:
+            raise MeasureError(f"{path}: BODY forced {level} sits {miss * 1e3:.3g} mV from its target")
+    if values["force_high_v"] <= values["force_low_v"]:
+        raise MeasureError(f"{path}: the high forced level is not above the low one")
+    if values["ceiling_conductance_s"] <= 0 or values["force_conductance_s"] <= 0:
+        raise MeasureError(f"{path}: a conductance at BODY is not positive")
+
+    # The sampler only pulls BODY down, so the ceiling held at DC lies above
+    # the settled BODY. Below it, the reference is in its off state. Where
+    # the sampler conducts, the noise run must hold BODY where it settled.
+    if values["body_dc_v"] < body - BODY_DRIFT:
+        raise MeasureError(f"{path}: the ceiling held at DC, {values['body_dc_v']:.4g} V, lies below "
+                           f"the settled BODY")
+    if (values["loop_conductance_s"] > values["ceiling_conductance_s"]
+            and abs(values["body_noise_op_v"] - body) > BODY_HELD):
+        raise MeasureError(f"{path}: the noise run holds BODY at {values['body_noise_op_v']:.4g} V, "
+                           f"not at the settled {body:.4g} V")
+    return values
 
 
 # ------------------------------------------------------------------------------
@@ -147,6 +178,43 @@ def active_density(header, table, f0):
 
 
 # ------------------------------------------------------------------------------
+# Body path
+# ------------------------------------------------------------------------------
+
+def loop_conductance(values):
+    # The forcing transconductor delivers g (target - BODY) into BODY, which
+    # the loop draws back out, so the slope of that current with BODY is the
+    # loop's conductance at the settled swing.
+    delivered = [values["force_conductance_s"] * (values[f"force_{level}_target_v"] - values[f"force_{level}_v"])
+                 for level in ("low", "high")]
+    return (delivered[1] - delivered[0]) / (values["force_high_v"] - values["force_low_v"])
+
+
+def body_density(path, offsets):
+    header, table = read_table(path, "frequency")
+    if header[1:] != ["onoise_spectrum", "inoise_spectrum"]:
+        raise MeasureError(f"{path}: expected columns onoise_spectrum inoise_spectrum")
+    frequency, density = table[:, 0], table[:, 1]
+    if np.any(frequency <= 0) or np.any(density <= 0):
+        raise MeasureError(f"{path}: frequency and density must be positive")
+    if offsets[0] < frequency[0] or offsets[-1] > frequency[-1]:
+        raise MeasureError(f"{path}: the sweep does not span {offsets[0]:g} to {offsets[-1]:g} Hz")
+    return np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(density)))
+
+
+def body_phase_noise_dbc(gain, density, offset):
+    # Narrow-band FM: BODY's noise v_n moves the carrier by K_body v_n, and
+    # L(fm) = (K_body v_n)^2 / (2 fm^2).
+    if offset <= 0 or density <= 0:
+        raise MeasureError("the body path needs a positive offset and noise density")
+    return 10 * math.log10((gain * density) ** 2 / (2 * offset ** 2))
+
+
+def power_sum_dbc(*terms):
+    return 10 * math.log10(sum(10 ** (term / 10) for term in terms))
+
+
+# ------------------------------------------------------------------------------
 # Leeson
 # ------------------------------------------------------------------------------
 
@@ -171,7 +239,9 @@ def estimate(folder):
         raise MeasureError(f"{CARRIER_FILE}: expected column vdiff")
     time = table[:, 0]
     carrier = cycles(time, table[:, 1])
-    frequency, swing, _ = span_mean(carrier, time[-1] - SETTLED_SPAN, time[-1])
+    frequency, swing, _ = span_mean(carrier, *SETTLED_SPAN)
+    low_frequency, _, _ = span_mean(carrier, *LOW_SPAN)
+    high_frequency, _, _ = span_mean(carrier, *HIGH_SPAN)
 
     # A copy that never started still crosses zero on numerical noise, far
     # from the tank's resonance, and must not give a figure.
@@ -181,10 +251,17 @@ def estimate(folder):
                            f"so the oscillator copy did not start")
 
     temperature = read_temperature(os.path.join(folder, TEMP_FILE))
-    body, drift = read_body(os.path.join(folder, BODY_FILE))
+    values = read_body(os.path.join(folder, BODY_FILE))
+    body = values["body_v"]
+    drift = body - values["body_before_v"]
     noise_factor = 1 + active * rp / (4 * BOLTZMANN * temperature)
     power = (swing / 2) ** 2 / (2 * rp)
     pn = phase_noise_dbc(noise_factor, temperature, power, frequency, q, OFFSET)
+
+    gain = (high_frequency - low_frequency) / (values["force_high_v"] - values["force_low_v"])
+    loop = loop_conductance(values)
+    density = body_density(os.path.join(folder, BODY_DENSITY), BODY_OFFSETS)
+    pn_body = [body_phase_noise_dbc(gain, v, offset) for v, offset in zip(density, BODY_OFFSETS)]
 
     return [
         ("estimate_body_v",          body),
@@ -199,6 +276,15 @@ def estimate(folder):
         ("estimate_carrier_vpp",     swing),
         ("estimate_carrier_mw",      power * 1e3),
         ("pn_1mhz_dbc",              pn),
+        ("kbody_mhz_per_v",          gain / 1e6),
+        ("loop_conductance_us",      loop * 1e6),
+        ("ceiling_conductance_us",   values["ceiling_conductance_s"] * 1e6),
+        ("body_noise_100khz_nv",     density[0] * 1e9),
+        ("body_noise_1mhz_nv",       density[1] * 1e9),
+        ("body_noise_3mhz_nv",       density[2] * 1e9),
+        ("pn_body_100khz_dbc",       pn_body[0]),
+        ("pn_body_1mhz_dbc",         pn_body[1]),
+        ("pn_total_1mhz_dbc",        power_sum_dbc(pn, pn_body[1])),
     ]
 
 
@@ -212,6 +298,9 @@ def main(argv=None):
     print("pn_1mhz_dbc is a Leeson estimate from .noise and the tank Q, not a simulated phase noise")
     print(f"the active noise is the .noise of the open-loop pair's devices at the tank, with BODY held "
           f"at {body:.4g} V, the closed loop's settled value")
+    print("pn_body and pn_total are estimates too: BODY's .noise with the core held at DC and the "
+          "sampler stood for by a noiseless conductance, times K_body from forced BODY levels, "
+          "power-summed with the Leeson term")
     print_figures(figures)
 
 

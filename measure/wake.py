@@ -80,6 +80,18 @@ def measure(path):
 
     ripple = (np.max(settled_cycles) - np.min(settled_cycles)) / settled_swing
 
+    # ---------------------------------------------------------------------------
+    # Drift inside the settled span
+    # ---------------------------------------------------------------------------
+    # The rows above judge against this span's mean, so a loop still moving
+    # here is caught by the change from its first 20 ns window to its last.
+
+    inside = np.flatnonzero((windows.start >= en_time + SETTLED_FROM)
+                            & (windows.end <= en_time + SETTLED_TO))
+    if inside.size < 2 or np.any(np.isnan(windows.frequency[inside])):
+        raise MeasureError("the settled span holds no two whole windows")
+    drift = (windows.frequency[inside[-1]] - windows.frequency[inside[0]]) / settled_frequency
+
     return {
         "settle_ns":             settle * 1e9,
         "start_ns":              start * 1e9,
@@ -87,6 +99,7 @@ def measure(path):
         "ready_swing_error_pct": float(np.max(swing_error[after_ready])) * 100,
         "ready_freq_error_ppm":  float(np.max(freq_error[after_ready])) * 1e6,
         "ripple_pct":            ripple * 100,
+        "settled_drift_ppm":     abs(drift) * 1e6,
     }
 
 

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from measure.carrier import MeasureError, run
-from measure.leeson import (BOLTZMANN, estimate, main, phase_noise_dbc, read_body,
-                            read_temperature, tank_resonance)
+from measure.leeson import (BOLTZMANN, body_phase_noise_dbc, estimate, main, phase_noise_dbc,
+                            power_sum_dbc, read_body, read_temperature, tank_resonance)
 
 RP        = 800.0
 LDIFF     = 5e-9
@@ -18,6 +18,10 @@ ACTIVE    = 2e-22
 AMPLITUDE = 1.0
 CELSIUS   = 27.0
 BODY      = 0.3486
+KBODY     = -100e6
+FORCE     = 0.02
+PULLBACK  = 4e-4
+BODY_NOISE = 30e-9
 
 DEVICES = [
     "onoise.m.xpairp2.xm1.msky130_fd_pr__nfet_01v8_lvt",
@@ -68,17 +72,41 @@ def bench_folder(folder, active=ACTIVE, amplitude=AMPLITUDE, carrier=F0):
         columns[name] = np.sqrt(active) * gain
     write_table(folder / "noise_density.dat", columns)
 
-    time = np.arange(0, 60e-9, 2e-12)
-    write_table(folder / "noise_carrier.dat",
-                {"time": time, "vdiff": amplitude * np.sin(2 * np.pi * carrier * time + 0.3)})
+    # settled until 800 ns, then BODY forced low and high, each level moving
+    # the carrier by K_body times its offset from the settled BODY
+    time = np.arange(600e-9, 1100e-9, 2e-12)
+    low, high = forced_levels()
+    frequency = np.where(time < 800e-9, carrier,
+                         np.where(time < 900e-9, carrier + KBODY * (low - BODY),
+                                  carrier + KBODY * (high - BODY)))
+    phase = 2 * np.pi * np.cumsum(frequency) * 2e-12
+    write_table(folder / "noise_carrier.dat", {"time": time, "vdiff": amplitude * np.sin(phase + 0.3)})
 
     (folder / "noise_temp.txt").write_text(f"temp_c {CELSIUS:g}\n")
     write_body(folder / "noise_body.txt")
+    body_frequency = np.logspace(4, 7, 31)
+    write_table(folder / "noise_body_density.dat",
+                {"frequency": body_frequency, "onoise_spectrum": BODY_NOISE * np.ones(31),
+                 "inoise_spectrum": BODY_NOISE * 1e5 * np.ones(31)})
     return folder
 
 
-def write_body(path, settled=BODY, before=BODY - 2e-4, held=BODY):
-    path.write_text(f"body_v {settled:g}\nbody_before_v {before:g}\nbody_held_v {held:g}\n")
+def forced_levels(pullback=PULLBACK):
+    # the loop pulls each forced level back towards the settled BODY
+    return BODY - FORCE + pullback, BODY + FORCE - pullback
+
+
+def write_body(path, settled=BODY, before=BODY - 2e-4, held=BODY, pullback=PULLBACK,
+               swap=False, ceiling=8e-6, dc=BODY + 4e-3, noise_op=BODY):
+    low, high = forced_levels(pullback)
+    if swap:
+        low, high = high, low
+    path.write_text(f"body_v {settled:g}\nbody_before_v {before:g}\nbody_held_v {held:g}\n"
+                    f"force_conductance_s 1e-3\n"
+                    f"force_low_target_v {BODY - FORCE:g}\nforce_low_v {low:.9g}\n"
+                    f"force_high_target_v {BODY + FORCE:g}\nforce_high_v {high:.9g}\n"
+                    f"body_dc_v {dc:g}\nceiling_conductance_s {ceiling:g}\nloop_conductance_s 2e-05\n"
+                    f"body_noise_op_v {noise_op:g}\n")
     return str(path)
 
 
@@ -124,6 +152,41 @@ def test_bench_folder_known_answer(tmp_path):
     assert figures["estimate_body_drift_mv"] == pytest.approx(0.2, rel=1e-3)
 
 
+def test_body_path_known_answer(tmp_path):
+    # 1 mS x 0.4 mV either side over 39.2 mV is 20.41 uS. 100 MHz/V x 30 nV
+    # at 1 MHz: 10 log10(9e-12 / 2) = -113.47 dBc/Hz, and 20 dB more at
+    # 100 kHz. The power sum with the Leeson term's -117.07 is -111.90.
+    figures = figures_of(tmp_path / "case")
+    assert figures["kbody_mhz_per_v"] == pytest.approx(KBODY / 1e6, rel=5e-3)
+    assert figures["loop_conductance_us"] == pytest.approx(20.408, rel=1e-3)
+    assert figures["ceiling_conductance_us"] == pytest.approx(8.0)
+    for name in ("body_noise_100khz_nv", "body_noise_1mhz_nv", "body_noise_3mhz_nv"):
+        assert figures[name] == pytest.approx(30.0, rel=1e-6)
+    assert figures["pn_body_1mhz_dbc"] == pytest.approx(-113.47, abs=0.05)
+    assert figures["pn_body_100khz_dbc"] == pytest.approx(-93.47, abs=0.05)
+    assert figures["pn_total_1mhz_dbc"] == pytest.approx(-111.90, abs=0.1)
+
+
+def test_body_formula_and_power_sum():
+    assert body_phase_noise_dbc(100e6, 30e-9, 1e6) == pytest.approx(-113.468, abs=1e-3)
+    assert body_phase_noise_dbc(200e6, 30e-9, 1e6) == pytest.approx(-113.468 + 6.0206, abs=1e-3)
+    assert power_sum_dbc(-120, -120) == pytest.approx(-116.9897, abs=1e-4)
+    assert power_sum_dbc(-110, -150) == pytest.approx(-110, abs=1e-3)
+    with pytest.raises(MeasureError):
+        body_phase_noise_dbc(100e6, 0, 1e6)
+
+
+def test_density_between_sweep_points_is_log_interpolated(tmp_path):
+    folder = bench_folder(tmp_path)
+    frequency = np.array([1e4, 1e5, 1e7])
+    write_table(folder / "noise_body_density.dat",
+                {"frequency": frequency, "onoise_spectrum": np.array([1e-7, 1e-7, 1e-9]),
+                 "inoise_spectrum": np.ones(3)})
+    figures = dict(estimate(str(folder)))
+    # one decade down a 20 dB per decade slope from 100 nV at 100 kHz
+    assert figures["body_noise_1mhz_nv"] == pytest.approx(10.0, rel=1e-6)
+
+
 def test_more_noise_and_less_swing_both_raise_the_estimate(tmp_path):
     base = figures_of(tmp_path / "base")
     noisy = figures_of(tmp_path / "noisy", active=2 * ACTIVE)
@@ -148,7 +211,8 @@ def test_carrier_within_the_band_is_accepted(tmp_path):
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["noise_tank.dat", "noise_density.dat",
-                                  "noise_carrier.dat", "noise_temp.txt", "noise_body.txt"])
+                                  "noise_carrier.dat", "noise_temp.txt", "noise_body.txt",
+                                  "noise_body_density.dat"])
 def test_missing_file_fails(tmp_path, name):
     (bench_folder(tmp_path) / name).unlink()
     with pytest.raises(MeasureError):
@@ -207,6 +271,30 @@ def test_garbled_temperature_fails(tmp_path, text):
 def test_body_not_settled_or_not_held_fails(tmp_path, changes, message):
     with pytest.raises(MeasureError, match=message):
         read_body(write_body(tmp_path / "noise_body.txt", **changes))
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"pullback": 6e-3}, "forced low sits"),
+    ({"swap": True}, "forced low sits"),
+    ({"ceiling": 0}, "not positive"),
+    ({"dc": 0.156}, "off state|lies below"),
+    ({"noise_op": 0.156}, "noise run holds BODY"),
+])
+def test_forced_levels_off_target_fail(tmp_path, changes, message):
+    with pytest.raises(MeasureError, match=message):
+        read_body(write_body(tmp_path / "noise_body.txt", **changes))
+
+
+@pytest.mark.parametrize("columns, message", [
+    ({"frequency": [1e4, 1e5], "onoise_spectrum": [1e-8, 1e-8], "inoise_spectrum": [1, 1]}, "does not span"),
+    ({"frequency": [1e4, 1e7], "onoise_spectrum": [1e-8, 0], "inoise_spectrum": [1, 1]}, "positive"),
+    ({"frequency": [1e4, 1e7], "onoise": [1e-8, 1e-8], "inoise_spectrum": [1, 1]}, "expected columns"),
+])
+def test_garbled_body_density_fails(tmp_path, columns, message):
+    folder = bench_folder(tmp_path)
+    write_table(folder / "noise_body_density.dat", {name: np.array(value) for name, value in columns.items()})
+    with pytest.raises(MeasureError, match=message):
+        estimate(str(folder))
 
 
 @pytest.mark.parametrize("text", ["", "body_v 0.35\n", "body_v warm\nbody_before_v 0.35\nbody_held_v 0.35\n",

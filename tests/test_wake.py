@@ -43,7 +43,7 @@ def bump(time, begin, end):
 
 
 def wake_file(path, swing_bumps=(), freq_bumps=(), ready_time=READY_TIME, stop=STOP,
-              carrier=True, noise_only=False):
+              carrier=True, noise_only=False, settled_ramp=0.0):
     # Logistic envelope from EN (exponential growth, then flat), a 0.5 %
     # frequency step that sets the settling time, bumps after READY, and a
     # 1 % p-p ripple from 2.0 us after EN. EN and READY fall at the end so
@@ -56,6 +56,8 @@ def wake_file(path, swing_bumps=(), freq_bumps=(), ready_time=READY_TIME, stop=S
         envelope *= 1 + size * bump(time, begin, end)
     for begin, end, size in freq_bumps:
         frequency = frequency * (1 + size * bump(time, begin, end))
+    span = np.clip((time - EN_TIME - 2.0e-6) / 0.2e-6, 0, 1)
+    frequency = frequency * (1 + settled_ramp * span)
     vdiff = envelope * np.sin(phase(time, frequency)) if carrier else np.zeros(time.size)
     if noise_only:
         vdiff = 1e-15 * np.random.default_rng(5).standard_normal(time.size)
@@ -113,6 +115,17 @@ def test_ripple(figures):
     assert figures["ripple_pct"] == pytest.approx(1.0, abs=0.05)
 
 
+def test_no_drift_in_a_settled_span(figures):
+    assert figures["settled_drift_ppm"] < 10
+
+
+@pytest.mark.parametrize("ramp", [200e-6, -200e-6])
+def test_drift_from_a_ramp_either_way(tmp_path, ramp):
+    # The first and last 20 ns windows sit about 180 ns apart in the 200 ns span.
+    figures = measure(wake_file(tmp_path / "wake.dat", settled_ramp=ramp))
+    assert figures["settled_drift_ppm"] == pytest.approx(180, abs=6)
+
+
 # ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
@@ -160,7 +173,7 @@ def test_command_reads_signoff_dir(tmp_path):
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["settle_ns", "start_ns", "ready_cycles", "ready_swing_error_pct",
-                     "ready_freq_error_ppm", "ripple_pct"]
+                     "ready_freq_error_ppm", "ripple_pct", "settled_drift_ppm"]
 
 
 @pytest.mark.parametrize("name", ["wake_absent.dat", "wake_empty.dat", "wake_garbled.dat",
