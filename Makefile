@@ -177,22 +177,28 @@ results:
 # ------------------------------------------------------------------------------
 # Plots and the datasheet from a sign-off run
 # ------------------------------------------------------------------------------
-# RUN_NAME is how titles and tables name the run. The wake envelope is drawn
-# from the slow_hot wake bench of RUN unless WAKE_DATA names another one.
+# Titles and tables name the run by the commit that it was made on, which is
+# read from the work tree that holds RUN unless COMMIT gives it. RUN_NAME
+# may word the name otherwise, and must still give the commit. The wake
+# envelope is drawn from the slow_hot wake bench of RUN unless WAKE_DATA
+# names another one.
 
-RUN_NAME  ?= the sign-off run in $(RUN)
+COMMIT    ?=
+RUN_NAME  ?=
 WAKE_DATA ?= $(RUN)/spec/wake/slow_hot/wake.dat
+RUN_ARGS   = $(if $(COMMIT),--commit $(COMMIT)) $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 plots:
+	name="$$($(PYTHON) scripts/run_commit.py $(RUN) $(RUN_ARGS))" && \
 	$(PYTHON) scripts/plot_tune.py --runs $(RUN)/spec/tune --out doc/tune_swing_body.png \
-	    --title "tune bench, extracted core, $(RUN_NAME)"
+	    --title "tune bench, extracted core, $$name" && \
 	$(PYTHON) scripts/plot_band.py --runs $(RUN)/spec/tune --out doc/tune_curves.png \
-	    --title "tune bench, extracted core, $(RUN_NAME); lines join the two VTUNE ends"
+	    --title "tune bench, extracted core, $$name; lines join the two VTUNE ends" && \
 	$(PYTHON) scripts/plot_wake.py --data $(WAKE_DATA) --out doc/wake_envelope.png \
-	    --title "wake bench, extracted core, slow_hot, code 3, mid VTUNE, $(RUN_NAME)"
+	    --title "wake bench, extracted core, slow_hot, code 3, mid VTUNE, $$name"
 
 datasheet:
-	$(PYTHON) scripts/datasheet_tables.py --run $(RUN) --name "$(RUN_NAME)"
+	$(PYTHON) scripts/datasheet_tables.py --run $(RUN) $(RUN_ARGS)
 
 # ------------------------------------------------------------------------------
 # Model sweep
@@ -205,9 +211,10 @@ SWEEP_RUN      := build/signoff/model_sweep
 SWEEP_RUN_NAME ?= make model-sweep on commit $(shell git rev-parse --short HEAD)
 
 model-sweep: rtl extracted
-	$(SIGNOFF) sim $(CONFIG) model_band --samples 0 --out $(SWEEP_RUN)
+	name="$$($(PYTHON) scripts/run_commit.py $(RUN) $(RUN_ARGS))" && \
+	$(SIGNOFF) sim $(CONFIG) model_band --samples 0 --out $(SWEEP_RUN) && \
 	$(PYTHON) scripts/model_sweep.py --band $(SWEEP_RUN)/spec/model_band --tune $(RUN)/spec/tune \
-	    --band-run "$(SWEEP_RUN_NAME)" --tune-run "$(RUN_NAME)" --out doc/model_sweep.rst
+	    --band-run "$(SWEEP_RUN_NAME)" --tune-run "$$name" --out doc/model_sweep.rst
 
 clean:
 	rm -rf build

@@ -97,7 +97,7 @@ row names fewer. VDDD takes the value of the standard cells' Liberty corner.
 
 .. generated conditions begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 The macro is specified at the five corners below. Resistors and capacitors
 take the corner named in the last column.
@@ -159,7 +159,7 @@ extracted core and the leaves. The view column gives this for each row.
 
 .. generated electrical begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 The table below gives each row of the specification and of the project's own
 that is not a wake-up, power, model or logic figure, from the clean-clone
@@ -317,7 +317,7 @@ to the swing's first reaching 90 % of its settled value.
 
 .. generated wake begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 The wake-up figures of the clean-clone sign-off run of commit 27306b2 are
 listed below, counted from the rising edge of EN.
@@ -418,7 +418,7 @@ the commit that adds this datasheet, and is drawn by ``make plots``.
 
 .. generated band begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 Each band code's frequency at VTUNE 0.1 V and at VDD - 0.1 V is given below
 in MHz, from the tune bench of the clean-clone sign-off run of commit
@@ -507,7 +507,7 @@ REF running, with the sequencer as synthesised kit cells.
 
 .. generated power begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 The supply power and the power-down current of the clean-clone sign-off run
 of commit 27306b2 are listed below.
@@ -558,7 +558,7 @@ by ``make pictures``.
 
 .. generated misses begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 The rows that the clean-clone sign-off run of commit 27306b2 does not meet,
 or does not measure, are listed below with the figure nearest to failing and
@@ -607,7 +607,7 @@ bench takes the sequencer through the stock OpenROAD flow on sky130hd
 
 .. generated later begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 The figures of the model, logic and flow benches in the clean-clone sign-off
 run of commit 27306b2 are listed below.

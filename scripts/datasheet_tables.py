@@ -20,6 +20,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from results_table import CORNERS, TableError, limit_text, rows_of  # noqa: E402
+from run_commit import RunError, commit_of, given_name, plain_name  # noqa: E402
 
 GENERATOR = "scripts/datasheet_tables.py"
 COLUMNS   = ("row", "where", "value", "unit", "netlist")
@@ -416,17 +417,23 @@ def rewrite(text, makers, source):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="a sign-off run's folder, build/signoff/hebvco")
-    parser.add_argument("--name", help="how the text names the run")
+    parser.add_argument("--commit", help="the commit that the run was made on (default: read from the run)")
+    parser.add_argument("--name", help="how the text names the run; it must give the commit")
     parser.add_argument("--config", default="signoff/hebvco.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--doc", default="doc/datasheet.rst")
     args = parser.parse_args(argv)
 
-    run = Run(args.run, args.config, args.name or "the sign-off run in %s" % args.run)
+    try:
+        commit = commit_of(args.run, args.commit)
+        source = plain_name(commit)
+        name = given_name(commit, args.name) if args.name else source
+    except RunError as error:
+        raise TableError(str(error)) from None
+    run = Run(args.run, args.config, name)
     path = Path(args.doc)
     text = path.read_text()
-    path.write_text(rewrite(text, blocks(run, args.config, args.pending),
-                            "%s/spec/values.csv" % args.run.rstrip("/")))
+    path.write_text(rewrite(text, blocks(run, args.config, args.pending), source))
 
 
 if __name__ == "__main__":

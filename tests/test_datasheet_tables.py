@@ -85,12 +85,13 @@ Tail
 BLOCKS = ["conditions", "electrical", "wake", "band", "power", "misses", "later"]
 
 
-def project(folder, values=VALUES, header="row,where,value,unit,netlist"):
+def project(repository, values=VALUES, header="row,where,value,unit,netlist"):
+    folder = repository.folder
     (folder / "limits.toml").write_text(LIMITS)
     (folder / "config.toml").write_text(
         'include = "%s"\n\n[[cell]]\nname = "core"\nextracted = "build/core.spice"\n'
         % (folder / "limits.toml"))
-    run = folder / "run"
+    run = folder / "build" / "run"
     (run / "spec" / "tune" / "typical").mkdir(parents=True)
     (run / "spec" / "values.csv").write_text(header + "\n" + "\n".join(values) + "\n")
     (run / "report.json").write_text(json.dumps({"inputs": {"build/core.spice": "0"}}))
@@ -100,12 +101,13 @@ def project(folder, values=VALUES, header="row,where,value,unit,netlist"):
     (folder / "pending").write_text("# rows\nhebvco:spec:model_wake  the model is not built yet\n"
                                     "band_overlap_stretch  unmet at slow\n")
     (folder / "datasheet.rst").write_text("".join(DOC.format(name=name) for name in BLOCKS))
+    repository.commit()
     return folder
 
 
-def generate(folder):
-    main(["--run", str(folder / "run"), "--name", "run A", "--config", str(folder / "config.toml"),
-          "--pending", str(folder / "pending"), "--doc", str(folder / "datasheet.rst")])
+def generate(folder, *more):
+    main(["--run", str(folder / "build" / "run"), "--config", str(folder / "config.toml"),
+          "--pending", str(folder / "pending"), "--doc", str(folder / "datasheet.rst"), *more])
     return (folder / "datasheet.rst").read_text()
 
 
@@ -117,8 +119,8 @@ def block(text, name):
 # Known answers
 # ------------------------------------------------------------------------------
 
-def test_electrical_row_has_min_typical_max_and_view(tmp_path):
-    text = generate(project(tmp_path))
+def test_electrical_row_has_min_typical_max_and_view(repository):
+    text = generate(project(repository))
     electrical = block(text, "electrical")
     assert "old text" not in text
     assert "Written by scripts/datasheet_tables.py" in electrical
@@ -128,8 +130,8 @@ def test_electrical_row_has_min_typical_max_and_view(tmp_path):
     assert "wake_corners" not in electrical and "power_down" not in electrical
 
 
-def test_wake_power_band_and_conditions(tmp_path):
-    text = generate(project(tmp_path))
+def test_wake_power_band_and_conditions(repository):
+    text = generate(project(repository))
     assert "* - wake_corners" in block(text, "wake")
     assert "* - power_down" in block(text, "power")
     assert "flow.power_uw" in block(text, "power")
@@ -138,12 +140,33 @@ def test_wake_power_band_and_conditions(tmp_path):
     assert slow == ["-", "ss", "-", "0.72", "-", "1.60", "-", "0", "-", "high"]
 
 
-def test_misses_list_the_unmet_rows_with_their_worst_figure(tmp_path):
-    misses = block(generate(project(tmp_path)), "misses")
+def test_misses_list_the_unmet_rows_with_their_worst_figure(repository):
+    misses = block(generate(project(repository)), "misses")
     assert "14.9 at slow" in misses and "missed (stretch)" in misses
     assert "unmet at slow" in misses
     assert "the model is not built yet" in misses and "not measured" in misses
     assert "* - swing" not in misses
+
+
+def test_run_is_named_by_its_commit_and_never_by_its_folder(repository):
+    folder = project(repository)
+    commit = repository.git("rev-parse", "--short=7", "HEAD")
+    text = generate(folder)
+    assert text.count("Written by scripts/datasheet_tables.py from the sign-off run of commit %s;" % commit) == 7
+    assert "from the sign-off run of commit %s. Min and" % commit in " ".join(block(text, "electrical").split())
+    assert str(folder) not in text and "build/run" not in text
+
+
+def test_given_name_is_used_in_the_text_and_must_give_the_commit(repository):
+    folder = project(repository)
+    commit = repository.git("rev-parse", "--short=7", "HEAD")
+    text = generate(folder, "--name", "the clean-clone sign-off run of commit %s" % commit)
+    assert "The wake-up figures of the clean-clone sign-off run of commit %s" % commit in " ".join(text.split())
+    assert "Written by scripts/datasheet_tables.py from the sign-off run of commit %s;" % commit in text
+    with pytest.raises(TableError, match="not by a folder"):
+        generate(folder, "--name", "the sign-off run of %s in %s" % (commit, folder / "build" / "run"))
+    with pytest.raises(TableError, match="does not give"):
+        generate(folder, "--name", "run A")
 
 
 def test_worst_picks_the_side_nearest_the_limit_in_both_orders():
@@ -154,9 +177,9 @@ def test_worst_picks_the_side_nearest_the_limit_in_both_orders():
     assert worst({"min": 20}, [33.9, 14.9]) == 14.9
 
 
-def test_schematic_run_is_labelled_schematic(tmp_path):
-    folder = project(tmp_path)
-    (folder / "run" / "report.json").write_text(json.dumps({"inputs": {}}))
+def test_schematic_run_is_labelled_schematic(repository):
+    folder = project(repository)
+    (folder / "build" / "run" / "report.json").write_text(json.dumps({"inputs": {}}))
     assert "extracted" not in block(generate(folder), "electrical")
 
 
@@ -164,29 +187,29 @@ def test_schematic_run_is_labelled_schematic(tmp_path):
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 
-def test_missing_values_file_fails(tmp_path):
-    folder = project(tmp_path)
-    (folder / "run" / "spec" / "values.csv").unlink()
+def test_missing_values_file_fails(repository):
+    folder = project(repository)
+    (folder / "build" / "run" / "spec" / "values.csv").unlink()
     with pytest.raises(TableError, match="values.csv"):
         generate(folder)
 
 
-def test_missing_column_fails(tmp_path):
-    folder = project(tmp_path, header="row,where,value,unit")
+def test_missing_column_fails(repository):
+    folder = project(repository, header="row,where,value,unit")
     with pytest.raises(TableError, match="missing column netlist"):
-        read_values(folder / "run" / "spec" / "values.csv")
+        read_values(folder / "build" / "run" / "spec" / "values.csv")
 
 
-def test_missing_report_fails(tmp_path):
-    folder = project(tmp_path)
-    (folder / "run" / "report.json").unlink()
+def test_missing_report_fails(repository):
+    folder = project(repository)
+    (folder / "build" / "run" / "report.json").unlink()
     with pytest.raises(TableError, match="report.json"):
         generate(folder)
 
 
-def test_missing_tune_figures_fail(tmp_path):
-    folder = project(tmp_path)
-    (folder / "run" / "spec" / "tune" / "typical" / "post.log").write_text("uncovered_mhz = 0\n")
+def test_missing_tune_figures_fail(repository):
+    folder = project(repository)
+    (folder / "build" / "run" / "spec" / "tune" / "typical" / "post.log").write_text("uncovered_mhz = 0\n")
     with pytest.raises(TableError, match="tune"):
         generate(folder)
 

@@ -207,8 +207,8 @@ calls it from `.ci/run`, which installs what it uses first.
 | `make pictures` | the PNG of each drawn cell in doc/ |
 | `make crossings` | each block's shortest bench at the corner crossings, written to doc/crossings.rst (outside sign-off) |
 | `make model-sweep RUN=...` | the model's band at five corners against the tune bench of a sign-off run, written to doc/model_sweep.rst (outside sign-off) |
-| `make plots RUN=...` | the datasheet's plots from a sign-off run |
-| `make datasheet RUN=...` | the datasheet's tables from a sign-off run |
+| `make plots RUN=...` | the datasheet's plots from a sign-off run, named by its commit (`COMMIT=...` if the run's work tree has moved on) |
+| `make datasheet RUN=...` | the datasheet's tables from a sign-off run, named by its commit as above |
 | `make schematic-view` | every bench with a row, on the schematics at five corners, without mismatch (outside sign-off) |
 | `make results RUN=...` | doc/results_table.md from a sign-off run and the schematic view |
 
@@ -229,7 +229,7 @@ matplotlib, which CI does not install.
 | layout/ | the klayout.db script that draws the core's cells, the cell picture writer, and the core's wiring that the extraction leaves out |
 | bench/ | ngspice decks, one a bench, and the model's block runs |
 | measure/ | the post scripts that take frequency, swing and settling from the transients, and the flow's report reader |
-| scripts/ | the flow script, the gate netlist writer, the finger merge and wiring steps of the extraction, the crossings runner, the results and datasheet tables, the model sweep and the plots |
+| scripts/ | the flow script, the gate netlist writer, the finger merge and wiring steps of the extraction, the crossings runner, the results and datasheet tables, the run's commit, the model sweep and the plots |
 | tests/ | tests of the measurement, fit and flow code, their cases, and the planted faults (tests/faults/) |
 | signoff/ | the macro's sign-off configuration, one configuration for each drawn cell, the five corners they share, the specification's limits and the pending list |
 | doc/ | the datasheet, the model, block datasheets, the layout, the crossings, the design review table, design notes and plots |
