@@ -151,11 +151,16 @@ The figures below come from signoff's runs of the benches. The wake, tune,
 power-down and detector benches simulate the flat extraction of the drawn
 core (hebvco_core), with the fingers of each device merged and the wiring
 that a capacitance-only extraction leaves out added from the drawn
-geometry. The coil is the model above the core in every bench. signoff's
-own tables label these figures "schematic", because the benches name the
-cells, but the netlist of every run holds the extraction. The junction
+geometry. The coil is the model above the core in every bench. The junction
 bench holds the leaves' own extractions, and the noise bench holds the
 extracted core and the leaves. The view column gives this for each row.
+
+signoff's own tables label the wake, tune and power-down figures
+"schematic". Those benches also hold kit standard cells (the READY load and
+the co-simulated sequencer's input and output buffers, and the synthesised
+sequencer in the power-down bench), which signoff simulates from the kit's
+SPICE netlists with no layout extracted, as a note in its report says. The
+core in each of those runs is its extraction.
 
 .. generated electrical begin
 

@@ -58,8 +58,13 @@ flow figures come from the sign-off run of the whole configuration
 (`make test` through `.ci/run`, empty HOME, CI=true) on a clean clone of
 commit 27306b2, whose verdict was SIGNOFF OPEN with every row met (28 of
 28) and the one uncaught planted fault below open. signoff's tables label
-the extracted figures "schematic", but each run's netlist (cells.spice in
-its folder) holds the core's extraction as described above. The schematic
+the wake, tune and power-down figures "schematic" because those benches
+also hold kit standard cells (sky130_fd_sc_hd__buf_1 and buf_2 as the READY
+load and the co-simulated sequencer's input and output stages, and the
+synthesised sequencer in the power-down bench). signoff simulates these from
+the kit's SPICE netlists with no layout extracted, as a note in its report
+says. The core in those runs is still its extraction, as each run's netlist
+(cells.spice in its folder) shows. The schematic
 figures come from `make schematic-view`: the wake and noise benches on
 commit 4f4fb4c, and the tune, junction and power-down benches on commit
 f9d4d98, whose circuits and benches are the same for those three. Every
