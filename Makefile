@@ -20,7 +20,7 @@ LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias vco_detector h
 MERGED       := build/extracted/merged
 EXTRACTED    := build/extracted/wired
 
-.PHONY: all rtl sequencer-tb flow layout extracted pictures wake bench-% unit test crossings schematic-view results plots datasheet model-sweep clean
+.PHONY: all rtl sequencer-tb flow layout extracted pictures wake bench-% unit test cpu-minutes crossings schematic-view results plots datasheet model-sweep clean
 
 all: rtl extracted
 
@@ -119,25 +119,49 @@ bench-%: rtl extracted
 unit: sequencer-tb
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, because the
-# drawn cells' runs are short and fill the cores that the macro's last tune
-# runs leave idle. Each log is printed whole once its run is over.
+# signoff runs as many simulations at once as it is given cores (-j), and
+# every time-out is wall-clock, so no two configurations may share a core.
+# CORES is the count that signoff itself takes, the process's CPU affinity.
+# The macro's configuration runs first, on every core. The drawn cells'
+# configurations take under two minutes in all on one core, so they run
+# beside the macro on a core of their own only from BESIDE_CORES up, where
+# the macro loses less by giving that core up, and after it otherwise. Each
+# log is printed whole once its run is over.
+
+ifndef CORES
+CORES := $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
+endif
+BESIDE_CORES ?= 16
+CELL_CONFIGS := $(filter-out $(CONFIG) %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 test: rtl extracted unit
 	mkdir -p build/logs
-	pids=""; \
-	for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
-	    name=$$(basename $$config .toml); \
-	    $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & \
-	    pids="$$pids $$!:$$name"; \
+	@[ "$(CORES)" -ge 1 ] 2>/dev/null || { echo "make test: no core count (CORES=$(CORES))" >&2; exit 1; }
+	status=0; macro=""; \
+	if [ $(CORES) -ge $(BESIDE_CORES) ]; then \
+	    $(SIGNOFF) run $(CONFIG) -j $$(($(CORES) - 1)) > build/logs/hebvco.log 2>&1 & macro=$$!; \
+	    cell_cores=1; \
+	else \
+	    $(SIGNOFF) run $(CONFIG) -j $(CORES) > build/logs/hebvco.log 2>&1 || status=1; \
+	    cat build/logs/hebvco.log; \
+	    cell_cores=$(CORES); \
+	fi; \
+	for config in $(CELL_CONFIGS); do \
+	    log=build/logs/$$(basename $$config .toml).log; \
+	    $(SIGNOFF) run $$config -j $$cell_cores > $$log 2>&1 || status=1; \
+	    cat $$log; \
 	done; \
-	status=0; \
-	for entry in $$pids; do \
-	    wait $${entry%%:*} || status=1; \
-	    cat build/logs/$${entry#*:}.log; \
-	done; \
+	if [ -n "$$macro" ]; then \
+	    wait $$macro || status=1; \
+	    cat build/logs/hebvco.log; \
+	fi; \
 	exit $$status
+
+# The CPU minutes of every bench run in the sign-off runs of the macro and
+# the drawn cells beside RUN, against the 200 minutes that CI allows.
+
+cpu-minutes:
+	$(PYTHON) scripts/cpu_minutes.py $(RUN) $(CELL_CONFIGS:signoff/%.toml=$(dir $(RUN))%)
 
 # ------------------------------------------------------------------------------
 # Corner crossings

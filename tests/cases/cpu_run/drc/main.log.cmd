@@ -1,0 +1,1 @@
+cd /work/hebvco/build/signoff/hebvco/drc && klayout -b -r sky130A.lydrc

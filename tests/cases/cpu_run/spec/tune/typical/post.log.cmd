@@ -1,0 +1,1 @@
+cd /work/hebvco && bash -e -o pipefail -c 'python3 -m measure.tune'

@@ -183,6 +183,17 @@ thread an ngspice run.
 The whole of `.ci/run` took 25.1 minutes on that clean clone: the
 macro's spec check 1299 s and its faults 156 s.
 
+The bench runs of a sign-off run, planted faults' reruns included, must
+take at most 200 CPU minutes in all, so that CI fits its 120 minutes on a
+2-core machine. `make cpu-minutes RUN=...` sums them from the run's folders.
+signoff keeps no processor time of a bench run, so each run's time is taken
+from its log's creation to the log's last write. That is its CPU time
+because each run is one single-threaded process on a core of its own, which
+`make test` keeps true (section 3).
+
+<!-- CPU minutes: filled from make cpu-minutes on the final sign-off run. -->
+CPU minutes of the bench runs: **not yet measured on the final sign-off run**
+
 ## 2 Sign-off
 
 `signoff` is a tool the project needs: it judges every row of the
@@ -200,9 +211,17 @@ Icarus testbench and the tests of the measurement, fit and flow code
 (pytest), then runs `signoff run` on every configuration in signoff/. CI
 calls it from `.ci/run`, which installs what it uses first.
 
+signoff runs as many simulations at once as it is given cores, and every
+time-out is wall-clock, so `make test` never lets two configurations share
+a core. The macro's configuration runs first on every core the process may
+use, and the drawn cells' configurations follow it. From 16 cores up
+(`BESIDE_CORES`) the cells run one after another on a core of their own
+beside the macro, which takes the rest. `CORES=N` sets the count.
+
 | Command | What it does |
 |---|---|
 | `make test` | build, sequencer testbench, pytest, `signoff run` on each configuration |
+| `make cpu-minutes RUN=...` | the CPU minutes of every bench run in a sign-off run and the drawn cells' runs beside it, against 200 |
 | `make wake` | the main job: the wake-up bench at typical, with its figures |
 | `make bench-NAME CORNER=slow` | one bench at one corner (wake, tune, junction, powerdown, noise, detector, model, model_band, logic, flow, bracket, ceiling) |
 | `make rtl` | the Icarus image and the gate netlist of the sequencer |
@@ -234,7 +253,7 @@ matplotlib, which CI does not install.
 | layout/ | the klayout.db script that draws the core's cells, the cell picture writer, and the core's wiring that the extraction leaves out |
 | bench/ | ngspice decks, one a bench, and the model's block runs |
 | measure/ | the post scripts that take frequency, swing and settling from the transients, and the flow's report reader |
-| scripts/ | the flow script, the gate netlist writer, the finger merge and wiring steps of the extraction, the crossings runner, the results and datasheet tables, the run's commit, the model sweep and the plots |
+| scripts/ | the flow script, the gate netlist writer, the finger merge and wiring steps of the extraction, the crossings runner, the results and datasheet tables, the run's commit, the model sweep, the plots and the CPU minutes |
 | tests/ | tests of the measurement, fit and flow code, their cases, and the planted faults (tests/faults/) |
 | signoff/ | the macro's sign-off configuration, one configuration for each drawn cell, the five corners they share, the specification's limits and the pending list |
 | doc/ | the datasheet, the model, block datasheets, the layout, the crossings, the design review table, design notes and plots |
