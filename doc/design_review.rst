@@ -314,3 +314,113 @@ row or run that covers it.
        edge for EN in either REF phase is shown by the logic bench and the
        sequencer testbench.
      - rows logic_bench, flow_setup and flow_hold
+
+5 Cases on the plan after the specification
+============================================
+
+Once every binding row was met at five corners on the extracted core, the
+result was reviewed again with the plan. The review found the body path's
+phase noise (B1, from runs of the landed design) and five cases (P1 to P5)
+in the plan that answers it, whose three steps are given in the plan's
+section 8 (Plan after the specification). No requirement was eased. The
+table gives each case, its severity, the fix and the row that covers it, or
+the step of the plan that takes it up. Rows marked "step 1, in work" are
+being added with step 1 and have not yet run in a sign-off run, so they
+give no figure here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - BODY is a second tuning input with a noisy source. Forcing BODY
+       from 0.36 to 0.30 V at typical (bracket bench, code 4, mid VTUNE)
+       moved the carrier by 5.5 MHz, about 92 MHz/V. .noise of the
+       detector's extraction at typical gives 139 nV/√Hz at BODY at 1 MHz,
+       nearly all the ceiling's res_high_po noise raised by the reference's
+       gain, which puts the body path near -101 dBc/Hz at 1 MHz against
+       the -118.6 dBc/Hz Leeson figure that leaves it out.
+     - serious
+     - The phase-noise figure gains the body-path term, a row of the
+       project's own bounds the total, and the detector is redesigned to
+       the plan's noise budget.
+     - rows pn_total_1mhz_dbc at typical (at most -112 dBc/Hz) and at
+       slow_hot (stretch, -112 dBc/Hz) on the noise bench, which also
+       prints its K_body and BODY noise estimate (step 1, in work); K_body
+       at five corners in the characterisation (make characterise, step 1,
+       in work)
+   * - P1
+     - The noise budget needs a body loop of 1 to 1.7 us with today's
+       ceiling. The wake rows judge against the mean of 2.0 to 2.2 us, so
+       they would read a settled carrier at slow_hot while a 3.5 us loop
+       still leaves it about 1700 ppm off in that window. A resistance in
+       series with the ceiling moves BODY by tens of mV at fast_cold.
+     - serious
+     - The wake loop's time constant stays at or under about 1.1 us, the
+       noise is lowered at its source or by a QUIET mode that leaves BODY's
+       DC level unchanged, and a row of the project's own bounds the
+       carrier's drift inside the settled window.
+     - row settled_drift_ppm on the wake bench at slow_hot and fast_cold,
+       the carrier's drift between the first and last 20 ns windows of
+       2.0 to 2.2 us (step 1, in work); the QUIET row of P3 if QUIET is
+       chosen
+   * - P2
+     - A divider on the buffer's outputs can't toggle at the slow corner.
+       On VDD at ss, 0 C it has 0.72 V of gate drive against thresholds of
+       0.65 to 0.79 V, on VDDD its inputs never reach its switching point,
+       and a
+       standard-cell counter of the carrier over 4 can't meet its setup at
+       ss, 100 C, 1.60 V with a 5 % derate.
+     - serious
+     - The divider sits on VDDD behind AC coupling and a self-biased input
+       stage that loads each output with at most 20 fF, standard cells
+       count no faster than the carrier over 8, and its power is booked
+       against the 3.0 mW row.
+     - none yet. Step 3 of the plan takes it up, with the divider's own
+       bench at five corners and row flow_setup.
+   * - P3
+     - With a QUIET loop of several us after READY, 14 of the tune bench's
+       16 settings would be read at the previous setting's BODY, and
+       letting each settle would take about 18 us of simulated time a
+       corner.
+     - serious
+     - The benches that step settings after READY (tune, model, noise)
+       hold QUIET low with the reason, and QUIET is judged by one row from
+       a long run of its own, counted in the CPU budget.
+     - none. No current work adds QUIET. Step 1 takes it up only if the
+       detector's redesign chooses QUIET.
+   * - P4
+     - Every sequencer flop but the synchroniser is reset while EN is low,
+       so a duty-cycled wake would lose a calibrated band code, and
+       calibrating in every wake needs 60 to 120 REF periods against READY
+       at 48.
+     - serious
+     - Calibration is a mode on its own input, with READY low throughout
+       and never inside the 48-edge wake. The band register is not cleared
+       by EN and has a defined value from power-up.
+     - none yet. Step 3 of the plan takes it up, with the logic bench
+       toggling EN after a calibration and the reset bench.
+   * - P5
+     - The routed sequencer holds about six times the core's transistors,
+       and a transistor divider adds full-swing 2.4 GHz edges to every
+       bench that holds it, which would push the benches past the CPU
+       budget.
+     - moderate
+     - The analog benches keep the core's extraction and the co-simulated
+       sequencer, the drawn macro is judged by DRC, LVS and the power-down
+       bench, and the divider runs in its own short bench and in the wake
+       bench only.
+     - the CPU minutes of the bench runs in the README (make cpu-minutes,
+       at most 200), which await the final sign-off run; steps 2 and 3
+       keep to the fix
+
+Step 1 also adds rows that answer none of these cases. The band_margin row
+(30 MHz) on the tune bench and the swing rows on mismatch samples of the
+detector bench belong to the finer band plan, which this review found
+sound. Kvco per code, supply pushing, temperature drift and the VTUNE
+capacitance in the characterisation are figures for the loop designer.
