@@ -20,7 +20,7 @@ LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias vco_detector h
 MERGED       := build/extracted/merged
 EXTRACTED    := build/extracted/wired
 
-.PHONY: all rtl sequencer-tb flow layout extracted pictures wake bench-% unit test crossings schematic-view results plots datasheet model-sweep clean
+.PHONY: all rtl sequencer-tb flow layout extracted pictures wake bench-% unit test cpu-minutes crossings schematic-view results plots datasheet model-sweep clean
 
 all: rtl extracted
 
@@ -119,25 +119,49 @@ bench-%: rtl extracted
 unit: sequencer-tb
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, because the
-# drawn cells' runs are short and fill the cores that the macro's last tune
-# runs leave idle. Each log is printed whole once its run is over.
+# signoff runs as many simulations at once as it is given cores (-j), and
+# every time-out is wall-clock, so no two configurations may share a core.
+# CORES is the count that signoff itself takes, the process's CPU affinity.
+# The macro's configuration runs first, on every core. The drawn cells'
+# configurations take under two minutes in all on one core, so they run
+# beside the macro on a core of their own only from BESIDE_CORES up, where
+# the macro loses less by giving that core up, and after it otherwise. Each
+# log is printed whole once its run is over.
+
+ifndef CORES
+CORES := $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
+endif
+BESIDE_CORES ?= 16
+CELL_CONFIGS := $(filter-out $(CONFIG) %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 test: rtl extracted unit
 	mkdir -p build/logs
-	pids=""; \
-	for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml|*/corners.toml) continue ;; esac; \
-	    name=$$(basename $$config .toml); \
-	    $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & \
-	    pids="$$pids $$!:$$name"; \
+	@[ "$(CORES)" -ge 1 ] 2>/dev/null || { echo "make test: no core count (CORES=$(CORES))" >&2; exit 1; }
+	status=0; macro=""; \
+	if [ $(CORES) -ge $(BESIDE_CORES) ]; then \
+	    $(SIGNOFF) run $(CONFIG) -j $$(($(CORES) - 1)) > build/logs/hebvco.log 2>&1 & macro=$$!; \
+	    cell_cores=1; \
+	else \
+	    $(SIGNOFF) run $(CONFIG) -j $(CORES) > build/logs/hebvco.log 2>&1 || status=1; \
+	    cat build/logs/hebvco.log; \
+	    cell_cores=$(CORES); \
+	fi; \
+	for config in $(CELL_CONFIGS); do \
+	    log=build/logs/$$(basename $$config .toml).log; \
+	    $(SIGNOFF) run $$config -j $$cell_cores > $$log 2>&1 || status=1; \
+	    cat $$log; \
 	done; \
-	status=0; \
-	for entry in $$pids; do \
-	    wait $${entry%%:*} || status=1; \
-	    cat build/logs/$${entry#*:}.log; \
-	done; \
+	if [ -n "$$macro" ]; then \
+	    wait $$macro || status=1; \
+	    cat build/logs/hebvco.log; \
+	fi; \
 	exit $$status
+
+# The CPU minutes of every bench run in the sign-off runs of the macro and
+# the drawn cells beside RUN, against the 200 minutes that CI allows.
+
+cpu-minutes:
+	$(PYTHON) scripts/cpu_minutes.py $(RUN) $(CELL_CONFIGS:signoff/%.toml=$(dir $(RUN))%)
 
 # ------------------------------------------------------------------------------
 # Corner crossings
@@ -177,22 +201,28 @@ results:
 # ------------------------------------------------------------------------------
 # Plots and the datasheet from a sign-off run
 # ------------------------------------------------------------------------------
-# RUN_NAME is how titles and tables name the run. The wake envelope is drawn
-# from the slow_hot wake bench of RUN unless WAKE_DATA names another one.
+# Titles and tables name the run by the commit that it was made on, which is
+# read from the work tree that holds RUN unless COMMIT gives it. RUN_NAME
+# may word the name otherwise, and must still give the commit. The wake
+# envelope is drawn from the slow_hot wake bench of RUN unless WAKE_DATA
+# names another one.
 
-RUN_NAME  ?= the sign-off run in $(RUN)
+COMMIT    ?=
+RUN_NAME  ?=
 WAKE_DATA ?= $(RUN)/spec/wake/slow_hot/wake.dat
+RUN_ARGS   = $(if $(COMMIT),--commit $(COMMIT)) $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 plots:
+	name="$$($(PYTHON) scripts/run_commit.py $(RUN) $(RUN_ARGS))" && \
 	$(PYTHON) scripts/plot_tune.py --runs $(RUN)/spec/tune --out doc/tune_swing_body.png \
-	    --title "tune bench, extracted core, $(RUN_NAME)"
+	    --title "tune bench, extracted core, $$name" && \
 	$(PYTHON) scripts/plot_band.py --runs $(RUN)/spec/tune --out doc/tune_curves.png \
-	    --title "tune bench, extracted core, $(RUN_NAME); lines join the two VTUNE ends"
+	    --title "tune bench, extracted core, $$name; lines join the two VTUNE ends" && \
 	$(PYTHON) scripts/plot_wake.py --data $(WAKE_DATA) --out doc/wake_envelope.png \
-	    --title "wake bench, extracted core, slow_hot, code 3, mid VTUNE, $(RUN_NAME)"
+	    --title "wake bench, extracted core, slow_hot, code 3, mid VTUNE, $$name"
 
 datasheet:
-	$(PYTHON) scripts/datasheet_tables.py --run $(RUN) --name "$(RUN_NAME)"
+	$(PYTHON) scripts/datasheet_tables.py --run $(RUN) $(RUN_ARGS)
 
 # ------------------------------------------------------------------------------
 # Model sweep
@@ -205,9 +235,10 @@ SWEEP_RUN      := build/signoff/model_sweep
 SWEEP_RUN_NAME ?= make model-sweep on commit $(shell git rev-parse --short HEAD)
 
 model-sweep: rtl extracted
-	$(SIGNOFF) sim $(CONFIG) model_band --samples 0 --out $(SWEEP_RUN)
+	name="$$($(PYTHON) scripts/run_commit.py $(RUN) $(RUN_ARGS))" && \
+	$(SIGNOFF) sim $(CONFIG) model_band --samples 0 --out $(SWEEP_RUN) && \
 	$(PYTHON) scripts/model_sweep.py --band $(SWEEP_RUN)/spec/model_band --tune $(RUN)/spec/tune \
-	    --band-run "$(SWEEP_RUN_NAME)" --tune-run "$(RUN_NAME)" --out doc/model_sweep.rst
+	    --band-run "$(SWEEP_RUN_NAME)" --tune-run "$$name" --out doc/model_sweep.rst
 
 clean:
 	rm -rf build

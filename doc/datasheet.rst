@@ -97,7 +97,7 @@ row names fewer. VDDD takes the value of the standard cells' Liberty corner.
 
 .. generated conditions begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 The macro is specified at the five corners below. Resistors and capacitors
 take the corner named in the last column.
@@ -151,15 +151,20 @@ The figures below come from signoff's runs of the benches. The wake, tune,
 power-down and detector benches simulate the flat extraction of the drawn
 core (hebvco_core), with the fingers of each device merged and the wiring
 that a capacitance-only extraction leaves out added from the drawn
-geometry. The coil is the model above the core in every bench. signoff's
-own tables label these figures "schematic", because the benches name the
-cells, but the netlist of every run holds the extraction. The junction
+geometry. The coil is the model above the core in every bench. The junction
 bench holds the leaves' own extractions, and the noise bench holds the
 extracted core and the leaves. The view column gives this for each row.
 
+signoff's own tables label the wake, tune and power-down figures
+"schematic". Those benches also hold kit standard cells (the READY load and
+the co-simulated sequencer's input and output buffers, and the synthesised
+sequencer in the power-down bench), which signoff simulates from the kit's
+SPICE netlists with no layout extracted, as a note in its report says. The
+core in each of those runs is its extraction.
+
 .. generated electrical begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 The table below gives each row of the specification and of the project's own
 that is not a wake-up, power, model or logic figure, from the clean-clone
@@ -317,7 +322,7 @@ to the swing's first reaching 90 % of its settled value.
 
 .. generated wake begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 The wake-up figures of the clean-clone sign-off run of commit 27306b2 are
 listed below, counted from the rising edge of EN.
@@ -418,7 +423,7 @@ the commit that adds this datasheet, and is drawn by ``make plots``.
 
 .. generated band begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 Each band code's frequency at VTUNE 0.1 V and at VDD - 0.1 V is given below
 in MHz, from the tune bench of the clean-clone sign-off run of commit
@@ -507,7 +512,7 @@ REF running, with the sequencer as synthesised kit cells.
 
 .. generated power begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 The supply power and the power-down current of the clean-clone sign-off run
 of commit 27306b2 are listed below.
@@ -558,7 +563,7 @@ by ``make pictures``.
 
 .. generated misses begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 The rows that the clean-clone sign-off run of commit 27306b2 does not meet,
 or does not measure, are listed below with the figure nearest to failing and
@@ -607,7 +612,7 @@ bench takes the sequencer through the stock OpenROAD flow on sky130hd
 
 .. generated later begin
 
-.. Written by scripts/datasheet_tables.py from /tmp/ci2/build/signoff/hebvco/spec/values.csv; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
 
 The figures of the model, logic and flow benches in the clean-clone sign-off
 run of commit 27306b2 are listed below.
