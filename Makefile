@@ -20,7 +20,7 @@ LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias vco_detector h
 MERGED       := build/extracted/merged
 EXTRACTED    := build/extracted/wired
 
-.PHONY: all rtl sequencer-tb flow layout extracted pictures wake bench-% unit test crossings schematic-view results plots datasheet model-sweep clean
+.PHONY: all rtl sequencer-tb flow layout extracted pictures wake bench-% unit test crossings characterise schematic-view results plots datasheet model-sweep clean
 
 all: rtl extracted
 
@@ -148,6 +148,20 @@ crossings: rtl extracted
 	$(PYTHON) scripts/crossings.py --jobs 4 --out doc/crossings.rst
 
 # ------------------------------------------------------------------------------
+# Characterisation
+# ------------------------------------------------------------------------------
+# Outside sign-off. The tune sweep, body gain and pushing benches on the
+# extracted core, JOBS runs at a time, written to doc/characterisation.rst
+# with its plots, doc/tune_curves.png among them. Misses are written too.
+
+JOBS ?= 2
+
+characterise: extracted
+	$(PYTHON) scripts/characterise.py --jobs $(JOBS) --out doc/characterisation.rst \
+	    --results build/characterise/results.json
+	$(PYTHON) scripts/plot_characterisation.py --results build/characterise/results.json --doc doc
+
+# ------------------------------------------------------------------------------
 # Schematic view and the results table
 # ------------------------------------------------------------------------------
 # Outside sign-off. schematic-view runs every bench with a row on the
@@ -178,7 +192,8 @@ results:
 # Plots and the datasheet from a sign-off run
 # ------------------------------------------------------------------------------
 # RUN_NAME is how titles and tables name the run. The wake envelope is drawn
-# from the slow_hot wake bench of RUN unless WAKE_DATA names another one.
+# from the slow_hot wake bench of RUN unless WAKE_DATA names another one. The
+# tuning curves (doc/tune_curves.png) come from make characterise.
 
 RUN_NAME  ?= the sign-off run in $(RUN)
 WAKE_DATA ?= $(RUN)/spec/wake/slow_hot/wake.dat
@@ -186,8 +201,6 @@ WAKE_DATA ?= $(RUN)/spec/wake/slow_hot/wake.dat
 plots:
 	$(PYTHON) scripts/plot_tune.py --runs $(RUN)/spec/tune --out doc/tune_swing_body.png \
 	    --title "tune bench, extracted core, $(RUN_NAME)"
-	$(PYTHON) scripts/plot_band.py --runs $(RUN)/spec/tune --out doc/tune_curves.png \
-	    --title "tune bench, extracted core, $(RUN_NAME); lines join the two VTUNE ends"
 	$(PYTHON) scripts/plot_wake.py --data $(WAKE_DATA) --out doc/wake_envelope.png \
 	    --title "wake bench, extracted core, slow_hot, code 3, mid VTUNE, $(RUN_NAME)"
 

@@ -206,6 +206,7 @@ calls it from `.ci/run`, which installs what it uses first.
 | `make extracted` | each drawn cell's extraction as the benches simulate it: Magic's, fingers merged, computed wiring added |
 | `make pictures` | the PNG of each drawn cell in doc/ |
 | `make crossings` | each block's shortest bench at the corner crossings, written to doc/crossings.rst (outside sign-off) |
+| `make characterise` | tuning curves, Kvco, K_body, pushing, drift and VTUNE capacitance of the extracted core, written to doc/characterisation.rst and its plots (outside sign-off, `JOBS=2`) |
 | `make model-sweep RUN=...` | the model's band at five corners against the tune bench of a sign-off run, written to doc/model_sweep.rst (outside sign-off) |
 | `make plots RUN=...` | the datasheet's plots from a sign-off run |
 | `make datasheet RUN=...` | the datasheet's tables from a sign-off run |
