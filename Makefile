@@ -153,6 +153,8 @@ crossings: rtl extracted
 # Outside sign-off. The tune sweep, body gain and pushing benches on the
 # extracted core, JOBS runs at a time, written to doc/characterisation.rst
 # with its plots, doc/tune_curves.png among them. Misses are written too.
+# scripts/characterise.py --rewrite writes the document again from the saved
+# results in build/characterise without simulating.
 
 JOBS ?= 2
 

@@ -173,7 +173,7 @@ def heading(text, rule):
     return [text, rule * len(text), ""]
 
 
-def document(runs, results, commit, plots):
+def document(runs, results, commit, plots, elapsed, jobs):
     run_name = f"make characterise on commit {commit}"
     lines = [".. ==============================================================================",
              ".. characterisation.rst    Loop figures of the extracted core",
@@ -219,8 +219,8 @@ def document(runs, results, commit, plots):
     for corner in TUNE_CORNERS:
         rows = [[str(code)] + [number(value, 5) for value in results["points"][corner][code]]
                 for code in range(CODES)]
-        lines += table(f"The carrier frequency at {corner} is given below in MHz, for each band code "
-                       "at the seven VTUNE points (fractions of VDD).",
+        lines += table(f"The carrier frequency of the extracted core at {corner} is given below in MHz, "
+                       "for each band code at the seven VTUNE points (fractions of VDD).",
                        ["Code", "0", "1/6", "1/3", "1/2", "2/3", "5/6", "1"], rows)
 
     rows = []
@@ -273,7 +273,7 @@ def document(runs, results, commit, plots):
         figures = results["body"].get(corner, {})
         rows.append([corner, number(figures.get("body_loop_v"), 4), number(figures.get("freq_loop_mhz"), 6),
                      number(figures.get("swing_loop_vpp"), 3), number(figures.get("kbody_mhz_v"), 3)])
-    lines += table("The settled BODY, frequency and swing, and K_body, are given below.",
+    lines += table("The settled BODY, frequency and swing of the extracted core, and K_body, are given below.",
                    ["Corner", "BODY (V)", "Frequency (MHz)", "Swing (V p-p)", "K_body (MHz/V)"], rows)
 
     lines += heading("5 Supply pushing", "=")
@@ -304,7 +304,8 @@ def document(runs, results, commit, plots):
                    "gave no figure or missed some.",
                    ["Bench", "Run", "CPU (min)", "Outcome"], rows, widths=[14, 22, 10, 54])
     total = sum(run.cpu_seconds for run in runs) / 60
-    lines += [f"The whole set took {total:.0f} minutes of CPU time.", ""]
+    lines += [f"The whole set took {total:.0f} minutes of CPU time and {elapsed / 60:.0f} minutes of",
+              f"wall time, {jobs} runs at a time, one ngspice thread a run.", ""]
     return "\n".join(lines) + "\n"
 
 
@@ -317,32 +318,45 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="doc/characterisation.rst")
     parser.add_argument("--results", default=f"{OUT}/results.json")
+    parser.add_argument("--rewrite", action="store_true",
+                        help="write the document again from the saved results, without simulating")
     arguments = parser.parse_args()
 
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    runs = planned()
-    for bench in {run.bench for run in runs}:
-        (Path(OUT) / bench).mkdir(parents=True, exist_ok=True)
-
-    # The slow tune sweeps go first so the short runs fill the end.
-    order = sorted(runs, key=lambda run: run.bench != "tune_sweep")
-    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        list(pool.map(simulate, order))
-
-    results = results_of(runs)
     plots = {"curves": "tune_curves.png", "kvco": "characterisation_kvco.png",
              "capacitance": "characterisation_vtune_cap.png"}
+    if arguments.rewrite:
+        with open(arguments.results) as handle:
+            saved = json.load(handle)
+        commit, elapsed, jobs = saved["commit"], saved["elapsed_s"], saved["jobs"]
+        runs = [Run(**entry) for entry in saved["runs"]]
+    else:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        jobs = arguments.jobs
+        runs = planned()
+        for bench in {run.bench for run in runs}:
+            (Path(OUT) / bench).mkdir(parents=True, exist_ok=True)
+
+        # The slow tune sweeps go first so the short runs fill the end.
+        start = time.monotonic()
+        order = sorted(runs, key=lambda run: run.bench != "tune_sweep")
+        with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+            list(pool.map(simulate, order))
+        elapsed = time.monotonic() - start
+
+    results = results_of(runs)
     Path(arguments.results).parent.mkdir(parents=True, exist_ok=True)
     with open(arguments.results, "w") as handle:
-        json.dump({"commit": commit, "results": results, "plots": plots, "band_mhz": BAND_MHZ,
-                   "runs": [asdict(run) for run in runs]}, handle, indent=1)
+        json.dump({"commit": commit, "elapsed_s": elapsed, "jobs": jobs, "results": results,
+                   "plots": plots, "band_mhz": BAND_MHZ, "runs": [asdict(run) for run in runs]},
+                  handle, indent=1)
     with open(arguments.out, "w") as handle:
-        handle.write(document(runs, results, commit, plots))
+        handle.write(document(runs, results, commit, plots, elapsed, jobs))
 
     misses = sum(1 for run in runs if run.problem)
     cpu = sum(run.cpu_seconds for run in runs) / 60
-    print(f"characterise: {len(runs)} runs, {misses} with misses, {cpu:.0f} min of CPU; see {arguments.out}")
+    print(f"characterise: {len(runs)} runs, {misses} with misses, {cpu:.0f} min of CPU, "
+          f"{elapsed / 60:.0f} min of wall time; see {arguments.out}")
     return 0
 
 
