@@ -20,7 +20,7 @@ LAYOUT_CELLS := vco_tank vco_buffer vco_pair vco_segment vco_bias vco_detector h
 MERGED       := build/extracted/merged
 EXTRACTED    := build/extracted/wired
 
-.PHONY: all rtl sequencer-tb flow layout extracted pictures wake bench-% unit test cpu-minutes crossings schematic-view results plots datasheet model-sweep clean
+.PHONY: all rtl sequencer-tb flow layout extracted pictures wake bench-% unit test cpu-minutes crossings characterise schematic-view results plots datasheet model-sweep clean
 
 all: rtl extracted
 
@@ -172,6 +172,22 @@ crossings: rtl extracted
 	$(PYTHON) scripts/crossings.py --jobs 4 --out doc/crossings.rst
 
 # ------------------------------------------------------------------------------
+# Characterisation
+# ------------------------------------------------------------------------------
+# Outside sign-off. The tune sweep, body gain and pushing benches on the
+# extracted core, JOBS runs at a time, written to doc/characterisation.rst
+# with its plots, doc/tune_curves.png among them. Misses are written too.
+# scripts/characterise.py --rewrite writes the document again from the saved
+# results in build/characterise without simulating.
+
+JOBS ?= 2
+
+characterise: extracted
+	$(PYTHON) scripts/characterise.py --jobs $(JOBS) --out doc/characterisation.rst \
+	    --results build/characterise/results.json
+	$(PYTHON) scripts/plot_characterisation.py --results build/characterise/results.json --doc doc
+
+# ------------------------------------------------------------------------------
 # Schematic view and the results table
 # ------------------------------------------------------------------------------
 # Outside sign-off. schematic-view runs every bench with a row on the
@@ -205,7 +221,8 @@ results:
 # read from the work tree that holds RUN unless COMMIT gives it. RUN_NAME
 # may word the name otherwise, and must still give the commit. The wake
 # envelope is drawn from the slow_hot wake bench of RUN unless WAKE_DATA
-# names another one.
+# names another one. The tuning curves (doc/tune_curves.png) come from make
+# characterise.
 
 COMMIT    ?=
 RUN_NAME  ?=
@@ -216,8 +233,6 @@ plots:
 	name="$$($(PYTHON) scripts/run_commit.py $(RUN) $(RUN_ARGS))" && \
 	$(PYTHON) scripts/plot_tune.py --runs $(RUN)/spec/tune --out doc/tune_swing_body.png \
 	    --title "tune bench, extracted core, $$name" && \
-	$(PYTHON) scripts/plot_band.py --runs $(RUN)/spec/tune --out doc/tune_curves.png \
-	    --title "tune bench, extracted core, $$name; lines join the two VTUNE ends" && \
 	$(PYTHON) scripts/plot_wake.py --data $(WAKE_DATA) --out doc/wake_envelope.png \
 	    --title "wake bench, extracted core, slow_hot, code 3, mid VTUNE, $$name"
 
