@@ -108,8 +108,26 @@ xrs6    DS5       VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 * Output, 2.1 uA. With half of it and twice the resistance the ceiling's
 * source resistance doubled, and BODY took 300 ns to reach it after the
 * release at slow_hot.
-xpo     CEILING PGATE   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=4 nf=2
+xpo     CEILING PFILT   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=4 nf=2
 +       ad=0.29 as=0.58 pd=2.58 ps=5.16
+
+* Output gate filter
+* The core's noise reached BODY through PGATE, 27 of 33 nV/sqrt(Hz) at
+* 1 MHz with the four-times core. The output's gate takes PGATE through a
+* long lvt PMOS held on by its gate at VSS (about 1 Mohm), against two
+* 10 x 10 um MOS capacitors on VDDD, a pole near 80 kHz. No DC current
+* flows there, so the ceiling's level is that of the mirror. XBYP shorts the
+* filter until the release, so the ceiling is up within the preset. It is
+* 2 um wide, because at 0.42 um its 70 kohm left the filter a 120 ns time
+* constant during the preset at typical.
+xpr     PFILT   VSS     PGATE   VDDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20
++       ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbyp    PFILT   RELEASE PGATE   VDDD  sky130_fd_pr__pfet_01v8      w=2 l=0.15
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcf1    VDDD    PFILT   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=10 l=10
++       ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcf2    VDDD    PFILT   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=10 l=10
++       ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * RA, thirteen units
 xra1    CEILING   DA1       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
