@@ -114,8 +114,10 @@ xpo     CEILING PFILT   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=4 nf=2
 * Output gate filter
 * The core's noise reached BODY through PGATE, 27 of 33 nV/sqrt(Hz) at
 * 1 MHz with the four-times core. The output's gate takes PGATE through a
-* long lvt PMOS held on by its gate at VSS (about 1 Mohm), against two
-* 10 x 10 um MOS capacitors on VDDD, a pole near 80 kHz. No DC current
+* long lvt PMOS held on by its gate at VSS (about 2.7 Mohm at typical),
+* against two 10 x 10 um MOS capacitors on VDDD, a pole near 35 kHz. L 20
+* is the longest the model takes, and shorter or smaller left more of the
+* resistor's own noise at 100 kHz. No DC current
 * flows there, so the ceiling's level is that of the mirror. XBYP shorts the
 * filter until the release, so the ceiling is up within the preset. It is
 * 2 um wide, because at 0.42 um its 70 kohm left the filter a 120 ns time
