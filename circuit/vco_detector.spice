@@ -114,108 +114,34 @@ xpo     CEILING PFILT   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=4 nf=2
 * Output gate filter
 * The core's noise reached BODY through PGATE, 27 of 33 nV/sqrt(Hz) at
 * 1 MHz with the four-times core. The output's gate takes PGATE through a
-* long lvt PMOS held on by its gate at VSS (about 2.7 Mohm at typical),
-* against two 10 x 10 um MOS capacitors on VDDD, a pole near 35 kHz. L 20
-* is the longest the model takes, and shorter or smaller left more of the
-* resistor's own noise at 100 kHz. No DC current
-* flows there, so the ceiling's level is that of the mirror. XBYP shorts the
-* filter until the release, so the ceiling is up within the preset. It is
-* 2 um wide, because at 0.42 um its 70 kohm left the filter a 120 ns time
-* constant during the preset at typical.
-xpr     PFILT   VSS     PGATE   VDDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20
+* long lvt PMOS held on by its gate at VSS (about 0.7 Mohm at typical),
+* against two 10 x 10 um MOS capacitors on VDDD, a time constant near
+* 1.1 us. No DC current flows there, so the ceiling's level is that of the
+* mirror. L 20 filtered more, but its 4.7 us outlasted the wake-up.
+xpr     PFILT   VSS     PGATE   VDDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=5
 +       ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbyp    PFILT   RELEASE PGATE   VDDD  sky130_fd_pr__pfet_01v8      w=2 l=0.15
-+       ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcf1    VDDD    PFILT   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=10 l=10
 +       ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcf2    VDDD    PFILT   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=10 l=10
 +       ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* RA, thirteen units
-xra1    CEILING   DA1       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra2    DA1       DA2       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra3    DA2       DA3       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra4    DA3       DA4       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra5    DA4       DA5       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra6    DA5       DA6       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra7    DA6       DA7       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra8    DA7       DA8       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra9    DA8       DA9       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra10   DA9       DA10      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra11   DA10      DA11      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra12   DA11      DA12      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xra13   DA12      DIODE     VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-
-* Wide, to bring Vgs below CEILING with a fraction of a uA in the diode.
-* One device rather than three, and L 0.25, keep DIODE's load near 0.15 pF,
-* because behind RA a larger one left a 50 ns tail at ss, 0 C.
-xmd1    DIODE   DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=63 l=0.25 nf=9
-+       ad=10.15 as=10.15 pd=72.9 ps=72.9
-
-* RB, sixteen units
-xrb1    CEILING   DB1       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb2    DB1       DB2       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb3    DB2       DB3       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb4    DB3       DB4       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb5    DB4       DB5       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb6    DB5       DB6       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb7    DB6       DB7       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb8    DB7       DB8       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb9    DB8       DB9       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb10   DB9       DB10      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb11   DB10      DB11      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb12   DB11      DB12      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb13   DB12      DB13      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb14   DB13      DB14      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb15   DB14      DB15      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-xrb16   DB15      VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
-
-* start-up: KICK stays high, and pulls current out of PGATE into NGATE,
-* until the mirror's own current lifts CASBIAS, which turns the inverter
-* XKUP and XKSENSE over. Sensing NGATE instead let KICK fall before the
-* mirror had turned on, and the core stayed off. XKUP is fed from ON, so it
-* draws nothing in power-down, and is long to limit its standing current.
-* XKICK is short, because a weaker kick (L 2 to 4) stretched the start-up
-* at ss, 0 C.
-xkup    KICK    CASBIAS ON      VDDD  sky130_fd_pr__pfet_01v8  w=0.42 l=8
-+       ad=0.122 as=0.122 pd=1.42 ps=1.42
-xksense KICK    CASBIAS VSS     VSS   sky130_fd_pr__nfet_01v8  w=1 l=1
-+       ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkick   PGATE   KICK    NGATE   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5
-+       ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkoff   KICK    ONB     VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
-+       ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* power-down
-xpoff   PGATE   ON      VDDD    VDDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15
-+       ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnoff   NGATE   ONB     VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
-+       ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* CASBIAS is cleared in power-down, because the mirror's leakage left it
-* high enough at ff, 70 C to hold KICK low, and the core never started.
-xcoff   CASBIAS ONB     VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
-+       ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* ceiling switch, closed with the series switch
-xceilsw CEILING RELEASE BODY    VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
-+       ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* ------------------------------------------------------------------------------
-* Hold capacitor
-* ------------------------------------------------------------------------------
-
-xc1     BODY VSS  sky130_fd_pr__cap_mim_m3_1  w=25.5 l=25.5
-
-* ------------------------------------------------------------------------------
-* Preset and discharge switches
-* ------------------------------------------------------------------------------
-
-* XPRE is twice its old width, because the hold capacitance on BODY at the
-* core's level slowed the preset, and the weakest start, with it.
-xpre    VPRE PRESET BODY VSS  sky130_fd_pr__nfet_01v8  w=2 l=0.15
+* Filter bypass
+* XBYP shorts the filter from the preset until about 0.7 us after the
+* release. The filter's capacitors slow PGATE, which at the release was
+* still 30 mV from its level, and an error left in the filter then moved
+* BODY for microseconds. BYPG is cleared by PRESET and climbs from RELEASE
+* through two long PMOS into a MOS capacitor, so the switch opens gradually
+* once PGATE has settled. XBYP is lvt and 2 um wide, because a standard
+* threshold switch was barely on with PGATE near 0.95 V at slow_hot.
+xbyp    PFILT   BYPG    PGATE   VDDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.35
 +       ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdis    BODY ONB VSS VSS      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
+xdr1    BYPM    VSS     RELEASE VDDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20
++       ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdr2    BYPG    VSS     BYPM    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20
++       ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdc     VDDD    BYPG    VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=10 l=10
++       ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdclr   BYPG    PRESET  VSS     VSS   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15
 +       ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
