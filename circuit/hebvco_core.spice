@@ -22,6 +22,6 @@ xbuffer     TANKP TANKN OUTP OUTN ON VDD VDDD VSS            vco_buffer
 * the detector lacks. BODY's noise above the loop's pole falls with the
 * whole hold capacitance.
 
-xhold       BODY VSS  sky130_fd_pr__cap_mim_m3_1  w=22 l=50
+xhold       BODY VSS  sky130_fd_pr__cap_mim_m3_1  w=22.5 l=52.5
 
 .ends hebvco_core

@@ -367,12 +367,13 @@ class Drawing:
             heads.append((x, head_y + slot_l / 2))
         return heads
 
-    def mim(self, x1, y1, side):
-        """capm of side x side with its via3 array and met4 top plate; the
-        caller draws the met3 bottom plate."""
-        self.box("capm", x1, y1, x1 + side, y1 + side)
-        self.box("met4", x1, y1, x1 + side, y1 + side)
-        self.cuts("via3", x1, y1, x1 + side, y1 + side, CAPM_VIA3, VIA3_PITCH)
+    def mim(self, x1, y1, side, height=None):
+        """capm of side x height (square by default) with its via3 array and
+        met4 top plate; the caller draws the met3 bottom plate."""
+        y2 = y1 + (height or side)
+        self.box("capm", x1, y1, x1 + side, y2)
+        self.box("met4", x1, y1, x1 + side, y2)
+        self.cuts("via3", x1, y1, x1 + side, y2, CAPM_VIA3, VIA3_PITCH)
 
 
 class Mirror:
@@ -1183,7 +1184,9 @@ class Channel:
                 d.box(layer, x - half, pin["y"], x + half, y)
             key = (pin["net"], layer)
             if key in stacked and x - stacked[key] < 0.5:
-                d.box(layer, stacked[key], y - 0.13, x, y + 0.13)
+                # as high as a met1 pad, so that no notch is left beside it
+                half = 0.16 if layer == "met1" else 0.13
+                d.box(layer, stacked[key], y - half, x, y + half)
                 continue
             stacked[key] = x
             if layer == "met1":
@@ -1199,12 +1202,16 @@ class Channel:
 
 
 def det_place(specs, x_start):
-    """x of each device in a row, left to right, with its pins' x."""
+    """x of each device in a row, left to right, with its pins' x, and the
+    right diff edge of the device before each "well" gap."""
     placed = []
+    wells = []
     x = x_start
     for spec in specs:
-        if spec == "gap":
-            x += 0.6
+        if spec in ("gap", "well"):
+            if spec == "well":
+                wells.append(placed[-1]["x1"] if placed else x_start)
+            x += 0.6 if spec == "gap" else 1.2
             continue
         name, kind, width, length, fingers, nets = spec
         x0 = snap(x + 0.6)
@@ -1218,7 +1225,7 @@ def det_place(specs, x_start):
         placed.append({"name": name, "kind": kind, "w": width, "l": length, "nf": fingers,
                        "nets": nets, "x0": x0, "x1": x1, "stripes": stripes, "gates": gates})
         x = x1 + DET_GAP - 0.6
-    return placed
+    return placed, wells
 
 
 def det_pins(device):
@@ -1304,69 +1311,81 @@ def pfet(name, width, length, drain, gate, source, fingers=1, lvt=False):
 
 
 # beta multiplier: four XMB units either side of XMA, one orientation
-DET_BETA = [nfet("xmb%d" % i, 20, 0.5, "BDRAIN", "NGATE", "DEGEN", 4, True) for i in (1, 2, 3, 4)]
-DET_BETA += [nfet("xma", 20, 0.5, "NGATE", "NGATE", "VSS", 4, True)]
-DET_BETA += [nfet("xmb%d" % i, 20, 0.5, "BDRAIN", "NGATE", "DEGEN", 4, True) for i in (5, 6, 7, 8)]
+DET_BETA = [nfet("xmb%d" % i, 80, 0.5, "BDRAIN", "NGATE", "DEGEN", 4, True) for i in (1, 2, 3, 4)]
+DET_BETA += [nfet("xma", 80, 0.5, "NGATE", "NGATE", "VSS", 4, True)]
+DET_BETA += [nfet("xmb%d" % i, 80, 0.5, "BDRAIN", "NGATE", "DEGEN", 4, True) for i in (5, 6, 7, 8)]
 DET_ROW1 = [nfet("xmd1", 63, 0.25, "DIODE", "DIODE", "VSS", 9, True), "gap"] + DET_BETA
 
+# The start-up and release pfets sit in an n-well island in the small nfet
+# row, beside their nfets, because the pfet row is full with the mirror.
+# "well" leaves room for the island's edge and its VDDD riser.
 DET_ROWM = [
     nfet("xkoff", 0.42, 0.15, "KICK", "ONB", "VSS"),
     nfet("xksense", 1, 1, "KICK", "CASBIAS", "VSS"),
     nfet("xkick", 0.42, 0.5, "PGATE", "KICK", "NGATE"),
     nfet("xcoff", 0.42, 0.15, "CASBIAS", "ONB", "VSS"),
     nfet("xnoff", 0.42, 0.15, "NGATE", "ONB", "VSS"),
-    "gap",
-    nfet("xmc2", 1.5, 1, "CASMID", "CASMID", "VSS", 1, True),
-    nfet("xmc1", 1.5, 1, "CASBIAS", "CASBIAS", "CASMID", 1, True),
-    nfet("xcas", 5, 0.5, "PGATE", "CASBIAS", "BDRAIN", 2, True),
-    "gap",
+    "well",
+    # drain and source exchanged, so that KICK is the stripe nearer the nfets
+    pfet("xkup", 0.42, 8, "ON", "CASBIAS", "KICK"),
+    pfet("xpoff", 0.42, 0.15, "PGATE", "ON", "VDDD"),
+    pfet("xonbp", 0.84, 0.15, "ONB", "ON", "VDDD"),
+    pfet("xnorpa", 1.68, 0.15, "NORMID", "ONB", "VDDD"),
+    pfet("xnorpb", 1.68, 0.15, "RELEASE", "PRESET", "NORMID"),
+    "well",
     nfet("xonbn", 0.42, 0.15, "ONB", "ON", "VSS"),
     nfet("xnorna", 0.42, 0.15, "RELEASE", "ONB", "VSS"),
     nfet("xnornb", 0.42, 0.15, "RELEASE", "PRESET", "VSS"),
+    "gap",
+    nfet("xmc2", 1.5, 1, "CASMID", "CASMID", "VSS", 1, True),
+    nfet("xmc1", 1.5, 1, "CASBIAS", "CASBIAS", "CASMID", 1, True),
+    nfet("xcas", 20, 0.5, "PGATE", "CASBIAS", "BDRAIN", 4, True),
+    "gap",
     nfet("xdis", 0.42, 0.15, "BODY", "ONB", "VSS"),
-    nfet("xpre", 1, 0.15, "VPRE", "PRESET", "BODY"),
+    nfet("xpre", 2, 0.15, "VPRE", "PRESET", "BODY"),
     nfet("xceilsw", 0.42, 0.15, "CEILING", "RELEASE", "BODY"),
     nfet("xrel", 0.42, 0.15, "SAMPLE", "RELEASE", "BODY"),
     # M3 and M4 share the SAMPLE stripe, mirrored about it
     ("xm3_xm4", "sampler", 1.0, 2.0, 2, ("TANKP", "SAMPLE", "TANKN", "TANKN", "TANKP")),
 ]
 
-# The start-up devices sit at the left end of both rows, where KICK, the
-# node that the long XKUP charges, stays short.
+# The mirror units are alike, with XPO at the centre of XPA and XPB. XPC
+# at the right end keeps CASBIAS off the track order that the left end
+# sets, where XKICK, XKUP and XPA1 meet across the channel.
 DET_ROWP = [
-    # drain and source exchanged, so that KICK is the stripe nearer the nfets
-    pfet("xkup", 0.42, 8, "ON", "CASBIAS", "KICK"),
-    pfet("xpoff", 0.42, 0.15, "PGATE", "ON", "VDDD"),
-    "gap",
-    pfet("xpc", 0.5, 4, "CASBIAS", "PGATE", "VDDD", 1, True),
-    pfet("xpa", 1, 4, "NGATE", "PGATE", "VDDD", 1, True),
-    pfet("xpb", 1, 4, "PGATE", "PGATE", "VDDD", 1, True),
+    pfet("xpa1", 2, 4, "NGATE", "PGATE", "VDDD", 2, True),
+    pfet("xpb1", 2, 4, "PGATE", "PGATE", "VDDD", 2, True),
     pfet("xpo", 2, 4, "CEILING", "PGATE", "VDDD", 2, True),
-    "gap",
-    pfet("xonbp", 0.84, 0.15, "ONB", "ON", "VDDD"),
-    pfet("xnorpa", 1.68, 0.15, "NORMID", "ONB", "VDDD"),
-    pfet("xnorpb", 1.68, 0.15, "RELEASE", "PRESET", "NORMID"),
+    pfet("xpb2", 2, 4, "PGATE", "PGATE", "VDDD", 2, True),
+    pfet("xpa2", 2, 4, "NGATE", "PGATE", "VDDD", 2, True),
+    pfet("xpc", 0.5, 4, "CASBIAS", "PGATE", "VDDD", 1, True),
 ]
 
 
 def det_resistor_nets(order):
     """Top and bottom net of each column of the resistor array.
 
-    RS runs from the left, RA and RB from the right, so that DIODE, the
-    node that must stay light, ends at the left beside XMD1."""
-    counts = {"S": 6, "A": 13, "B": 16}
-    ends = {"S": ("DEGEN", "VSS"), "A": ("CEILING", "DIODE"), "B": ("CEILING", "VSS")}
+    RS is two strings of three that start from DEGEN in the two middle
+    columns of its six and end on VSS in the outer ones. RA and RB run
+    from the right, so that DIODE, the node that must stay light, ends at
+    the left beside XMD1."""
+    counts = {"A": 13, "B": 16}
+    ends = {"A": ("CEILING", "DIODE"), "B": ("CEILING", "VSS")}
+    rs = [("DS2", "VSS"), ("DS2", "DS1"), ("DEGEN", "DS1"),
+          ("DEGEN", "DS4"), ("DS5", "DS4"), ("DS5", "VSS")]
     number = {}
-    for kind in "SAB":
+    for kind in "AB":
         places = [i for i, unit in enumerate(order) if unit == kind]
-        if kind != "S":
-            places.reverse()
+        places.reverse()
         for k, i in enumerate(places, 1):
             number[i] = k
     columns = []
     for i, kind in enumerate(order):
         if kind == "D":
             columns.append(("VSS", "VSS"))
+            continue
+        if kind == "S":
+            columns.append(rs[order[:i].count("S")])
             continue
         k = number[i]
         node = lambda j: (ends[kind][0] if j == 0 else ends[kind][1] if j == counts[kind]
@@ -1384,8 +1403,14 @@ def draw_detector(layout):
     columns = det_resistor_nets(order)
     x_res = 1.6
     xs = [x_res + i * DET_PITCH for i in range(len(order))]
-    right = xs[-1] + 1.4
+    row1, _ = det_place(DET_ROW1, 0.6)
+    rowm, wells = det_place(DET_ROWM, 0.6)
+    rowp, _ = det_place(DET_ROWP, 0.8)
+    right = snap(max(xs[-1] + 1.4, rowm[-1]["x1"] + 1.0, rowp[-1]["x1"] + 1.0))
     hold_x = snap(right - DET_HOLD - 2 * CAPM_M3)
+    island = [device for device in rowm if device["kind"].startswith("pfet")]
+    finger = {id(row): max(device["w"] / device["nf"] for device in row)
+              for row in (row1, rowm, rowp, island)}
 
     # ------------------------------------------------------------------
     # Channels
@@ -1394,11 +1419,6 @@ def draw_detector(layout):
     # the beta row and the small nfets. The met3 risers run over the RS end
     # of the array, except CEILING's, which rises beside the hold capacitor.
     low, mid, one, two = Channel(), Channel(), Channel(), Channel()
-    row1 = det_place(DET_ROW1, 0.6)
-    rowm = det_place(DET_ROWM, 0.6)
-    # the pfet row is offset from the nfets so that fewer pins of the two
-    # rows face each other across channel two, which then needs ten tracks
-    rowp = det_place(DET_ROWP, 0.8)
     risers = {"DIODE": (low, one), "DEGEN": (mid, one), "CEILING": (mid, two),
               "NGATE": (one, two), "BDRAIN": (one, two)}
     # CEILING rises clear of the hold capacitor's plate and of BODY's stack
@@ -1422,6 +1442,11 @@ def draw_detector(layout):
         two.add(net, 0.35, "edge")
     for net in ("TANKN", "TANKP"):
         two.add(net, right, "edge")
+    # the island's VDDD rises from its tap left of XKUP, and meets the pfet
+    # row's rail, which drops at the left end of the row
+    island_riser = wells[0] + 0.9
+    two.add("VDDD", island_riser, "below")
+    two.add("VDDD", 0.5, "above")
     # BODY leaves channel two in met4 for the hold capacitor, left of its plate
     two.add("BODY", hold_x - 2.0, "edge", layer="met4")
     for channel in (low, mid, one, two):
@@ -1436,13 +1461,15 @@ def draw_detector(layout):
     y_res = low_y + low.height() + 0.2
     mid_y = y_res + total + 0.2
     rail1 = (mid_y + mid.height() + 0.2, mid_y + mid.height() + 0.2 + RING_WIDTH)
-    y_top1 = rail1[1] + 1.0 + 7.0
+    y_top1 = rail1[1] + 1.0 + finger[id(row1)]
     one_y = y_top1 + BAR_GAP + GATE_BAR + 0.35
     railm = (one_y + one.height() + 0.2, one_y + one.height() + 0.2 + RING_WIDTH)
-    y_topm = railm[1] + 1.0 + 2.5
+    y_topm = railm[1] + 1.0 + finger[id(rowm)]
     two_y = y_topm + BAR_GAP + GATE_BAR + 0.35
     y_botp = two_y + two.height() + 0.35 + GATE_BAR + BAR_GAP
-    railp = (y_botp + 1.68 + 0.6, y_botp + 1.68 + 0.6 + RING_WIDTH)
+    # the rail clears the lvtn of the pfet row
+    railp = (y_botp + finger[id(rowp)] + 0.9, y_botp + finger[id(rowp)] + 0.9 + RING_WIDTH)
+    tap_island = (y_topm - finger[id(island)] - 0.5 - RING_WIDTH, y_topm - finger[id(island)] - 0.5)
 
     # ------------------------------------------------------------------
     # Resistor array
@@ -1462,7 +1489,10 @@ def draw_detector(layout):
     for device in row1:
         det_draw(d, device, y_top1, "up", one, "VSS", rail1[0])
     for device in rowm:
-        det_draw(d, device, y_topm, "up", two, "VSS", railm[0])
+        if device in island:
+            det_draw(d, device, y_topm, "up", two, "VDDD", tap_island[0])
+        else:
+            det_draw(d, device, y_topm, "up", two, "VSS", railm[0])
     for device in rowp:
         det_draw(d, device, y_botp, "down", two, "VDDD", railp[1])
 
@@ -1485,6 +1515,11 @@ def draw_detector(layout):
           railp[1] + NWELL_ENC)
     d.box("met1", right - 0.43, rail_low[0], right - 0.17, railm[1])
 
+    # The island's n-well keeps 0.34 um from the nfet diffusions beside it
+    # and clears the substrate rail below.
+    det_rail(d, wells[0] + 0.6, wells[1] + 0.5, tap_island[0], kind="n")
+    d.box("nwell", wells[0] + 0.4, tap_island[0] - 0.2, wells[1] + 0.7, y_topm + 0.2)
+
     # ------------------------------------------------------------------
     # Channels
     # ------------------------------------------------------------------
@@ -1504,6 +1539,8 @@ def draw_detector(layout):
     for pin in two.pins:
         if pin["side"] == "riser":
             pin["y"] = two_y
+        elif pin["net"] == "VDDD":
+            pin["y"] = tap_island[0] if pin["side"] == "below" else railp[1]
     low.draw(d, low_y)
     mid.draw(d, mid_y)
     one.draw(d, one_y)
@@ -1513,14 +1550,15 @@ def draw_detector(layout):
     # Hold capacitor
     # ------------------------------------------------------------------
     # Its met3 plate reaches down over the beta row's tap rail, where via
-    # stacks tie it to VSS outside the capm.
+    # stacks tie it to VSS outside the capm. BODY comes down to the top
+    # plate in met4 from its stack in channel two.
     cap_y = rail1[1] + 0.8
     d.box("met3", hold_x, rail1[0] - 0.1, right, cap_y + DET_HOLD + CAPM_M3)
     d.mim(hold_x + CAPM_M3, cap_y, DET_HOLD)
     for i in range(6):
         d.stack(hold_x + 2.0 + i * 4.4, sum(rail1) / 2, "met1", "met3")
     body_y = two.y("BODY")
-    d.box("met4", hold_x - 2.25, body_y - 0.25, hold_x + 1.5, body_y + 0.25)
+    d.box("met4", hold_x - 2.25, cap_y + DET_HOLD - 2.0, hold_x + 2.0, body_y + 0.25)
     middle = hold_x + CAPM_M3 + DET_HOLD / 2
     d.pin("met4", "BODY", middle - 2.0, cap_y + 2.0, middle + 2.0, cap_y + DET_HOLD - 2.0)
 
@@ -1553,8 +1591,10 @@ CORE_HALF    = 75.0               # x -75 .. 75
 ISLAND_Y     = 107.6              # vco_pair origin after the turn
 ISLAND_X     = -2.5               # row centre on the axis
 TRUNK        = (1.2, 6.0)         # |x| of the TANKP / TANKN trunks, met4 + met5
-SLOT         = (15.0, 64.6, 75.0, 124.6)   # vco_detector, 6.7 um from the island's DNW
-DETECTOR     = (15.25, 66.0)      # lower left corner of the mirrored detector
+SLOT         = (15.0, 53.55, 75.0, 124.6)   # vco_detector, 6.7 um from the island's DNW
+DETECTOR     = (15.25, 53.725)    # lower left corner of the mirrored detector
+HOLD         = (51.8, 0.5, 22.5, 52.5)     # xhold capm: x, y, width, height
+HOLD_ROUTE   = (39.5, 62.0, 61.5) # BODY to xhold: x of the drop from the top plate, y, x
 DETECTOR_JOG = 11.5               # x of TANKP's met3 drop to its pin
 
 # bus lines over the bias (y above ISLAND_Y)
@@ -1816,7 +1856,9 @@ def draw_core(layout):
     # ------------------------------------------------------------------
     # Mirrored, so that its tank inputs face the island. Its control pins
     # then face the right edge, where each line from the bias drops to its
-    # pin in a met2 column of its own, the lowest pin farthest out.
+    # pin in a met2 column of its own, the lowest pin farthest out. Its
+    # lower rail sits just above the tank's ring, as close as the 0.38 um
+    # psdm spacing allows.
     leaves["vco_detector"] = CELLS["vco_detector"](layout)
     outline = leaves["vco_detector"].cell.dbbox()
     place["vco_detector"] = db.DTrans(db.DTrans.M90, db.DVector(DETECTOR[0] + outline.right,
@@ -1824,14 +1866,15 @@ def draw_core(layout):
     d.cell.insert(db.DCellInstArray(leaves["vco_detector"].cell.cell_index(),
                                     place["vco_detector"]))
 
-    # TANKN straight from its bus, TANKP over the end of the row and down
-    # past the TANKN line in met3
+    # TANKN straight from its bus, which is drawn on in met2 up to the pin's
+    # line, TANKP over the end of the row and down past the TANKN line in met3
     tankn = middle(pin("vco_detector", "TANKN"))
     tankp = middle(pin("vco_detector", "TANKP"))
     bus_n = pin("vco_pair", "TANKN")
     bus_p = pin("vco_pair", "TANKP")
+    d.box("met2", bus_n[0], ISLAND_Y - 1.0, bus_n[2], tankn[1] + 0.15)
     hline("met2", bus_n[0], tankn[0], tankn[1], 0.3)
-    over = ISLAND_Y + 1.2
+    over = snap(tankn[1] + 0.7)
     x_bus = middle(bus_p)[0]
     d.box("met3", bus_p[0], ISLAND_Y, bus_p[2], over + 0.3)
     d.stack(x_bus, over, "met2", "met3")
@@ -1847,9 +1890,13 @@ def draw_core(layout):
     hline("met4", DETECTOR[0] - 2.0, body[0], body_y, 1.0)
 
     # control lines
-    for name, line_y, column in (("ON", on_y, 64.5), ("VPRE", vpre[1], 65.5),
-                                 ("PRESET", preset[1], 66.5)):
+    edge = DETECTOR[0] + outline.width()
+    lines = {"ON": on_y, "VPRE": vpre[1], "PRESET": preset[1]}
+    names = sorted(lines, key=lambda name: -middle(pin("vco_detector", name))[1])
+    for i, name in enumerate(names):
         x, y = middle(pin("vco_detector", name))
+        line_y = lines[name]
+        column = snap(edge + 0.9 * (i + 1))
         hline("met3", slot_x - 0.5, column + 0.25, line_y, 0.5)
         d.stack(column, line_y, "met2", "met3")
         vline("met2", column, y - 0.15, line_y, 0.3)
@@ -1865,13 +1912,35 @@ def draw_core(layout):
     hline("met3", slot_x - 0.5, x + 0.5, vddd_y, 1.0)
     d.stack(x, vddd_y, "met1", "met3")
     vline("met1", x, y, vddd_y, 0.4)
+
+    # VSS: met1 from the detector's lower rail down to the tank's ring, at
+    # x = 35 onto the ring's own stack
     rail = pin("vco_detector", "VSS")
-    x, y = rail[2] - 2.0, middle(rail)[1]
-    vss_y = DETECTOR[1] - 1.2
-    d.box("met2", 20.5, tank_vss_y - 0.4, 21.5, vss_y + 0.3)
-    hline("met2", 20.5, x + 0.3, vss_y, 0.6)
-    d.stack(x, vss_y, "met1", "met2")
-    vline("met1", x, vss_y, y, 0.4)
+    for x in (25.0, 45.0):
+        d.stack(x, tank_vss_y, "met1", "met2")
+    for x in (25.0, 35.0, 45.0):
+        vline("met1", x, tank_vss_y - 0.16, rail[3], 0.26)
+
+    # ------------------------------------------------------------------
+    # Second hold capacitor
+    # ------------------------------------------------------------------
+    # Right of the tank, under the detector. Its met3 plate rises in tabs to
+    # the detector's lower rail, where via stacks tie it to VSS. BODY comes
+    # down from the detector's top plate in met4 over the resistor array,
+    # clear of the tank and its trunks.
+    cap_x, cap_y, cap_w, cap_l = HOLD
+    d.box("met3", cap_x - CAPM_M3, cap_y - CAPM_M3, cap_x + cap_w + CAPM_M3,
+          cap_y + cap_l + CAPM_M3)
+    d.mim(cap_x, cap_y, cap_w, cap_l)
+    rail_y = middle(rail)[1]
+    for x in (54.0, 58.0, 66.0):
+        d.box("met3", x - 0.4, cap_y + cap_l, x + 0.4, rail_y + 0.25)
+        d.stack(x, rail_y, "met1", "met3")
+    top_plate = pin("vco_detector", "BODY")
+    turn_x, turn_y, drop_x = HOLD_ROUTE
+    vline("met4", turn_x, turn_y - 0.5, top_plate[1] + 0.5, 1.0)
+    hline("met4", turn_x - 0.5, drop_x + 0.5, turn_y, 1.0)
+    vline("met4", drop_x, cap_y + cap_l - 1.0, turn_y + 0.5, 1.0)
 
     # ------------------------------------------------------------------
     # Band inputs and VTUNE
