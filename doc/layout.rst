@@ -52,8 +52,8 @@ The drawn cells and their sizes are listed below.
      - 11.6 x 12.9
      - 9.6 um footer, five-unit preset divider, divider switch, VSS rail
    * - vco_detector
-     - 47.8 x 48.6
-     - resistor array, beta multiplier, start-up, switches and release logic, trough sampler, hold MIM
+     - 56.1 x 64.3
+     - resistor array, beta multiplier, start-up, switches and release logic with their pfets in an n-well island, pfet mirror, trough sampler, hold MIM
 
 The core cell, hebvco_core, places these leaves and is described in section
 7.
@@ -236,45 +236,58 @@ drawn in hebvco_core.
 ==============
 
 The detector is drawn in rows, from the bottom: the resistor array, the
-beta multiplier row, the row of small nfets with the sampler, and the pfet
-row on VDDD. A routing channel of met2 tracks lies below and above the
-array and above each of the two nfet rows. Device pins reach the tracks in
-met1, and the tracks are packed by a left-edge assignment in which a pin
-from below always lands on a lower track than a nearby pin from above.
-The five nets that join two channels (DIODE, DEGEN, CEILING, NGATE and
-BDRAIN) rise in met3 at the left end of the cell, CEILING just left of the
-hold capacitor. Each nfet row has a substrate tap rail below it, the pfet
-row has an n-well tap rail above it, and a met1 column at the right edge
-joins the VSS rails.
+beta multiplier row, the row of small nfets with the sampler and an n-well
+island of pfets, and the pfet mirror row on VDDD. A routing channel of met2
+tracks lies below and above the array and above each of the two nfet rows.
+Device pins reach the tracks in met1, and the tracks are packed by a
+left-edge assignment in which a pin from below always lands on a lower
+track than a nearby pin from above. The five nets that join two channels
+(DIODE, DEGEN, CEILING, NGATE and BDRAIN) rise in met3 at the left end of
+the cell, CEILING just left of the hold capacitor. Each nfet row has a
+substrate tap rail below it, the pfet row has an n-well tap rail above it,
+and a met1 column at the right edge joins the VSS rails.
 
 The resistor array holds 38 upright res_high_po units (w 0.35, l 10) at a
 pitch of 1.2 um, all in one orientation. From the left they are a dummy,
-RS1 to RS6, a dummy, 29 interleaved RA and RB columns and a dummy. The
-interleaved columns run in the order below, with A for RA and B for RB,
-which is mirror-symmetric about the centre RA unit, so both strings share
-one centroid.
+the six RS units, a dummy, 29 interleaved RA and RB columns and a dummy.
+RS is two strings of three in parallel. Each string starts from DEGEN in
+one of the two middle RS columns and ends on VSS in an outer one, so the
+RS columns hold RS3, RS2, RS1, RS4, RS5 and RS6 from the left, and each
+net of RS lies on one short track. The interleaved columns run in the
+order below, with A for RA and B for RB, which is mirror-symmetric about
+the centre RA unit, so both strings share one centroid.
 
 .. code-block:: text
 
    ABABABBABABABBABBABABABBABABA
 
 The units of a string are joined head to head on the channel tracks above
-and below the array. RS is numbered from the left, RA and RB from the right,
-so DIODE, the end of RA, lies at the left beside XMD1, and CEILING at the
-right. The dummies have both heads on VSS, and LVS drops them as shorted
-devices.
+and below the array. RA and RB are numbered from the right, so DIODE, the
+end of RA, lies at the left beside XMD1, and CEILING at the right. The
+dummies have both heads on VSS, and LVS drops them as shorted devices.
 
 The beta multiplier row holds XMD1 (nine fingers of 7 um at L 0.25) at the
 left, then XMB1 to XMB4, XMA and XMB5 to XMB8. Each of the nine is four
-fingers of 5 um at L 0.5 with its sources on the outer and middle stripes,
+fingers of 20 um at L 0.5 with its sources on the outer and middle stripes,
 and all have their gate bars on top, so XMA sits at the centre of the eight
-XMB units in the same orientation. The cascode, the CASBIAS diodes, the
-start-up devices and the power-down switches are in the small nfet row, and
-the pfet mirror (XPC, XPA, XPB and the two fingers of XPO) is in the pfet
-row. XKUP, XKSENSE, XKICK and XKOFF sit at the left end of their rows, so
-that KICK, which the long XKUP charges, stays short. The pfets of the
-release logic lie at the right end of the pfet row, and its nfets beside
-the preset, discharge, ceiling and series switches.
+XMB units in the same orientation. The row is 20 um high, and XMD1's
+fingers end level with the others' at the gate bars. The cascode (four
+fingers of 5 um), the CASBIAS diodes, the start-up devices and the
+power-down switches are in the small nfet row. XKUP, XKSENSE, XKICK and
+XKOFF sit near the left end of that row, so that KICK, which the long XKUP
+charges, stays short.
+
+The pfet row holds only the mirror, because its units of two 1 um fingers
+at L 4 are each 8.9 um wide. From the left they are XPA1, XPB1, XPO, XPB2
+and XPA2, five alike units with the drain on the middle stripe, so XPO lies
+on the centroid of both XPA and XPB, and then XPC. The pfets of the
+start-up and of the release logic (XKUP, XPOFF, XONBP, XNORPA and XNORPB)
+sit in an n-well island in the small nfet row, between the start-up nfets
+and the release nfets, and face the upper channel as the nfets do. The
+island has its own n-well tap below its devices. Its VDDD rises in met1 to
+a track of the upper channel, where it meets the pfet row's rail, which
+drops at the left end of that row. The island's n-well keeps 0.4 um or
+more from the nfet diffusions on either side, where 0.34 um is the rule.
 
 M3 and M4 (nfet_01v8, 0.5/2) are one diffusion in the order TANKP, M3,
 SAMPLE, M4, TANKN, in the substrate with body VSS, and mirror-symmetric
@@ -285,11 +298,11 @@ has its own bar above its finger. The SAMPLE stripe counts half to each
 device in the schematic's as and ps.
 
 The hold capacitor (cap_mim_m3_1, 25.5 x 25.5 um) lies over the right part
-of the upper three rows, with the sampler under it, and nothing under it
-uses met3. Its met3 bottom plate reaches down over the tap rail of the beta
+of the beta row and of the channel above it, and nothing under it uses
+met3. Its met3 bottom plate reaches down over the tap rail of the beta
 row, where six via stacks tie it to VSS outside the capm. BODY leaves the
-upper channel in a via stack centred 2 um left of the plate and reaches the
-met4 top plate in met4.
+upper channel in a via stack centred 2 um left of the plate and comes down
+to the met4 top plate in a met4 strap 4.25 um wide.
 
 7 hebvco_core
 =============
@@ -309,11 +322,19 @@ above the tank. The bias is turned the same way and placed on the SRC end
 of the row at the top of the island, so SRC runs straight on in met3. The
 buffer sits on the axis 2.5 um above the bias, with its gate columns
 inside the trunks. vco_detector is placed mirrored in a slot right of the
-island and level with it (x 15 to 75, y 64.6 to 124.6), so that its tank
-inputs and its hold capacitor face the island and its sampler sees the
-same gradients as the pair. The slot's edge is 6.7 um from the island's
-deep n-well, which is more than the deep n-well spacing of 6.3 um, and
-the detector itself has none.
+island (x 15 to 75, y 53.55 to 124.6), so that its tank inputs and its hold
+capacitor face the island and its sampler sees the same gradients as the
+pair. Its lower rail lies just above the tank's VSS ring, as close as the
+0.38 um psdm spacing allows, and its n-well rail at the top lies partly
+under the PRESET line from the bias. The slot's edge is 6.7 um from the
+island's deep n-well, which is more than the deep n-well spacing of 6.3 um,
+and the detector itself has none.
+
+The second hold capacitor, xhold (cap_mim_m3_1, 22.5 x 52.5 um, x 51.8 to
+74.3, y 0.5 to 53.0), fills the room right of the tank and under the
+detector. Its capm keeps 1.38 um from the tank's met3, which is more than
+the 1.34 um that Magic asks from unrelated met3, and its met3 plate keeps
+0.5 um from the core's right edge.
 
 The placements are listed below, in the core's coordinates.
 
@@ -347,8 +368,8 @@ The placements are listed below, in the core's coordinates.
      - x -6.30 to 6.30, y 127.05 to 139.18
    * - vco_detector
      - M90
-     - 63.0, 65.825
-     - x 15.25 to 63.00, y 66.00 to 114.57
+     - 71.34, 53.55
+     - x 15.25 to 71.34, y 53.73 to 118.01
 
 7.2 Routes
 ----------
@@ -371,10 +392,17 @@ loads both tank nodes alike.
 
 BODY leaves the right side of the island's tap ring in met2 at y = 90.6,
 rises to met4 beside the detector and runs in met4 over the hold
-capacitor's top plate to the detector's BODY pin. TANKN runs in met2 from
-its bus straight to the detector's pin at y = 107.3. TANKP leaves its met3
-strip above the end of the row in met2 at y = 108.8, drops in met3 at
-x = 11.5 past the TANKN line and enters its pin at y = 106.1 in met2.
+capacitor's top plate to the detector's BODY pin. From that top plate
+BODY goes on to xhold in met4, 1 um wide: down at x = 39.5 to y = 62,
+across the detector's resistor array to x = 61.5 and down onto xhold's
+top plate, 50 um in all. It crosses no trunk and keeps about 10 um from
+the tank's met4. xhold's met3 plate rises in three tabs to the
+detector's lower rail, where via stacks tie it to VSS.
+
+TANKN runs in met2 from its bus, which is drawn on in met2 up to the
+line, straight to the detector's pin at y = 108.55. TANKP leaves its met3
+strip above the end of the row in met2 at y = 109.25, drops in met3 at
+x = 11.5 past the TANKN line and enters its pin at y = 107.95 in met2.
 
 Five met3 lines cross over the bias and on over the detector: PRESET
 (y = 117.16), VDDD (118.6), VPRE (120.63), ON (122.2) and VDD (123.63).
@@ -382,10 +410,10 @@ PRESET and ON enter from the left edge in met2. ON also runs down in met2
 at x = -16 to the segment's pad, and up in met2 from the bias's pad to the
 buffer's. VDD drops to the divider's upper head and runs on in met1 over
 the right side of the island's n-well ring. ON, VPRE and PRESET drop to
-the detector's right edge in met2 columns at x = 64.5, 65.5 and 66.5, the
-lowest pin in the outermost column, and VDD and VDDD drop to its upper
-rails in met2 and met1. VSS reaches the detector's lower rail in met2 from
-the tank's ring, below the detector.
+the detector's right edge in met2 columns at x = 74.04, 73.14 and 72.24,
+the lowest pin in the outermost column, and VDD and VDDD drop to its upper
+rails in met2 and met1. VSS reaches the detector's lower rail in met1 at
+x = 25, 35 and 45 from the tank's ring just below it.
 
 On the left side, VDD and VDDD run up in met3 (2 um) from met4 feeds into
 the tank's driver rails, and B2 runs from the tank's input column in met4
@@ -480,8 +508,9 @@ BODY runs 7.0 um in met2, 0.5 um wide, from the tap ring (x = 6.51) to a
 via stack at x = 13.5, and 15.3 um in met4, 1 um wide, to the centre of
 the detector's BODY pin, 22.3 um in all. With one via1 cut on the ring and
 one via2 and one via3 cut in the stack, that is 1.75 ohm of met2, 0.72
-ohm of met4 and 11.3 ohm of vias, 13.8 ohm in all. BODY carries only
-leakage and the detector's hold current.
+ohm of met4 and 11.3 ohm of vias, 13.8 ohm in all. The route on to xhold
+adds 50 squares of met4, 2.4 ohm. BODY carries only leakage and the
+detector's hold current.
 
 8 Ports
 =======
@@ -596,7 +625,7 @@ on the same layer. The ports and where each is reached are listed below.
    * - vco_detector
      - TANKP, TANKN
      - met2
-     - right edge, TANKP 40.1 um and TANKN 41.3 um above the bottom
+     - right edge, TANKP 54.4 um and TANKN 55.0 um above the bottom
    * -
      - BODY
      - met4
@@ -604,7 +633,7 @@ on the same layer. The ports and where each is reached are listed below.
    * -
      - VPRE, PRESET, ON
      - met2
-     - left edge, 38.9, 38.3 and 42.5 um above the bottom
+     - left edge, 55.0, 54.4 and 53.8 um above the bottom
    * -
      - VDDD
      - met1
@@ -691,11 +720,11 @@ configuration after `make layout`. Mismatch was not simulated.
    * - vco_detector
      - ceiling.body_v
      - 0.30 to 0.38 V
-     - 0.325 (slow) to 0.354 V (slow_hot)
+     - 0.324 (slow) to 0.354 V (slow_hot)
    * - hebvco_core
      - bias.pair_ma
      - 0.45 to 3.0 mA
-     - 0.700 (slow) to 1.987 mA (fast_cold)
+     - 0.856 (slow) to 2.671 mA (fast_cold)
 
 The band testbench takes the AC resonance of the tank alone with the coil
 model, and fixed capacitors stand for the rest of the core. Its cpair of
@@ -832,27 +861,29 @@ cell.
      - fast_cold
    * - schematic
      - ceiling.body_v
-     - 0.3394
-     - 0.3291
-     - 0.3457
-     - 0.3564
-     - 0.3256
+     - 0.3388
+     - 0.3244
+     - 0.3474
+     - 0.3536
+     - 0.3273
    * - extracted
      - ceiling.body_v
-     - 0.3394
-     - 0.3253
-     - 0.3471
-     - 0.3541
-     - 0.3278
+     - 0.3388
+     - 0.3241
+     - 0.3470
+     - 0.3538
+     - 0.3271
 
-The extracted level differs by up to 3.8 mV, at slow. The drawn resistors
+The extracted level differs by up to 0.4 mV, at fast. The drawn resistors
 extract as res_high_po_0p35, the PDK's card for that width, in place of the
 generic res_high_po of the schematic.
 
 The design testbench of the ceiling (bench/ceiling.spice) was run at the
 five corners with ``signoff sim`` on a copy of the macro's configuration
 that lists the detector as drawn, against the same testbench on the
-schematic. Its figures are below. The error is the tap's distance from its
+schematic. Its figures are below. They are from the detector as first
+drawn, with the ceiling core at a quarter of its present width and one
+hold capacitor, and were not repeated. The error is the tap's distance from its
 level 250 ns after ON, 10 ns before the release.
 
 .. list-table::
@@ -942,45 +973,70 @@ The drawn reference starts more slowly at slow, where the tap is still
 wiring adds about 18 fF to PGATE and 14 fF to CASBIAS. BODY's maximum in
 this testbench is still its settled level at every corner.
 
-Two of the macro's binding testbenches were run once on the same copy of
-the configuration, with the detector drawn and the pair, segment, bias,
-tank and buffer extracted as in sign-off. The wake testbench was run at
-slow only, in its main setting and at code 7 with VTUNE 0.1 V, and the
-detector testbench at slow with VDDD 1.95 V on 8 mismatch samples. The
-other corners and testbenches were not run with the drawn detector. The
-figures are below, and every row that these runs judge is met.
+The wake and detector testbenches of the macro were run with ``signoff
+sim``, one corner at a time, on the core's extraction with the present
+detector and xhold drawn. The wake testbench runs its main setting (code
+3, mid VTUNE) and the weakest one (code 7, VTUNE 0.1 V), and the detector
+testbench code 4 at mid VTUNE without mismatch. The figures are below.
+Every row that these runs judge at its own corners is met. The sign-off
+row on enabled power is judged at typical only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
-   * - Figure (slow)
-     - Main setting
-     - Code 7, VTUNE 0.1 V
+   * - Figure
+     - typical
+     - slow_hot
+     - fast_cold
    * - wake.settle_ns
-     - 449.1
-     - 190.6
+     - 335.4
+     - 760.8
+     - 315.7
    * - wake.start_ns
-     - 76.6
-     - 83.3
+     - 59.4
+     - 128.8
+     - 54.8
+   * - wake.settle_ns, code 7, 0.1 V
+     - 299.9
+     - 167.7
+     - 119.4
+   * - wake.start_ns, code 7, 0.1 V
+     - 60.6
+     - 157.8
+     - 55.4
    * - wake.ready_cycles
+     - 47.573
      - 47.575
-     - 47.575
+     - 47.572
+   * - wake.ready_swing_error_pct
+     - 0.005
+     - 0.388
+     - 0.001
+   * - wake.ready_freq_error_ppm
+     - 19.9
+     - 214.4
+     - 5.5
    * - wake.ripple_pct
-     - 0.071
-     - 0.058
+     - 0.029
+     - 0.083
+     - 0.023
    * - wake.drain_peak_v
-     - 1.036
-     - 1.025
+     - 1.252
+     - 0.982
+     - 1.526
    * - wake.body_max_v
-     - 0.337
-     - 0.336
-   * - detector.body_max_v, VDDD 1.95 V, 8 samples
-     - 0.312 to 0.340
+     - 0.353
+     - 0.356
+     - 0.361
+   * - wake.power_mw
+     - 2.135
+     - 1.070
+     - 3.390
+   * - detector.body_max_v
+     - 0.342
      -
-
-The extraction has a device for each finger, so its mismatch samples are
-not the same draws as those of the schematic.
+     - 0.362
 
 The core testbench holds the tank nodes at VDD through the coil model,
 whose halves are 3.19 ohm at DC, with ON high, PRESET and the band bits low
@@ -1002,18 +1058,18 @@ drawn core, with the detector placed.
      - fast_cold
    * - schematic
      - bias.pair_ma
-     - 1.260
-     - 0.707
-     - 1.837
-     - 0.722
-     - 1.978
+     - 1.560
+     - 0.861
+     - 2.084
+     - 0.895
+     - 2.662
    * - extracted
      - bias.pair_ma
-     - 1.260
-     - 0.700
-     - 1.845
-     - 0.717
-     - 1.987
+     - 1.560
+     - 0.856
+     - 2.090
+     - 0.891
+     - 2.671
 
 The capacitance that the core's extraction puts on the four routed nodes
 is listed below, as the sum of the C lines on each net. The extraction is
@@ -1029,26 +1085,28 @@ part added by the core, against the sum of the leaves extracted alone.
      - Largest terms (fF)
      - Added by the core (fF)
    * - TANKP
-     - 204.4
-     - VSS 87.7, SRC 24.5, TANKN 19.1
-     - 39.1
+     - 201.0
+     - VSS 86.0, SRC 24.5, TANKN 19.7
+     - 39.6
    * - TANKN
-     - 200.8
-     - VSS 86.3, SRC 23.9, TANKP 19.1
-     - 35.1
+     - 197.5
+     - VSS 83.9, SRC 23.9, TANKP 19.7
+     - 35.7
    * - BODY
-     - 186.0
-     - VDD 78.7, VSS 64.5, TANKP 15.6
-     - 0.4
+     - 301.8
+     - VSS 175.8, VDD 78.7, TANKP 15.8
+     - 112.2
    * - SRC
-     - 55.3
-     - TANKP 24.5, TANKN 23.9
+     - 55.9
+     - TANKP 24.5, TANKN 23.9, BODY 4.0
      - 12.5
 
 The trunks add about 37 fF to each tank node, of which 8.7 fF lies
-between the two trunks. TANKP carries 3.6 fF more than TANKN, mostly
+between the two trunks. TANKP carries 3.5 fF more than TANKN, mostly
 because its line to the detector is longer and crosses the end of the
-row.
+row. Of BODY's 112 fF from the core, all but 0.4 fF came with xhold's top
+plate and its met4 route, against xhold's own 2.36 pF. The figures are
+from the core's extraction by `make extracted` with xhold drawn.
 
 The pictures doc/vco_tank.png, doc/vco_buffer.png, doc/vco_pair.png,
 doc/vco_segment.png, doc/vco_bias.png, doc/vco_detector.png and
