@@ -144,6 +144,93 @@ xdc     VDDD    BYPG    VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=10 l=10
 xdclr   BYPG    PRESET  VSS     VSS   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15
 +       ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* RA, thirteen units
+xra1    CEILING   DA1       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra2    DA1       DA2       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra3    DA2       DA3       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra4    DA3       DA4       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra5    DA4       DA5       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra6    DA5       DA6       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra7    DA6       DA7       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra8    DA7       DA8       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra9    DA8       DA9       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra10   DA9       DA10      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra11   DA10      DA11      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra12   DA11      DA12      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xra13   DA12      DIODE     VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+
+* Wide, to bring Vgs below CEILING with a fraction of a uA in the diode.
+* One device rather than three, and L 0.25, keep DIODE's load near 0.15 pF,
+* because behind RA a larger one left a 50 ns tail at ss, 0 C.
+xmd1    DIODE   DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=63 l=0.25 nf=9
++       ad=10.15 as=10.15 pd=72.9 ps=72.9
+
+* RB, sixteen units
+xrb1    CEILING   DB1       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb2    DB1       DB2       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb3    DB2       DB3       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb4    DB3       DB4       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb5    DB4       DB5       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb6    DB5       DB6       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb7    DB6       DB7       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb8    DB7       DB8       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb9    DB8       DB9       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb10   DB9       DB10      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb11   DB10      DB11      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb12   DB11      DB12      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb13   DB12      DB13      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb14   DB13      DB14      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb15   DB14      DB15      VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+xrb16   DB15      VSS       VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
+
+* start-up: KICK stays high, and pulls current out of PGATE into NGATE,
+* until the mirror's own current lifts CASBIAS, which turns the inverter
+* XKUP and XKSENSE over. Sensing NGATE instead let KICK fall before the
+* mirror had turned on, and the core stayed off. XKUP is fed from ON, so it
+* draws nothing in power-down, and is long to limit its standing current.
+* XKICK is short, because a weaker kick (L 2 to 4) stretched the start-up
+* at ss, 0 C.
+xkup    KICK    CASBIAS ON      VDDD  sky130_fd_pr__pfet_01v8  w=0.42 l=8
++       ad=0.122 as=0.122 pd=1.42 ps=1.42
+xksense KICK    CASBIAS VSS     VSS   sky130_fd_pr__nfet_01v8  w=1 l=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick   PGATE   KICK    NGATE   VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.5
++       ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkoff   KICK    ONB     VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
++       ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* power-down
+xpoff   PGATE   ON      VDDD    VDDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15
++       ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnoff   NGATE   ONB     VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
++       ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* CASBIAS is cleared in power-down, because the mirror's leakage left it
+* high enough at ff, 70 C to hold KICK low, and the core never started.
+xcoff   CASBIAS ONB     VSS     VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
++       ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ceiling switch, closed with the series switch
+xceilsw CEILING RELEASE BODY    VSS   sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
++       ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Hold capacitor
+* ------------------------------------------------------------------------------
+
+xc1     BODY VSS  sky130_fd_pr__cap_mim_m3_1  w=25.5 l=25.5
+
+* ------------------------------------------------------------------------------
+* Preset and discharge switches
+* ------------------------------------------------------------------------------
+
+* XPRE is twice its old width, because the hold capacitance on BODY at the
+* core's level slowed the preset, and the weakest start, with it.
+xpre    VPRE PRESET BODY VSS  sky130_fd_pr__nfet_01v8  w=2 l=0.15
++       ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdis    BODY ONB VSS VSS      sky130_fd_pr__nfet_01v8  w=0.42 l=0.15
++       ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * ------------------------------------------------------------------------------
 * Release logic on VDDD
 * ------------------------------------------------------------------------------
