@@ -1228,6 +1228,11 @@ def det_place(specs, x_start):
     return placed, wells
 
 
+def det_at(spec, x0):
+    """One device with the left edge of its diff at x0."""
+    return det_place([spec], x0 - 0.6)[0][0]
+
+
 def det_pins(device):
     """(net, x, role) of every terminal."""
     nets = device["nets"]
@@ -1241,11 +1246,12 @@ def det_pins(device):
     return pins
 
 
-def det_draw(d, device, y_edge, face, channel, rail_net, rail_y):
+def det_draw(d, device, y_edge, face, channel, rail_net, rail_y, skip=()):
     """Draws one device with its diff edge on the channel side at y_edge.
 
     face "up" puts the gate bar above the diff and sends every pin up to the
-    channel, "down" the reverse. Stripes on rail_net run to rail_y instead."""
+    channel, "down" the reverse. Stripes on rail_net run to rail_y instead,
+    and pins on a net in skip are left to the caller."""
     finger = device["w"] / device["nf"]
     y0 = y_edge - finger if face == "up" else y_edge
     x0, length = device["x0"], device["l"]
@@ -1272,9 +1278,14 @@ def det_draw(d, device, y_edge, face, channel, rail_net, rail_y):
         bar = mos["bar"]
         bar_y = (bar[1], bar[3])
         gx = device["gates"][0]
-        d.box("poly", gx - 0.2, bar_y[0], bar[0], bar_y[1])
-        d.box("li", gx - 0.2, bar_y[0], bar[0], bar_y[1])
-        d.box("npc", gx - 0.3, bar_y[0] - 0.1, bar[0], bar_y[1] + 0.1)
+        if gx < bar[0]:
+            d.box("poly", gx - 0.2, bar_y[0], bar[0], bar_y[1])
+            d.box("li", gx - 0.2, bar_y[0], bar[0], bar_y[1])
+            d.box("npc", gx - 0.3, bar_y[0] - 0.1, bar[0], bar_y[1] + 0.1)
+        else:
+            d.box("poly", bar[2], bar_y[0], gx + 0.2, bar_y[1])
+            d.box("li", bar[2], bar_y[0], gx + 0.2, bar_y[1])
+            d.box("npc", bar[2], bar_y[0] - 0.1, gx + 0.3, bar_y[1] + 0.1)
         d.box("licon", gx - 0.085, bar_y[0] + 0.09, gx + 0.085, bar_y[0] + 0.26)
         if kind == "pfet_01v8_lvt":
             d.box("lvtn", x0 - LVTN_ENC, y0 - LVTN_ENC - 0.7,
@@ -1285,7 +1296,10 @@ def det_draw(d, device, y_edge, face, channel, rail_net, rail_y):
         if role == "gate":
             d.box("mcon", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
             d.box("met1", x - 0.15, middle - 0.16, x + 0.15, middle + 0.16)
-            channel.add(net, x, "below" if face == "up" else "above", middle)
+            if net not in skip:
+                channel.add(net, x, "below" if face == "up" else "above", middle)
+        elif net in skip:
+            continue
         elif net == rail_net:
             start = y0 if face == "up" else y0 + finger
             d.box("met1", x - 0.13, start, x + 0.13, rail_y)
@@ -1355,11 +1369,20 @@ DET_ROWM = [
 DET_ROWP = [
     pfet("xpa1", 2, 4, "NGATE", "PGATE", "VDDD", 2, True),
     pfet("xpb1", 2, 4, "PGATE", "PGATE", "VDDD", 2, True),
-    pfet("xpo", 2, 4, "CEILING", "PGATE", "VDDD", 2, True),
+    pfet("xpo", 2, 4, "CEILING", "PFILT", "VDDD", 2, True),
     pfet("xpb2", 2, 4, "PGATE", "PGATE", "VDDD", 2, True),
     pfet("xpa2", 2, 4, "NGATE", "PGATE", "VDDD", 2, True),
     pfet("xpc", 0.5, 4, "CASBIAS", "PGATE", "VDDD", 1, True),
 ]
+
+
+# output gate filter and its bypass, above the pfet row
+DET_XPR   = pfet("xpr", 0.42, 5, "PFILT", "VSS", "PGATE", 1, True)
+DET_XBYP  = pfet("xbyp", 2, 0.35, "PGATE", "BYPG", "PFILT", 1, True)
+DET_XDCLR = nfet("xdclr", 0.42, 0.15, "VSS", "PRESET", "BYPG")
+DET_XDR2  = pfet("xdr2", 0.42, 20, "BYPM", "VSS", "BYPG", 1, True)
+DET_XDR1  = pfet("xdr1", 0.42, 20, "BYPM", "VSS", "RELEASE", 1, True)
+DET_CAP   = 10.0         # side of xcf1, xcf2 and xdc
 
 
 def det_resistor_nets(order):
@@ -1412,6 +1435,29 @@ def draw_detector(layout):
     finger = {id(row): max(device["w"] / device["nf"] for device in row)
               for row in (row1, rowm, rowp, island)}
 
+    # Filter row: XPR and XBYP either side of XPO's gate, so that their
+    # PFILT stripes straddle it, and XBYP's gate is contacted on its far
+    # side, away from PFILT. XDCLR takes PRESET from a riser over XPB2 and
+    # the XDR pair lies right of it, with RELEASE rising under XDR1.
+    gate_x = {device["name"]: device["gates"][0] for device in rowp}
+    unit = {device["name"]: device for device in rowp}
+    trial = det_at(DET_XPR, 0.0)
+    trial_byp = det_at(DET_XBYP, trial["x1"] + DET_GAP)
+    xpr = det_at(DET_XPR, snap(gate_x["xpo"] - (trial["stripes"][1] + trial_byp["stripes"][0]) / 2))
+    xbyp = det_at(DET_XBYP, xpr["x1"] + DET_GAP)
+    xbyp["gates"] = [xbyp["x1"] + 0.4]
+    preset_x = snap(unit["xpb2"]["x0"] + 1.25)
+    xdclr = det_at(DET_XDCLR, preset_x + 0.4)
+    xdr2 = det_at(DET_XDR2, snap(xdclr["x1"] + 0.77))
+    xdr1 = det_at(DET_XDR1, xdr2["x0"])
+    release_x = xdr1["stripes"][0]
+    caps = []
+    x = 0.9
+    for name, gate in (("xcf1", "PFILT"), ("xcf2", "PFILT"), ("xdc", "BYPG")):
+        caps.append(det_at(pfet(name, DET_CAP, DET_CAP, "VDDD", gate, "VDDD", 1, True), x))
+        x = caps[-1]["x1"] + DET_GAP
+    filter_row = [xpr, xbyp, xdclr, xdr2]
+
     # ------------------------------------------------------------------
     # Channels
     # ------------------------------------------------------------------
@@ -1430,7 +1476,7 @@ def draw_detector(layout):
                                    (two, rowp, "above")):
         for device in devices:
             for net, x, role in det_pins(device):
-                if net not in ("VSS", "VDDD"):
+                if net not in ("VSS", "VDDD", "PFILT"):
                     channel.add(net, x, side)
     for x, (top, bottom) in zip(xs, columns):
         mid.add(top, x, "below")
@@ -1449,6 +1495,9 @@ def draw_detector(layout):
     two.add("VDDD", 0.5, "above")
     # BODY leaves channel two in met4 for the hold capacitor, left of its plate
     two.add("BODY", hold_x - 2.0, "edge", layer="met4")
+    # PRESET and RELEASE rise in met3 to the filter row
+    for net, x in (("PRESET", preset_x), ("RELEASE", release_x)):
+        two.add(net, x, "riser", layer="met3")
     for channel in (low, mid, one, two):
         channel.plan()
 
@@ -1494,7 +1543,7 @@ def draw_detector(layout):
         else:
             det_draw(d, device, y_topm, "up", two, "VSS", railm[0])
     for device in rowp:
-        det_draw(d, device, y_botp, "down", two, "VDDD", railp[1])
+        det_draw(d, device, y_botp, "down", two, "VDDD", railp[1], skip=("PFILT",))
 
     # one npc strip along each row's gate bars, since the bars' own npc
     # leaves gaps under the 0.27 um spacing
@@ -1536,15 +1585,113 @@ def draw_detector(layout):
     for pin in one.pins:
         if pin["side"] == "riser":
             pin["y"] = one_y if pin["net"] in ("DIODE", "DEGEN") else two_y + 0.2
+    y_up = y_botp + finger[id(rowp)] / 2
     for pin in two.pins:
         if pin["side"] == "riser":
-            pin["y"] = two_y
+            pin["y"] = y_up if pin["net"] in ("PRESET", "RELEASE") else two_y
         elif pin["net"] == "VDDD":
             pin["y"] = tap_island[0] if pin["side"] == "below" else railp[1]
     low.draw(d, low_y)
     mid.draw(d, mid_y)
     one.draw(d, one_y)
     two.draw(d, two_y)
+
+    # ------------------------------------------------------------------
+    # Output gate filter
+    # ------------------------------------------------------------------
+    # The filter row faces up into channel three, and the capacitors face
+    # down into it from a well of their own. PFILT, PGATE, PRESET and
+    # RELEASE come up from the pfet row in met2 and land on their stripes
+    # or pads, so that only VSS, BYPG and PFILT's link to the capacitors
+    # run in the channel. No met3 is used above the pfet row, because the
+    # core's control lines cross there. XDR1 lies under XDR2 with its gate
+    # bar between them.
+    three = Channel()
+    finger_b = max(device["w"] / device["nf"] for device in filter_row)
+    y_b = railp[1] + 0.9 + finger_b
+    y_dr1 = y_b - 1.5
+    for device in (xpr, xbyp):
+        det_draw(d, device, y_b, "up", three, None, None, skip=("PGATE",))
+    det_draw(d, xdclr, y_b, "up", three, None, None, skip=("PRESET",))
+    det_draw(d, xdr2, y_b, "up", three, None, None, skip=("BYPM",))
+    det_draw(d, xdr1, y_dr1, "up", three, None, None, skip=("VSS", "RELEASE", "BYPM"))
+    three.add("VSS", right - 0.3, "below", railm[1])
+    pfilt_pin = xpr["stripes"][1]
+    bypg_pin = snap(caps[2]["x0"] + 1.0)
+    three.add("PFILT", pfilt_pin, "above")
+    three.add("BYPG", bypg_pin, "above")
+    three.plan()
+    three_y = y_b + BAR_GAP + GATE_BAR + 0.35
+    y_c = three_y + three.height() + 0.35 + GATE_BAR + BAR_GAP
+    rail_top = (y_c + DET_CAP + 0.9, y_c + DET_CAP + 0.9 + RING_WIDTH)
+
+    # rising nets: pads in the pfet row, or the foot of a met3 riser
+    y_pad = y_botp - BAR_GAP - GATE_BAR / 2
+    y_jumper = y_b - 0.21
+    y_release = y_dr1 - 0.21
+    y_preset = y_b + BAR_GAP + GATE_BAR / 2
+    d.stack(gate_x["xpo"], y_pad, "met1", "met2")
+    d.box("met2", gate_x["xpo"] - 0.15, y_pad, gate_x["xpo"] + 0.15, y_jumper)
+    for x1, x2 in ((gate_x["xpb1"], xpr["stripes"][0]), (xbyp["stripes"][1], gate_x["xpb2"]),
+                   (xpr["stripes"][1], xbyp["stripes"][0])):
+        d.box("met2", x1, y_jumper - 0.15, x2, y_jumper + 0.15)
+        d.stack(x1, y_jumper, "met1", "met2")
+        d.stack(x2, y_jumper, "met1", "met2")
+    for x in (gate_x["xpb1"], gate_x["xpb2"]):
+        d.stack(x, y_pad, "met1", "met2")
+        d.box("met2", x - 0.15, y_pad, x + 0.15, y_jumper)
+    for x, y in ((preset_x, y_preset), (release_x, y_release)):
+        d.stack(x, y_up, "met2", "met3")
+        d.box("met2", x - 0.15, y_up, x + 0.15, y)
+        d.stack(x, y, "met1", "met2")
+
+    # npc strip along the filter row's bars
+    d.box("npc", xpr["x0"] - 0.7, y_b + BAR_GAP - 0.1, xdr2["x1"], y_b + BAR_GAP + GATE_BAR + 0.1)
+
+    # XDR1's gate joins XDR2's at their pads, and BYPM joins their right
+    # stripes
+    x = xdr2["gates"][0]
+    d.box("met1", x - 0.15, y_dr1 + BAR_GAP, x + 0.15, y_b + BAR_GAP + GATE_BAR)
+    x = xdr2["stripes"][1]
+    d.box("met1", x - 0.13, y_dr1 - DET_XDR1[2] - 0.1, x + 0.13, y_b + 0.1)
+
+    # XDCLR's substrate tap, below it and joined to its VSS stripe in li
+    tap = (xdclr["x0"], y_b - 1.56, xdclr["x0"] + 0.7, y_b - 1.56 + RING_WIDTH)
+    d.tap(*tap)
+    x = xdclr["stripes"][1]
+    d.box("li", x - 0.085, tap[1], x + 0.085, y_b - 0.4)
+
+    # The filter row's pfets sit in two n-well fingers that rise from the
+    # pfet row's well, and XDCLR and its tap in the substrate between them.
+    for left, last in ((xpr, xbyp), (xdr2, xdr2)):
+        d.box("nwell", left["x0"] - 0.2, railp[1] - 0.1, last["x1"] + 0.2, y_b + 0.2)
+
+    # MOS capacitors, facing down, with their VDDD stripes up to the top
+    # rail. XCF1's bar is joined to XCF2's, which takes PFILT.
+    bars = []
+    for cap in caps:
+        mos = d.mos(cap["x0"], y_c, cap["kind"], DET_CAP, DET_CAP, 1, bar="bottom")
+        d.box("lvtn", cap["x0"] - LVTN_ENC, y_c - LVTN_ENC - 0.7,
+              cap["x1"] + LVTN_ENC, y_c + DET_CAP + LVTN_ENC + 0.7)
+        for x in mos["stripes"]:
+            d.box("met1", x - 0.13, y_c + DET_CAP, x + 0.13, rail_top[1])
+        bars.append(mos["bar"])
+    bar_y = (bars[0][1], bars[0][3])
+    for layer, grow in (("poly", 0.0), ("li", 0.0), ("npc", 0.1)):
+        d.box(layer, bars[0][2], bar_y[0] - grow, bars[1][0], bar_y[1] + grow)
+    middle = (bar_y[0] + bar_y[1]) / 2
+    for x in (pfilt_pin, bypg_pin):
+        d.box("mcon", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
+        d.box("met1", x - 0.15, middle - 0.16, x + 0.15, middle + 0.16)
+    for pin in three.pins:
+        if pin["side"] == "above":
+            pin["y"] = middle
+    det_rail(d, 0.3, caps[-1]["x1"] + 0.2, rail_top[0], kind="n")
+    d.box("nwell", 0.1, y_c - BAR_GAP - GATE_BAR - 0.35, caps[-1]["x1"] + 0.4,
+          rail_top[1] + NWELL_ENC)
+    # the top rail meets the pfet row's rail in met1 at the left edge
+    d.box("met1", 0.37, railp[0], 0.63, rail_top[1])
+    three.draw(d, three_y)
 
     # ------------------------------------------------------------------
     # Hold capacitor
@@ -1591,7 +1738,7 @@ CORE_HALF    = 75.0               # x -75 .. 75
 ISLAND_Y     = 107.6              # vco_pair origin after the turn
 ISLAND_X     = -2.5               # row centre on the axis
 TRUNK        = (1.2, 6.0)         # |x| of the TANKP / TANKN trunks, met4 + met5
-SLOT         = (15.0, 53.55, 75.0, 124.6)   # vco_detector, 6.7 um from the island's DNW
+SLOT         = (15.0, 53.55, 75.0, 135.5)   # vco_detector, 6.7 um from the island's DNW
 DETECTOR     = (15.25, 53.725)    # lower left corner of the mirrored detector
 HOLD         = (51.8, 0.5, 22.5, 52.5)     # xhold capm: x, y, width, height
 HOLD_ROUTE   = (39.5, 62.0, 61.5) # BODY to xhold: x of the drop from the top plate, y, x
