@@ -61,14 +61,15 @@ Vbody2      body2_src   0           0
 Rbody2      body2_src   body2       1k
 
 * The closed-loop copy's ON and PRESET rise together as the sequencer
-* raises them, and the preset is released 150 ns later, well after the
-* oscillation has started at every corner. Smooth edges avoid the
+* raises them, and the preset is released 300 ns later, as the sequencer
+* releases it at REF edge 10. The detector's filter and the reference then
+* settle together before the filter's bypass opens. Smooth edges avoid the
 * "timestep too small" stops of PWL corners on long runs. HOLD_ON is set
 * after the transient, so that the DC runs see ON high.
 Vhold_on    hold_on     0           0
 Bon         on_src      0           V = {vddd}*(0.5*(1 + tanh((time - 2n)/91p))*(1 - v(hold_on)) + v(hold_on))
 Ron         on_src      on          100
-Bpreset     preset_src  0           V = {vddd}*0.25*(1 + tanh((time - 2n)/91p))*(1 - tanh((time - 152n)/91p))
+Bpreset     preset_src  0           V = {vddd}*0.25*(1 + tanh((time - 2n)/91p))*(1 - tanh((time - 300n)/91p))
 Rpreset     preset_src  preset      100
 
 * ------------------------------------------------------------------------------
@@ -143,22 +144,21 @@ echo "temp_c $temp" > noise_temp.txt
 * Settled body and carrier, then BODY forced
 * ------------------------------------------------------------------------------
 * The closed loop starts from the coil's seeded noise alone. After the
-* preset's release BODY settles with a time constant of 100 ns at typical
-* and about 200 ns at slow_hot. BODY is its mean over 660 to 700 ns, which
-* is settled at typical (0.2 mV drift in 60 ns) but still about 10 mV low
-* at slow_hot (2 mV drift). The run then stops, BODY is forced 20 mV below
-* that value until 900 ns and 20 mV above it until 1100 ns, and each level
-* is judged over its last 100 ns. The 20 ps maximum step is coarser than
+* preset's release BODY settles with a time constant of about 200 ns at
+* typical and 450 ns at slow_hot, and the filter's bypass opens about
+* 0.7 us after the release. BODY is its mean over 1160 to 1200 ns. The run
+* then stops, BODY is forced 20 mV below that value until 1400 ns and 20 mV
+* above it until 1600 ns, and each level is judged over its last 100 ns. The 20 ps maximum step is coarser than
 * the sign-off benches' 9.9 ps. BODY moves slowly enough not to care, and
 * the carrier's frequency then reads up to about 0.8 % low, which moves the
 * estimate by under 0.1 dB and K_body by as much.
 
 save v(tankp) v(tankn) v(xcore.body)
-stop when time = 700n
-stop when time = 900n
-tran 20p 1100n 600n 20p
-meas tran body_settled_v avg v(xcore.body) from=660n to=700n
-meas tran body_before_v avg v(xcore.body) from=600n to=640n
+stop when time = 1200n
+stop when time = 1400n
+tran 20p 1600n 1100n 20p
+meas tran body_settled_v avg v(xcore.body) from=1160n to=1200n
+meas tran body_before_v avg v(xcore.body) from=1100n to=1140n
 let force_low_target_v = body_settled_v - 0.02
 let force_high_target_v = body_settled_v + 0.02
 set force_low_target = $&force_low_target_v
@@ -166,10 +166,10 @@ set force_high_target = $&force_high_target_v
 alter vforce_target dc = $&force_low_target_v
 alter vforce_on dc = 1
 resume
-meas tran force_low_v avg v(xcore.body) from=800n to=900n
+meas tran force_low_v avg v(xcore.body) from=1300n to=1400n
 alter vforce_target dc = $&force_high_target_v
 resume
-meas tran force_high_v avg v(xcore.body) from=1000n to=1100n
+meas tran force_high_v avg v(xcore.body) from=1500n to=1600n
 set force_low = $&force_low_v
 set force_high = $&force_high_v
 set force_body = $&body_settled_v

@@ -114,11 +114,14 @@ xpo     CEILING PFILT   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=4 nf=2
 * Output gate filter
 * The core's noise reached BODY through PGATE, 27 of 33 nV/sqrt(Hz) at
 * 1 MHz with the four-times core. The output's gate takes PGATE through a
-* long lvt PMOS held on by its gate at VSS (about 0.7 Mohm at typical),
-* against two 10 x 10 um MOS capacitors on VDDD, a time constant near
-* 1.1 us. No DC current flows there, so the ceiling's level is that of the
-* mirror. L 20 filtered more, but its 4.7 us outlasted the wake-up.
-xpr     PFILT   VSS     PGATE   VDDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=5
+* long lvt NMOS held on by its gate at VDDD, against two 10 x 10 um MOS
+* capacitors on VDDD. No DC current flows there, so the ceiling's level is
+* that of the mirror. The resistor is 0.2 to 0.3 Mohm per 5 um of length
+* over the corners, a time constant of 0.55 to 0.95 us. A PMOS with its
+* gate at VSS, as first drawn, was 0.66 Mohm at typical but 77 Mohm at
+* slow, where PGATE sits at 0.67 V, and the filter then held a start-up
+* error for tens of microseconds.
+xpr     PFILT   VDDD    PGATE   VSS   sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=10
 +       ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcf1    VDDD    PFILT   VDDD    VDDD  sky130_fd_pr__pfet_01v8_lvt  w=10 l=10
 +       ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -17,9 +17,9 @@ OFFSET       = 1e6
 CARRIER_BAND = 0.10
 
 # spans of the closed-loop transient, as the deck runs it
-SETTLED_SPAN = (680e-9, 700e-9)
-LOW_SPAN     = (800e-9, 900e-9)
-HIGH_SPAN    = (1000e-9, 1100e-9)
+SETTLED_SPAN = (1180e-9, 1200e-9)
+LOW_SPAN     = (1300e-9, 1400e-9)
+HIGH_SPAN    = (1500e-9, 1600e-9)
 
 BODY_OFFSETS = (1e5, 1e6, 3e6)
 
@@ -36,6 +36,7 @@ BODY_RANGE   = (0.0, 0.6)
 BODY_DRIFT   = 5e-3
 BODY_HELD    = 1e-3
 FORCE_MISS   = 5e-3
+CEILING_BELOW = 30e-3
 
 BODY_NAMES = ("body_v", "body_before_v", "body_held_v", "force_conductance_s",
               "force_low_target_v", "force_low_v", "force_high_target_v", "force_high_v",
@@ -110,10 +111,12 @@ def read_body(path):
     if values["ceiling_conductance_s"] <= 0 or values["force_conductance_s"] <= 0:
         raise MeasureError(f"{path}: a conductance at BODY is not positive")
 
-    # The sampler only pulls BODY down, so the ceiling held at DC lies above
-    # the settled BODY. Below it, the reference is in its off state. Where
+    # The sampler only pulls BODY down, so the ceiling held at DC lies near
+    # or above the settled BODY. The carrier's ripple lifts the running
+    # ceiling a few mV over its DC level (9 mV in the extraction at
+    # typical), but a reference in its off state lies far below it. Where
     # the sampler conducts, the noise run must hold BODY where it settled.
-    if values["body_dc_v"] < body - BODY_DRIFT:
+    if values["body_dc_v"] < body - CEILING_BELOW:
         raise MeasureError(f"{path}: the ceiling held at DC, {values['body_dc_v']:.4g} V, lies below "
                            f"the settled BODY")
     if (values["loop_conductance_s"] > values["ceiling_conductance_s"]

@@ -72,12 +72,12 @@ def bench_folder(folder, active=ACTIVE, amplitude=AMPLITUDE, carrier=F0):
         columns[name] = np.sqrt(active) * gain
     write_table(folder / "noise_density.dat", columns)
 
-    # settled until 800 ns, then BODY forced low and high, each level moving
+    # settled until 1300 ns, then BODY forced low and high, each level moving
     # the carrier by K_body times its offset from the settled BODY
-    time = np.arange(600e-9, 1100e-9, 2e-12)
+    time = np.arange(1100e-9, 1600e-9, 2e-12)
     low, high = forced_levels()
-    frequency = np.where(time < 800e-9, carrier,
-                         np.where(time < 900e-9, carrier + KBODY * (low - BODY),
+    frequency = np.where(time < 1300e-9, carrier,
+                         np.where(time < 1400e-9, carrier + KBODY * (low - BODY),
                                   carrier + KBODY * (high - BODY)))
     phase = 2 * np.pi * np.cumsum(frequency) * 2e-12
     write_table(folder / "noise_carrier.dat", {"time": time, "vdiff": amplitude * np.sin(phase + 0.3)})
