@@ -52,8 +52,8 @@ The drawn cells and their sizes are listed below.
      - 11.6 x 12.9
      - 9.6 um footer, five-unit preset divider, divider switch, VSS rail
    * - vco_detector
-     - 56.1 x 64.3
-     - resistor array, beta multiplier, start-up, switches and release logic with their pfets in an n-well island, pfet mirror, trough sampler, hold MIM
+     - 56.1 x 81.3
+     - resistor array, beta multiplier, start-up, switches and release logic with their pfets in an n-well island, pfet mirror, output gate filter with its bypass and MOS capacitors, trough sampler, hold MIM
 
 The core cell, hebvco_core, places these leaves and is described in section
 7.
@@ -237,8 +237,10 @@ drawn in hebvco_core.
 
 The detector is drawn in rows, from the bottom: the resistor array, the
 beta multiplier row, the row of small nfets with the sampler and an n-well
-island of pfets, and the pfet mirror row on VDDD. A routing channel of met2
-tracks lies below and above the array and above each of the two nfet rows.
+island of pfets, the pfet mirror row on VDDD, the filter row and the row of
+MOS capacitors. A routing channel of met2 tracks lies below and above the
+array, above each of the two nfet rows and between the filter row and the
+capacitors.
 Device pins reach the tracks in met1, and the tracks are packed by a
 left-edge assignment in which a pin from below always lands on a lower
 track than a nearby pin from above. The five nets that join two channels
@@ -280,10 +282,12 @@ charges, stays short.
 The pfet row holds only the mirror, because its units of two 1 um fingers
 at L 4 are each 8.9 um wide. From the left they are XPA1, XPB1, XPO, XPB2
 and XPA2, five alike units with the drain on the middle stripe, so XPO lies
-on the centroid of both XPA and XPB, and then XPC. The pfets of the
-start-up and of the release logic (XKUP, XPOFF, XONBP, XNORPA and XNORPB)
-sit in an n-well island in the small nfet row, between the start-up nfets
-and the release nfets, and face the upper channel as the nfets do. The
+on the centroid of both XPA and XPB, and then XPC. XPO's gate is PFILT, and
+its gate pad is the only one in the row that does not drop into channel
+two. The pfets of the start-up and of the release logic (XKUP, XPOFF,
+XONBP, XNORPA and XNORPB) sit in an n-well island in the small nfet row,
+between the start-up nfets and the release nfets, and face the upper
+channel as the nfets do. The
 island has its own n-well tap below its devices. Its VDDD rises in met1 to
 a track of the upper channel, where it meets the pfet row's rail, which
 drops at the left end of that row. The island's n-well keeps 0.4 um or
@@ -296,6 +300,47 @@ two fingers each (the minimum width is 0.42 um), so they are not
 interleaved, and their centroids lie 2.3 um apart along the row. Each gate
 has its own bar above its finger. The SAMPLE stripe counts half to each
 device in the schematic's as and ps.
+
+The output gate filter lies above the pfet row. PFILT rises in met2 from
+XPO's gate pad, over the row's n-well rail, to a met2 jumper that joins the
+PFILT stripes of XPR and XBYP, which lie either side of it in the filter
+row. PGATE reaches their outer stripes in met2 from the gate pads of XPB1
+and XPB2, so neither net takes a channel track. XBYP's gate is contacted on
+its far side, away from PFILT. XDR1 lies under XDR2 at the right of the
+row, with its gate bar between the two and BYPM joining their right
+stripes. RELEASE reaches XDR1's left stripe, and PRESET the gate of XDCLR,
+in met3 risers from channel two that change to met2 in the pfet row, over
+XPB2. The filter row's pfets sit in two n-well fingers that rise from the
+pfet row's well, and XDCLR with its substrate tap lies in the substrate
+between them. Channel three carries VSS, which comes up the right edge
+from the nfet rails, BYPG, and the short link from XPR's PFILT stripe to
+the capacitors.
+
+XCF1, XCF2 and XDC (pfet_01v8_lvt, 10 x 10 um each) face down into channel
+three from an n-well of their own, with their VDDD stripes on an n-well tap
+rail at the top of the cell, which meets the pfet row's rail in met1 at
+the left edge. XCF1's gate bar is joined to XCF2's in poly and li, and
+XDC's is BYPG. Above the pfet row the cell uses no met3, because the core's
+control lines cross it there. The wiring capacitance of the two filter
+nodes in the core's extraction is listed below, with its largest terms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Net
+     - Wiring (fF)
+     - Largest terms (fF)
+   * - PFILT
+     - 18.2
+     - VDDD 11.1, VSS 3.2, VDD 1.8, PGATE 0.6, BYPG 0.3, CEILING 0.3, PRESET 0.3, ON 0.3
+   * - BYPG
+     - 9.9
+     - VDDD 4.2, VSS 3.5, VDD 1.0, ON 0.6, PFILT 0.3, PRESET 0.1
+
+Neither node has any term to TANKP, TANKN or SAMPLE. The terms to VDD, ON
+and PRESET come mostly from the core's control lines, and the detector
+alone gives PFILT 15.5 fF and BYPG 8.2 fF.
 
 The hold capacitor (cap_mim_m3_1, 25.5 x 25.5 um) lies over the right part
 of the beta row and of the channel above it, and nothing under it uses
@@ -322,13 +367,14 @@ above the tank. The bias is turned the same way and placed on the SRC end
 of the row at the top of the island, so SRC runs straight on in met3. The
 buffer sits on the axis 2.5 um above the bias, with its gate columns
 inside the trunks. vco_detector is placed mirrored in a slot right of the
-island (x 15 to 75, y 53.55 to 124.6), so that its tank inputs and its hold
+island (x 15 to 75, y 53.55 to 135.5), so that its tank inputs and its hold
 capacitor face the island and its sampler sees the same gradients as the
 pair. Its lower rail lies just above the tank's VSS ring, as close as the
-0.38 um psdm spacing allows, and its n-well rail at the top lies partly
-under the PRESET line from the bias. The slot's edge is 6.7 um from the
-island's deep n-well, which is more than the deep n-well spacing of 6.3 um,
-and the detector itself has none.
+0.38 um psdm spacing allows. The PRESET line from the bias lies partly
+over the n-well rail of its pfet row, and the other four lines over its
+filter row. The slot's edge is 6.7 um from the island's deep n-well, which
+is more than the deep n-well spacing of 6.3 um, and the detector itself
+has none.
 
 The second hold capacitor, xhold (cap_mim_m3_1, 22.5 x 52.5 um, x 51.8 to
 74.3, y 0.5 to 53.0), fills the room right of the tank and under the
@@ -369,7 +415,7 @@ The placements are listed below, in the core's coordinates.
    * - vco_detector
      - M90
      - 71.34, 53.55
-     - x 15.25 to 71.34, y 53.73 to 118.01
+     - x 15.25 to 71.34, y 53.73 to 135.02
 
 7.2 Routes
 ----------
@@ -411,9 +457,10 @@ at x = -16 to the segment's pad, and up in met2 from the bias's pad to the
 buffer's. VDD drops to the divider's upper head and runs on in met1 over
 the right side of the island's n-well ring. ON, VPRE and PRESET drop to
 the detector's right edge in met2 columns at x = 74.04, 73.14 and 72.24,
-the lowest pin in the outermost column, and VDD and VDDD drop to its upper
-rails in met2 and met1. VSS reaches the detector's lower rail in met1 at
-x = 25, 35 and 45 from the tank's ring just below it.
+the lowest pin in the outermost column, and VDD and VDDD drop to its VDD
+stub and to its pfet row's rail in met2 and met1. VSS reaches the
+detector's lower rail in met1 at x = 25, 35 and 45 from the tank's ring
+just below it.
 
 On the left side, VDD and VDDD run up in met3 (2 um) from met4 feeds into
 the tank's driver rails, and B2 runs from the tank's input column in met4
@@ -645,7 +692,7 @@ on the same layer. The ports and where each is reached are listed below.
    * -
      - VDD
      - met2
-     - stub at the upper left, with no device on it
+     - stub at the left, above the pfet row's rail, with no device on it
 
    * - hebvco_core
      - TANKP, TANKN
@@ -720,7 +767,7 @@ configuration after `make layout`. Mismatch was not simulated.
    * - vco_detector
      - ceiling.body_v
      - 0.30 to 0.38 V
-     - 0.324 (slow) to 0.354 V (slow_hot)
+     - 0.327 (fast_cold) to 0.357 V (slow_hot)
    * - hebvco_core
      - bias.pair_ma
      - 0.45 to 3.0 mA
@@ -861,22 +908,29 @@ cell.
      - fast_cold
    * - schematic
      - ceiling.body_v
-     - 0.3388
-     - 0.3244
-     - 0.3474
-     - 0.3536
-     - 0.3273
+     - 0.3392
+     - 0.3297
+     - 0.3472
+     - 0.3552
+     - 0.3272
    * - extracted
      - ceiling.body_v
-     - 0.3388
-     - 0.3241
-     - 0.3470
-     - 0.3538
-     - 0.3271
+     - 0.3394
+     - 0.3346
+     - 0.3468
+     - 0.3567
+     - 0.3270
 
-The extracted level differs by up to 0.4 mV, at fast. The drawn resistors
-extract as res_high_po_0p35, the PDK's card for that width, in place of the
-generic res_high_po of the schematic.
+The extracted level is within 0.4 mV of the schematic's at typical, fast
+and fast_cold, 1.5 mV higher at slow_hot and 4.9 mV higher at slow. The
+drawn resistors extract as res_high_po_0p35, the PDK's card for that
+width, in place of the generic res_high_po of the schematic. At slow the
+output gate filter has not settled in this window on either netlist. In a
+6 us run of the same testbench at slow, with its transient lengthened
+outside sign-off, PFILT lay 6.2 mV (extracted) and 3.1 mV
+(schematic) below PGATE 0.3 us after the release and was still 5.5 and
+2.9 mV below it at 6 us, closing at about 0.1 mV/us, and the extracted
+level was then 4.4 mV above the schematic's.
 
 The design testbench of the ceiling (bench/ceiling.spice) was run at the
 five corners with ``signoff sim`` on a copy of the macro's configuration
@@ -974,12 +1028,12 @@ wiring adds about 18 fF to PGATE and 14 fF to CASBIAS. BODY's maximum in
 this testbench is still its settled level at every corner.
 
 The wake and detector testbenches of the macro were run with ``signoff
-sim``, one corner at a time, on the core's extraction with the present
-detector and xhold drawn. The wake testbench runs its main setting (code
-3, mid VTUNE) and the weakest one (code 7, VTUNE 0.1 V), and the detector
-testbench code 4 at mid VTUNE without mismatch. The figures are below.
-Every row that these runs judge at its own corners is met. The sign-off
-row on enabled power is judged at typical only.
+sim``, one corner at a time, on the core's extraction with the output gate
+filter and xhold drawn. The wake testbench runs its main setting (code 3,
+mid VTUNE) and the weakest one (code 7, VTUNE 0.1 V), and the detector
+testbench code 4 at mid VTUNE without mismatch, at typical only. The
+figures are below. Every row that these runs judge at its own corners is
+met. The sign-off row on enabled power is judged at typical only.
 
 .. list-table::
    :header-rows: 1
@@ -990,53 +1044,102 @@ row on enabled power is judged at typical only.
      - slow_hot
      - fast_cold
    * - wake.settle_ns
-     - 335.4
-     - 760.8
-     - 315.7
+     - 318.9
+     - 558.6
+     - 328.5
    * - wake.start_ns
      - 59.4
-     - 128.8
+     - 130.5
      - 54.8
    * - wake.settle_ns, code 7, 0.1 V
-     - 299.9
-     - 167.7
+     - 302.2
+     - 170.5
      - 119.4
    * - wake.start_ns, code 7, 0.1 V
-     - 60.6
-     - 157.8
+     - 61.0
+     - 161.1
      - 55.4
    * - wake.ready_cycles
      - 47.573
      - 47.575
      - 47.572
    * - wake.ready_swing_error_pct
-     - 0.005
-     - 0.388
-     - 0.001
+     - 0.002
+     - 0.205
+     - 0.002
    * - wake.ready_freq_error_ppm
-     - 19.9
-     - 214.4
-     - 5.5
+     - 5.7
+     - 115.4
+     - 5.2
+   * - wake.settled_drift_ppm
+     - 1.4
+     - 20.6
+     - 1.9
    * - wake.ripple_pct
-     - 0.029
-     - 0.083
-     - 0.023
+     - 0.030
+     - 0.051
+     - 0.022
    * - wake.drain_peak_v
      - 1.252
-     - 0.982
+     - 0.983
      - 1.526
    * - wake.body_max_v
      - 0.353
-     - 0.356
+     - 0.359
      - 0.361
    * - wake.power_mw
      - 2.135
-     - 1.070
+     - 1.072
      - 3.390
    * - detector.body_max_v
-     - 0.342
+     - 0.345
      -
-     - 0.362
+     -
+
+The wake testbench was also run at slow, where BODY rests on the ceiling
+and the filter settles most slowly. It gave wake.settle_ns 741.2,
+wake.ready_freq_error_ppm 235.5 and wake.settled_drift_ppm 44.8, the
+largest drift of the four corners, and met every row.
+
+The noise testbench was run the same way at typical and slow_hot, and on
+the schematic at typical. Its figures are listed below. At typical on the
+extracted core, measure.leeson stopped the run, because BODY's mean over
+660 to 700 ns, 0.3545 V, lay 15.6 mV above the ceiling held at DC. The
+testbench releases the preset 150 ns after ON, and the extracted core's
+swing at typical is smaller than the schematic's (1.99 against 2.14 V p-p
+in the detector testbench), so BODY follows a ceiling that is still
+falling there. Its mean over 600 to 640 ns was 1.0 mV higher. The
+schematic gives 0.3408 V in the same window, 2.0 mV above its ceiling at
+DC, which the check allows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - typical, schematic
+     - typical, extracted
+     - slow_hot, extracted
+   * - noise.pn_1mhz_dbc
+     - -117.69
+     - not measured
+     - -114.45
+   * - noise.kbody_mhz_per_v
+     - -111.2
+     - not measured
+     - -80.9
+   * - noise.body_noise_1mhz_nv
+     - 18.56
+     - not measured
+     - 17.09
+   * - noise.pn_body_1mhz_dbc
+     - -116.72
+     - not measured
+     - -120.20
+   * - noise.pn_total_1mhz_dbc
+     - -114.17
+     - not measured
+     - -113.43
 
 The core testbench holds the tank nodes at VDD through the coil model,
 whose halves are 3.19 ohm at DC, with ON high, PRESET and the band bits low
@@ -1089,11 +1192,11 @@ part added by the core, against the sum of the leaves extracted alone.
      - VSS 86.0, SRC 24.5, TANKN 19.7
      - 39.6
    * - TANKN
-     - 197.5
-     - VSS 83.9, SRC 23.9, TANKP 19.7
+     - 197.6
+     - VSS 84.0, SRC 23.9, TANKP 19.7
      - 35.7
    * - BODY
-     - 301.8
+     - 302.0
      - VSS 175.8, VDD 78.7, TANKP 15.8
      - 112.2
    * - SRC
@@ -1106,7 +1209,8 @@ between the two trunks. TANKP carries 3.5 fF more than TANKN, mostly
 because its line to the detector is longer and crosses the end of the
 row. Of BODY's 112 fF from the core, all but 0.4 fF came with xhold's top
 plate and its met4 route, against xhold's own 2.36 pF. The figures are
-from the core's extraction by `make extracted` with xhold drawn.
+from the core's extraction by `make extracted` with xhold and the output
+gate filter drawn.
 
 The pictures doc/vco_tank.png, doc/vco_buffer.png, doc/vco_pair.png,
 doc/vco_segment.png, doc/vco_bias.png, doc/vco_detector.png and
