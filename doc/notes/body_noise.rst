@@ -34,15 +34,42 @@ slow_hot.
 Attempt 2: a filter at the output's gate
 ----------------------------------------
 
-XPO's gate now takes PGATE through a 20 um long lvt PMOS held on by a gate
-at VSS, about 2.7 Mohm at typical, against two 10 x 10 um lvt MOS
-capacitors on VDDD. No DC current flows into a gate, so the filter leaves
-the ceiling's level where the mirror puts it, and BODY, which carries the
-junction and sampler currents, gains no series resistance. A 2 um PMOS
-switch shorts the filter until the release, so the ceiling reaches its
-level within the preset. On the schematic BODY's noise at 1 MHz fell to
-18.1 nV/sqrt(Hz), the body term to -117.1 dBc/Hz and the total to
--114.3 dBc/Hz, which meets the row. XPO's own channel noise (12.8
-nV/sqrt(Hz)) and the diode XMD (6.0) are now the largest terms, so the
-goal of -115 would need a larger output current into a lower ceiling
-resistance, or more hold capacitance.
+XPO's gate now takes PGATE through a long lvt PMOS held on by a gate at
+VSS, against two 10 x 10 um lvt MOS capacitors on VDDD. No DC current
+flows into a gate, so the filter leaves the ceiling's level where the
+mirror puts it, and BODY, which carries the junction and sampler currents,
+gains no series resistance. A switch shorts the filter while the reference
+starts.
+
+The first cut had a 20 um resistor (about 2.7 Mohm, 4.7 us) and the switch
+opening at the release. It cut BODY's noise at 1 MHz to 18.1 nV/sqrt(Hz)
+on the schematic, but it failed in the time domain. The filter's
+capacitors hung on PGATE through the switch and slowed it, so at the
+release PGATE was still 30 to 100 mV from its level. The filter then held
+that error and let it go with its own time constant, so the ceiling, and
+BODY with it, kept moving for microseconds. In the wake bench at slow_hot
+BODY fell from 0.288 to 0.256 V between the release and 1.5 us with the
+ceiling's DC level at 0.354 V, and in the noise bench the settled BODY lay
+11 to 72 mV away from it.
+
+The resistor is now 5 um (about 0.7 Mohm, 1.1 us), and the switch is held
+on for about 0.7 us after the release by its own RC (two 20 um PMOS into a
+MOS capacitor, cleared by PRESET), so PGATE and the filter settle together
+before the filter takes over. On the schematic (noise bench, commit
+3948d59) the settled BODY lies within 2 mV of the ceiling's DC level at
+typical and slow_hot, and:
+
+==========  ==========  ===========  ===========  ===========  ===========
+Corner      K_body      BODY noise   Body term    Leeson term  Total
+            (MHz/V)     1 MHz (nV)   (dBc/Hz)     (dBc/Hz)     (dBc/Hz)
+==========  ==========  ===========  ===========  ===========  ===========
+typical     -111.2      18.6         -116.7       -117.7       -114.2
+slow_hot    -119.7      18.7         -116.0       -115.0       -112.5
+==========  ==========  ===========  ===========  ===========  ===========
+
+That meets the row at typical and the stretch row at slow_hot on the
+schematic. XPO's own channel noise (about 12.8 nV/sqrt(Hz)) and the diode
+XMD (6.0) are now the largest terms, so the goal of -115 would need a
+larger output current into a lower ceiling resistance, or more hold
+capacitance. At 100 kHz BODY's noise is 68 nV/sqrt(Hz) at typical, where
+the filter's resistor adds its own below the filter's pole.

@@ -25,8 +25,15 @@ down. Without the filter the ceiling had settled by then.
 Fix
 ---
 
-Not made here. The window of the noise testbench, or its preset, must
-follow the filter's timing, and the testbenches are outside this change.
-The wake testbench, which takes its figures 2.0 to 2.2 us after EN, meets
-its rows at typical, slow, slow_hot and fast_cold, with 1.4 to 44.8 ppm of
-drift, the most at slow.
+The noise testbench now releases the preset 300 ns after ON, as the
+sequencer does at REF edge 10, and takes BODY over 1160 to 1200 ns, after
+the bypass has opened. On the same extraction at typical BODY then read
+0.3481 V with 0.02 mV of drift, still 9.3 mV above the ceiling held at DC.
+The running ceiling sits above its DC level, because the carrier couples
+into the reference and the switches, so the post's check against the DC
+ceiling now allows 30 mV, which still stops a reference left in its off
+state (180 mV below). That run gave -115.1 dBc/Hz in all at typical.
+
+At slow the filter's PMOS resistor was nearly off (77 Mohm with PGATE at
+0.67 V), which explains the 44.8 ppm of drift there. It is now an lvt NMOS
+held on from VDDD (see the detector's circuit).
