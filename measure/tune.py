@@ -191,6 +191,28 @@ def smallest_overlap(intervals):
     return worst
 
 
+# The margins are how far the covered frequencies run on past each end of
+# 2380 to 2500 MHz without a break. An end that no code reaches has a
+# negative margin, the distance from it to the nearest covered frequency.
+
+def merged(intervals):
+    pieces = []
+    for begin, end in sorted(intervals):
+        if pieces and begin <= pieces[-1][1]:
+            pieces[-1][1] = max(pieces[-1][1], end)
+        else:
+            pieces.append([begin, end])
+    return pieces
+
+
+def margin(intervals, edge, below):
+    pieces = merged(intervals)
+    for begin, end in pieces:
+        if begin <= edge <= end:
+            return edge - begin if below else end - edge
+    return -min(min(abs(begin - edge), abs(end - edge)) for begin, end in pieces)
+
+
 def measure(path):
     data = read_wrdata(path, COLUMNS)
     stepped = settings(data)
@@ -201,8 +223,13 @@ def measure(path):
                     ("body_v", setting.body),
                     (f"freq_c{setting.code}_{setting.level}_mhz", setting.frequency / 1e6)]
     intervals = code_intervals(stepped)
+    low = margin(intervals, BAND_LOW_MHZ, below=True)
+    high = margin(intervals, BAND_HIGH_MHZ, below=False)
     figures += [("uncovered_mhz", uncovered(intervals)),
-                ("overlap_pct", smallest_overlap(intervals))]
+                ("overlap_pct", smallest_overlap(intervals)),
+                ("margin_low_mhz", low),
+                ("margin_high_mhz", high),
+                ("band_margin_mhz", min(low, high))]
     return figures
 
 

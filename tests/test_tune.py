@@ -157,6 +157,42 @@ def test_band_edges_uncovered(tmp_path):
     ends = band([15] * 7, top=2415.0 + WIDTH_MHZ + 7 * (WIDTH_MHZ - 15))
     values = figures_of(measure(tune_file(tmp_path / "tune.dat", schedule(ends))))
     assert values["uncovered_mhz"][0] == pytest.approx(2415.0 - 2380.0, abs=0.1)
+    assert values["margin_low_mhz"][0] == pytest.approx(2380.0 - 2415.0, abs=0.1)
+
+
+# With 15 MHz overlaps each code sits 35 MHz below the one above, so the band
+# runs from top - 295 MHz to top.
+MARGIN_ORDERS = {
+    "high_smaller": (2560.0, 115.0, 60.0),
+    "low_smaller":  (2650.0, 25.0, 150.0),
+}
+
+
+@pytest.mark.parametrize("order", list(MARGIN_ORDERS))
+def test_band_margins(tmp_path, order):
+    top, low, high = MARGIN_ORDERS[order]
+    ends = band([15] * 7, top=top)
+    values = figures_of(measure(tune_file(tmp_path / "tune.dat", schedule(ends))))
+    assert values["margin_low_mhz"][0] == pytest.approx(low, abs=0.1)
+    assert values["margin_high_mhz"][0] == pytest.approx(high, abs=0.1)
+    assert values["band_margin_mhz"][0] == pytest.approx(min(low, high), abs=0.1)
+
+
+def test_margin_of_an_end_out_of_reach(tmp_path):
+    # Code 0 tops out at 2490 MHz, 10 MHz short of the band's top.
+    ends = band([15] * 7, top=2490.0)
+    values = figures_of(measure(tune_file(tmp_path / "tune.dat", schedule(ends))))
+    assert values["margin_high_mhz"][0] == pytest.approx(-10.0, abs=0.1)
+    assert values["band_margin_mhz"][0] == pytest.approx(-10.0, abs=0.1)
+
+
+def test_margin_stops_at_a_gap(tmp_path):
+    # Codes 6 and 7 leave 2330 to 2340 MHz uncovered, so the low margin ends
+    # at the gap (2380 - 2340 MHz) and not at code 7's bottom.
+    ends = band([15, 15, 15, 15, 15, 15, -10], top=2600.0)
+    values = figures_of(measure(tune_file(tmp_path / "tune.dat", schedule(ends))))
+    assert values["margin_low_mhz"][0] == pytest.approx(40.0, abs=0.1)
+    assert values["margin_high_mhz"][0] == pytest.approx(100.0, abs=0.1)
 
 
 def test_settle_step_on_first_setting_merges(tmp_path):
