@@ -11,7 +11,7 @@ import klayout.db as db
 # and xfixn, so a change is made in both files. The tank's outline and pins
 # are drawn for a fixed MIM of FIXED_MIM_ROOM, so a smaller one leaves them
 # where they are.
-FIXED_MIM_SIDE = 16.85
+FIXED_MIM_SIDE = 16.6
 FIXED_MIM_ROOM = 17.5
 
 # ------------------------------------------------------------------------------
@@ -419,11 +419,13 @@ def ring(d, x1, y1, x2, y2, stacks):
 # ==============================================================================
 # The left half carries TANKP and the right half, its mirror image, TANKN.
 
-UNIT_SIDE = 5.83
+UNIT_SIDE = 5.0        # bank unit, as in the circuit (53 fF)
 PLATE_GAP = 1.50       # met3 plates of different nets
 UNIT_GAP  = 1.00       # capm to capm on one plate
 BANK_RES  = 25.0       # each plate resistor is two segments in series
 VARACTOR_BAR = 0.69    # two rows of poly contacts
+VARACTOR_FINGERS = 18  # 4 um each, as in the circuit
+FIXED_X   = 30.82      # inner edge of the fixed MIM's plate
 
 
 def draw_tank(layout):
@@ -444,7 +446,11 @@ def draw_tank(layout):
     bit_span[1] = (bit_span[0][1] + PLATE_GAP, bit_span[0][1] + PLATE_GAP + plate)
     bit_span[2] = (bit_span[1][1] + PLATE_GAP,
                    bit_span[1][1] + PLATE_GAP + 2 * UNIT_SIDE + UNIT_GAP + 2 * CAPM_M3)
-    fixed = (bit_span[2][1] + PLATE_GAP, bit_span[2][1] + PLATE_GAP + fixed_plate)
+    # The fixed MIM, and the varactor under it, stay where they were drawn
+    # for the 5.83 um unit: the drivers' met1 columns for bit 0 rise under
+    # the varactor's inner end if it moves in with the smaller bank.
+    assert bit_span[2][1] + PLATE_GAP <= FIXED_X
+    fixed = (FIXED_X, FIXED_X + fixed_plate)
     edge = snap(fixed[0] + room + 1.7)
 
     # resistor columns under each bit's plate: segment a to the plate,
@@ -468,7 +474,7 @@ def draw_tank(layout):
     vss_strap = vss_pad
     vtune_bus = (var_y + 0.3, var_y + 3.7)
     vtune_pad = var_y + 2.36
-    var_width = 17 * STRIPE + 16 * 0.5
+    var_width = (VARACTOR_FINGERS + 1) * STRIPE + VARACTOR_FINGERS * 0.5
     var_a = fixed[0] + (room - var_width) / 2
     d.box("met5", -edge, vss_strap[0], edge, vss_strap[1])
     d.box("met5", -(var_a - 0.1), vtune_bus[0], var_a - 0.1, vtune_pad + 3.04)
@@ -529,7 +535,8 @@ def draw_tank(layout):
         # the li strap between sparse stacks had made most of the tank
         # nodes' wiring loss.
         var = d.mos(min(h.x(var_a), h.x(var_a + var_width)), var_y,
-                    "nfet_01v8", 4.0, 0.5, 16, bar="both", bar_height=VARACTOR_BAR)
+                    "nfet_01v8", 4.0, 0.5, VARACTOR_FINGERS, bar="both",
+                    bar_height=VARACTOR_BAR)
         for bar, near in zip(var["bars"], (1, -1)):
             d.strap_bar(bar, near)
         low_bar = var["bars"][1]
