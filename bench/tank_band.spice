@@ -39,14 +39,16 @@ xcoil       coilp coiln vdd                             vco_coil
 * Rest of the core
 * ------------------------------------------------------------------------------
 * Fixed capacitors stand for the cells that are not simulated here. cpair is
-* the budget of the longer pair and its segment. It is set where the drawn
-* tank's extracted band has equal margins at the slow top and the fast
-* bottom (66 MHz each). It is 76 fF below the 591 fF a side that the fixed
-* MIM gave up in going from 24.2 to 17.5 um, which is what the tank's own
-* extracted wiring and plates take. The pair's coupling across the tank is 12 fF, the buffer's
+* the budget of the pair and its segment. It is set where the drawn tank's
+* extracted band has equal margins at its highest bottom edge and its lowest
+* top edge over the five corners and the corner crossings (16 MHz at
+* slow_passives_low and 18 MHz at slow_hot). A fixed budget follows no
+* corner, so this band moves over the corners about four times as far as the
+* tune bench's, and the crossings with low MIM capacitance set how wide the
+* bank must be. The pair's coupling across the tank is 12 fF, the buffer's
 * gates 25 fF a side, the detector 5 fF and the core wiring 15 fF.
 
-.param cpair = 515f
+.param cpair = 595f
 Cpair_p     tankp       0           {cpair}
 Cpair_n     tankn       0           {cpair}
 Cpair_pn    tankp       tankn       12f

@@ -66,6 +66,11 @@ half and TANKN on the right. The capacitors fill the upper 18 um. From the
 axis outwards each half holds the bit 0 unit, the two bit 1 units, the 2 x 2
 bit 2 units and the fixed MIM. Each bit's units share one met3 bottom plate,
 and the met4 top plates of a half are joined by a met4 bus above the bank.
+The fixed MIM and the varactor below it keep the place that they had with
+the 5.83 um unit, 30.82 um from the axis, so a 4.8 um gap lies between the
+bit 2 plate and the fixed MIM's plate. Moved inwards with the smaller bank,
+the varactor's inner end would lie over the met1 columns that rise from the
+bit 0 drivers.
 Met4 covers only the capacitors and their straps, because Magic adds met4 to
 met3 coupling wherever met4 lies over a plate.
 
@@ -699,12 +704,18 @@ configuration after `make layout`. Mismatch was not simulated.
 
 The band testbench takes the AC resonance of the tank alone with the coil
 model, and fixed capacitors stand for the rest of the core. Its cpair of
-515 fF a side is the budget of the longer pair and its segment, set where
-the extracted band has equal margins at the slow top and the fast bottom.
-With the fixed MIM at 16.85 um the extracted band has 70 MHz of margin at
-the slow top and 68 MHz at the fast bottom. The band edges are given below
-(code 0 with VTUNE at VDD - 0.1 V, and code 7 with VTUNE at 0.1 V), from
-`signoff sim` of that testbench on Magic's capacitance-only extraction.
+595 fF a side is the budget of the pair and its segment, set where the
+extracted band has equal margins at its highest bottom edge and its lowest
+top edge over the five corners and the four corner crossings. With the
+5.0 um unit, the 18-finger varactor and the fixed MIM at 16.6 um, the
+extracted band has 16 MHz of margin at the bottom at slow_passives_low and
+18 MHz at the top at slow_hot. A fixed budget follows no corner, so this
+band moves over the corners two to five times as far as the tune bench's
+band on the extracted core, and the margins of the specification are
+judged by the tune bench. The band edges are given below (code 0 with
+VTUNE at VDD - 0.1 V, and code 7 with VTUNE at 0.1 V), from `signoff sim`
+of that testbench on Magic's capacitance-only extraction, the crossings
+through bench/crossings.toml.
 
 .. list-table::
    :header-rows: 1
