@@ -43,9 +43,9 @@ xcoil       coilp coiln vdd                             vco_coil
 * extracted band has equal margins at its highest bottom edge and its lowest
 * top edge over the five corners and the corner crossings (16 MHz at
 * slow_passives_low and 18 MHz at slow_hot). A fixed budget follows no
-* corner, so this band moves over the corners about four times as far as the
-* tune bench's, and the crossings with low MIM capacitance set how wide the
-* bank must be. The pair's coupling across the tank is 12 fF, the buffer's
+* corner, so this band moves over the five corners two to five times as far
+* as the tune bench's, and the crossings with low MIM capacitance set how
+* wide the band must be. The pair's coupling across the tank is 12 fF, the buffer's
 * gates 25 fF a side, the detector 5 fF and the core wiring 15 fF.
 
 .param cpair = 595f

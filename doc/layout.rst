@@ -726,28 +726,44 @@ through bench/crossings.toml.
      - Code 0, VDD - 0.1 V (GHz)
      - Uncovered (MHz)
    * - typical, schematic
-     - 2.307
-     - 2.769
+     - 2.331
+     - 2.698
      - 0
    * - typical, extracted
-     - 2.241
-     - 2.643
+     - 2.266
+     - 2.586
      - 0
    * - slow, extracted
-     - 2.178
-     - 2.570
+     - 2.214
+     - 2.519
      - 0
    * - slow_hot, extracted
-     - 2.172
-     - 2.569
+     - 2.207
+     - 2.518
      - 0
    * - fast, extracted
-     - 2.312
-     - 2.717
+     - 2.327
+     - 2.653
      - 0
    * - fast_cold, extracted
-     - 2.311
-     - 2.718
+     - 2.326
+     - 2.654
+     - 0
+   * - fast_low_hot, extracted
+     - 2.349
+     - 2.649
+     - 0
+   * - fast_low_cold, extracted
+     - 2.354
+     - 2.651
+     - 0
+   * - fast_passives_high, extracted
+     - 2.183
+     - 2.525
+     - 0
+   * - slow_passives_low, extracted
+     - 2.364
+     - 2.646
      - 0
 
 The buffer testbench drives the inputs with a 2 V p-p differential sine at
