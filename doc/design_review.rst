@@ -324,9 +324,8 @@ phase noise (B1, from runs of the landed design) and five cases (P1 to P5)
 in the plan that answers it, whose three steps are given in the plan's
 section 8 (Plan after the specification). No requirement was eased. The
 table gives each case, its severity, the fix and the row that covers it, or
-the step of the plan that takes it up. Rows marked "step 1, in work" are
-being added with step 1 and have not yet run in a sign-off run, so they
-give no figure here.
+the step of the plan that takes it up. The figures of the rows named
+here are in the README's results table and the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -349,11 +348,12 @@ give no figure here.
      - The phase-noise figure gains the body-path term, a row of the
        project's own bounds the total, and the detector is redesigned to
        the plan's noise budget.
-     - rows pn_total_1mhz_dbc at typical (at most -112 dBc/Hz) and at
-       slow_hot (stretch, -112 dBc/Hz) on the noise bench, which also
-       prints its K_body and BODY noise estimate (step 1, in work); K_body
-       at five corners in the characterisation (make characterise, step 1,
-       in work)
+     - rows phase_noise_total at typical (at most -112 dBc/Hz) and
+       phase_noise_total_hot at slow_hot (stretch, -112 dBc/Hz) on the
+       noise bench, figure pn_total_1mhz_dbc, which also prints K_body and
+       BODY's noise density; K_body at five corners in the
+       characterisation (make characterise). The detector's redesign is
+       recorded in the design note "Body path in the phase noise".
    * - P1
      - The noise budget needs a body loop of 1 to 1.7 us with today's
        ceiling. The wake rows judge against the mean of 2.0 to 2.2 us, so
@@ -365,10 +365,11 @@ give no figure here.
        noise is lowered at its source or by a QUIET mode that leaves BODY's
        DC level unchanged, and a row of the project's own bounds the
        carrier's drift inside the settled window.
-     - row settled_drift_ppm on the wake bench at slow_hot and fast_cold,
-       the carrier's drift between the first and last 20 ns windows of
-       2.0 to 2.2 us (step 1, in work); the QUIET row of P3 if QUIET is
-       chosen
+     - row wake_settled_drift on the wake bench at slow, slow_hot and
+       fast_cold (figure settled_drift_ppm), the carrier's drift between
+       the first and last 20 ns windows of 2.0 to 2.2 us. QUIET was not
+       chosen. The noise was lowered at its source, by a quieter reference
+       core and a filter at the output device's gate.
    * - P2
      - A divider on the buffer's outputs can't toggle at the slow corner.
        On VDD at ss, 0 C it has 0.72 V of gate drive against thresholds of
@@ -392,8 +393,8 @@ give no figure here.
      - The benches that step settings after READY (tune, model, noise)
        hold QUIET low with the reason, and QUIET is judged by one row from
        a long run of its own, counted in the CPU budget.
-     - none. No current work adds QUIET. Step 1 takes it up only if the
-       detector's redesign chooses QUIET.
+     - none needed. The detector's redesign did not choose QUIET, so no
+       bench holds a QUIET input.
    * - P4
      - Every sequencer flop but the synchroniser is reset while EN is low,
        so a duty-cycled wake would lose a calibrated band code, and
@@ -416,8 +417,8 @@ give no figure here.
        bench, and the divider runs in its own short bench and in the wake
        bench only.
      - the CPU minutes of the bench runs in the README (make cpu-minutes,
-       at most 200), which await the final sign-off run; steps 2 and 3
-       keep to the fix
+       at most 200) from the final sign-off run; steps 2 and 3 keep to the
+       fix
 
 Step 1 also adds rows that answer none of these cases. The band_margin row
 (30 MHz) on the tune bench and the swing rows on mismatch samples of the
