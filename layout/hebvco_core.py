@@ -1377,7 +1377,7 @@ DET_ROWP = [
 
 
 # output gate filter and its bypass, above the pfet row
-DET_XPR   = pfet("xpr", 0.42, 5, "PFILT", "VSS", "PGATE", 1, True)
+DET_XPR   = nfet("xpr", 0.42, 10, "PFILT", "VDDD", "PGATE", 1, True)
 DET_XBYP  = pfet("xbyp", 2, 0.35, "PGATE", "BYPG", "PFILT", 1, True)
 DET_XDCLR = nfet("xdclr", 0.42, 0.15, "VSS", "PRESET", "BYPG")
 DET_XDR2  = pfet("xdr2", 0.42, 20, "BYPM", "VSS", "BYPG", 1, True)
@@ -1437,7 +1437,9 @@ def draw_detector(layout):
 
     # Filter row: XPR and XBYP either side of XPO's gate, so that their
     # PFILT stripes straddle it, and XBYP's gate is contacted on its far
-    # side, away from PFILT. XDCLR takes PRESET from a riser over XPB2 and
+    # side, away from PFILT. XPR is an nfet in the substrate left of XBYP's
+    # n-well finger, with its gate bar below it, tied down to the pfet
+    # row's VDDD rail, and its own substrate tap at its left end. XDCLR takes PRESET from a riser over XPB2 and
     # the XDR pair lies right of it, with RELEASE rising under XDR1.
     gate_x = {device["name"]: device["gates"][0] for device in rowp}
     unit = {device["name"]: device for device in rowp}
@@ -1599,8 +1601,8 @@ def draw_detector(layout):
     # ------------------------------------------------------------------
     # Output gate filter
     # ------------------------------------------------------------------
-    # The filter row faces up into channel three, and the capacitors face
-    # down into it from a well of their own. PFILT, PGATE, PRESET and
+    # The filter row faces up into channel three, all but XPR, and the
+    # capacitors face down into it from a well of their own. PFILT, PGATE, PRESET and
     # RELEASE come up from the pfet row in met2 and land on their stripes
     # or pads, so that only VSS, BYPG and PFILT's link to the capacitors
     # run in the channel. No met3 is used above the pfet row, because the
@@ -1610,13 +1612,17 @@ def draw_detector(layout):
     finger_b = max(device["w"] / device["nf"] for device in filter_row)
     y_b = railp[1] + 0.9 + finger_b
     y_dr1 = y_b - 1.5
-    for device in (xpr, xbyp):
-        det_draw(d, device, y_b, "up", three, None, None, skip=("PGATE",))
+    det_draw(d, xpr, y_b - DET_XPR[2], "down", three, None, None,
+             skip=("PGATE", "PFILT", "VDDD"))
+    det_draw(d, xbyp, y_b, "up", three, None, None, skip=("PGATE",))
     det_draw(d, xdclr, y_b, "up", three, None, None, skip=("PRESET",))
     det_draw(d, xdr2, y_b, "up", three, None, None, skip=("BYPM",))
     det_draw(d, xdr1, y_dr1, "up", three, None, None, skip=("VSS", "RELEASE", "BYPM"))
     three.add("VSS", right - 0.3, "below", railm[1])
     pfilt_pin = xpr["stripes"][1]
+    three.add("PFILT", pfilt_pin, "below", y_b)
+    xpr_tap = snap(xpr["x0"] - 0.95)
+    three.add("VSS", xpr_tap, "below", y_b - 0.21)
     bypg_pin = snap(caps[2]["x0"] + 1.0)
     three.add("PFILT", pfilt_pin, "above")
     three.add("BYPG", bypg_pin, "above")
@@ -1632,11 +1638,13 @@ def draw_detector(layout):
     y_preset = y_b + BAR_GAP + GATE_BAR / 2
     d.stack(gate_x["xpo"], y_pad, "met1", "met2")
     d.box("met2", gate_x["xpo"] - 0.15, y_pad, gate_x["xpo"] + 0.15, y_jumper)
-    for x1, x2 in ((gate_x["xpb1"], xpr["stripes"][0]), (xbyp["stripes"][1], gate_x["xpb2"]),
-                   (xpr["stripes"][1], xbyp["stripes"][0])):
+    # PGATE's jumper from XPB1 crosses XPR's gate in met2 alone
+    for x1, x2, stacks in ((gate_x["xpb1"], xpr["stripes"][0], (xpr["stripes"][0],)),
+                           (xbyp["stripes"][1], gate_x["xpb2"], (xbyp["stripes"][1], gate_x["xpb2"])),
+                           (xpr["stripes"][1], xbyp["stripes"][0], (xpr["stripes"][1], xbyp["stripes"][0]))):
         d.box("met2", x1, y_jumper - 0.15, x2, y_jumper + 0.15)
-        d.stack(x1, y_jumper, "met1", "met2")
-        d.stack(x2, y_jumper, "met1", "met2")
+        for x in stacks:
+            d.stack(x, y_jumper, "met1", "met2")
     for x in (gate_x["xpb1"], gate_x["xpb2"]):
         d.stack(x, y_pad, "met1", "met2")
         d.box("met2", x - 0.15, y_pad, x + 0.15, y_jumper)
@@ -1645,8 +1653,18 @@ def draw_detector(layout):
         d.box("met2", x - 0.15, y_up, x + 0.15, y)
         d.stack(x, y, "met1", "met2")
 
-    # npc strip along the filter row's bars
-    d.box("npc", xpr["x0"] - 0.7, y_b + BAR_GAP - 0.1, xdr2["x1"], y_b + BAR_GAP + GATE_BAR + 0.1)
+    # npc strip along the filter row's upper bars
+    d.box("npc", xbyp["x0"], y_b + BAR_GAP - 0.1, xdr2["x1"], y_b + BAR_GAP + GATE_BAR + 0.1)
+
+    # XPR's gate down to the VDDD rail, and its substrate tap up to VSS in
+    # channel three
+    x = xpr["gates"][0]
+    d.box("met1", x - 0.13, railp[0], x + 0.13, y_b - DET_XPR[2] - BAR_GAP - GATE_BAR / 2)
+    x = xpr_tap
+    tap = (x - 0.4, y_b - 0.415, x + 0.4, y_b - 0.005)
+    d.tap(*tap)
+    d.box("mcon", x - 0.085, tap[1] + 0.12, x + 0.085, tap[3] - 0.12)
+    d.box("met1", x - 0.15, tap[1] + 0.05, x + 0.15, tap[3] - 0.05)
 
     # XDR1's gate joins XDR2's at their pads, and BYPM joins their right
     # stripes
@@ -1663,8 +1681,8 @@ def draw_detector(layout):
 
     # The filter row's pfets sit in two n-well fingers that rise from the
     # pfet row's well, and XDCLR and its tap in the substrate between them.
-    for left, last in ((xpr, xbyp), (xdr2, xdr2)):
-        d.box("nwell", left["x0"] - 0.2, railp[1] - 0.1, last["x1"] + 0.2, y_b + 0.2)
+    for device in (xbyp, xdr2):
+        d.box("nwell", device["x0"] - 0.2, railp[1] - 0.1, device["x1"] + 0.2, y_b + 0.2)
 
     # MOS capacitors, facing down, with their VDDD stripes up to the top
     # rail. XCF1's bar is joined to XCF2's, which takes PFILT.
