@@ -310,11 +310,21 @@ its far side, away from PFILT. XDR1 lies under XDR2 at the right of the
 row, with its gate bar between the two and BYPM joining their right
 stripes. RELEASE reaches XDR1's left stripe, and PRESET the gate of XDCLR,
 in met3 risers from channel two that change to met2 in the pfet row, over
-XPB2. The filter row's pfets sit in two n-well fingers that rise from the
+XPB2. XBYP and the XDR pair sit in two n-well fingers that rise from the
 pfet row's well, and XDCLR with its substrate tap lies in the substrate
 between them. Channel three carries VSS, which comes up the right edge
 from the nfet rails, BYPG, and the short link from XPR's PFILT stripe to
 the capacitors.
+
+XPR (nfet_01v8_lvt, 0.42/10) lies in the substrate left of XBYP's n-well
+finger, from x = 9.4 to 20.0, and is the one device of the filter row
+with its gate bar below its diffusion. Its gate pad at the left end drops
+in met1 onto the pfet row's VDDD rail, so the gate takes no track. A
+substrate tap of its own, 0.8 x 0.41 um, lies beside that end and rises
+in met1 to VSS in channel three. PGATE's jumper from XPB1 crosses XPR's
+gate in met2 alone to its left stripe. The diffusion keeps 0.65 um from
+XBYP's n-well, where 0.34 um is the rule. Its drawn junctions, a stripe
+of 0.29 x 0.42 um at each end, are the schematic's ad, as, pd and ps.
 
 XCF1, XCF2 and XDC (pfet_01v8_lvt, 10 x 10 um each) face down into channel
 three from an n-well of their own, with their VDDD stripes on an n-well tap
@@ -333,14 +343,15 @@ nodes in the core's extraction is listed below, with its largest terms.
      - Largest terms (fF)
    * - PFILT
      - 18.2
-     - VDDD 11.1, VSS 3.2, VDD 1.8, PGATE 0.6, BYPG 0.3, CEILING 0.3, PRESET 0.3, ON 0.3
+     - VDDD 11.1, VSS 3.3, VDD 1.8, PGATE 0.5, BYPG 0.3, CEILING 0.3, PRESET 0.3, ON 0.3
    * - BYPG
      - 9.9
      - VDDD 4.2, VSS 3.5, VDD 1.0, ON 0.6, PFILT 0.3, PRESET 0.1
 
-Neither node has any term to TANKP, TANKN or SAMPLE. The terms to VDD, ON
-and PRESET come mostly from the core's control lines, and the detector
-alone gives PFILT 15.5 fF and BYPG 8.2 fF.
+Neither node has any term to TANKP, TANKN or SAMPLE, and PFILT has
+0.01 fF to RELEASE. The terms to VDD, ON and PRESET come mostly from the
+core's control lines, and the detector alone gives PFILT 15.6 fF and BYPG
+8.2 fF. The figures are from `make extracted` with XPR drawn as the nfet.
 
 The hold capacitor (cap_mim_m3_1, 25.5 x 25.5 um) lies over the right part
 of the beta row and of the channel above it, and nothing under it uses
@@ -502,10 +513,10 @@ have the same figures, which are listed below.
      - 86.26 x 4.8 um, 17.97 sq
      - 0.322
    * - drains to top pin (far end of the bus, half the bus)
-     - 
+     -
      - 0.203
    * - drains to tank pin (half the bus)
-     - 
+     -
      - 0.159
 
 The drain current enters the bus evenly along the row, so half of the
@@ -924,13 +935,12 @@ cell.
 The extracted level is within 0.4 mV of the schematic's at typical, fast
 and fast_cold, 1.5 mV higher at slow_hot and 4.9 mV higher at slow. The
 drawn resistors extract as res_high_po_0p35, the PDK's card for that
-width, in place of the generic res_high_po of the schematic. At slow the
-output gate filter has not settled in this window on either netlist. In a
-6 us run of the same testbench at slow, with its transient lengthened
-outside sign-off, PFILT lay 6.2 mV (extracted) and 3.1 mV
-(schematic) below PGATE 0.3 us after the release and was still 5.5 and
-2.9 mV below it at 6 us, closing at about 0.1 mV/us, and the extracted
-level was then 4.4 mV above the schematic's.
+width, in place of the generic res_high_po of the schematic. The
+extracted figures are from the sign-off run with XPR drawn as the lvt
+nfet, and are those of the PMOS first drawn to four digits. The bypass
+holds PFILT on PGATE until about 0.7 us after the release, which leaves
+XPR alone for 0.2 us before this window. The schematic's figures were
+taken with the PMOS.
 
 The design testbench of the ceiling (bench/ceiling.spice) was run at the
 five corners with ``signoff sim`` on a copy of the macro's configuration
@@ -1028,89 +1038,102 @@ wiring adds about 18 fF to PGATE and 14 fF to CASBIAS. BODY's maximum in
 this testbench is still its settled level at every corner.
 
 The wake and detector testbenches of the macro were run with ``signoff
-sim``, one corner at a time, on the core's extraction with the output gate
-filter and xhold drawn. The wake testbench runs its main setting (code 3,
-mid VTUNE) and the weakest one (code 7, VTUNE 0.1 V), and the detector
-testbench code 4 at mid VTUNE without mismatch, at typical only. The
-figures are below. Every row that these runs judge at its own corners is
-met. The sign-off row on enabled power is judged at typical only.
+sim``, one corner at a time, on the core's extraction with XPR drawn as the
+lvt nfet. The wake testbench runs its main setting (code 3, mid VTUNE) and
+the weakest one (code 7, VTUNE 0.1 V), and the detector testbench code 4 at
+mid VTUNE without mismatch. The figures are below. Every row that these
+runs judge at its own corners is met. The sign-off row on enabled power is
+judged at typical only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 32 17 17 17 17
 
    * - Figure
      - typical
+     - slow
      - slow_hot
      - fast_cold
    * - wake.settle_ns
      - 318.9
-     - 558.6
-     - 328.5
+     - 511.1
+     - 537.7
+     - 328.9
    * - wake.start_ns
      - 59.4
+     - 99.8
      - 130.5
      - 54.8
    * - wake.settle_ns, code 7, 0.1 V
      - 302.2
-     - 170.5
+     - 160.3
+     - 170.0
      - 119.4
    * - wake.start_ns, code 7, 0.1 V
      - 61.0
-     - 161.1
+     - 133.0
+     - 160.6
      - 55.4
    * - wake.ready_cycles
      - 47.573
+     - 47.576
      - 47.575
      - 47.572
    * - wake.ready_swing_error_pct
      - 0.002
-     - 0.205
+     - 0.020
+     - 0.169
      - 0.002
    * - wake.ready_freq_error_ppm
-     - 5.7
-     - 115.4
-     - 5.2
+     - 6.0
+     - 19.8
+     - 95.7
+     - 5.9
    * - wake.settled_drift_ppm
-     - 1.4
-     - 20.6
-     - 1.9
+     - 5.0
+     - 6.2
+     - 15.8
+     - 2.2
    * - wake.ripple_pct
-     - 0.030
-     - 0.051
+     - 0.023
+     - 0.036
+     - 0.043
      - 0.022
    * - wake.drain_peak_v
      - 1.252
+     - 1.033
      - 0.983
      - 1.526
    * - wake.body_max_v
-     - 0.353
-     - 0.359
+     - 0.354
+     - 0.336
+     - 0.358
      - 0.361
    * - wake.power_mw
      - 2.135
-     - 1.072
+     - 1.229
+     - 1.071
      - 3.390
    * - detector.body_max_v
      - 0.345
+     - 0.332
      -
      -
 
-The wake testbench was also run at slow, where BODY rests on the ceiling
-and the filter settles most slowly. It gave wake.settle_ns 741.2,
-wake.ready_freq_error_ppm 235.5 and wake.settled_drift_ppm 44.8, the
-largest drift of the four corners, and met every row.
+At slow, where BODY rests on the ceiling, the filter with the PMOS
+resistor first drawn gave wake.settle_ns 741.2, wake.ready_freq_error_ppm
+235.5 and wake.settled_drift_ppm 44.8 on the same testbench, against 511.1,
+19.8 and 6.2 with the nfet. At slow_hot the drift fell from 20.6 to 15.8
+ppm and the frequency error from 115.4 to 95.7 ppm, while typical and
+fast_cold moved by under 4 ppm.
 
-The noise testbench was run the same way at typical and slow_hot, and on
-the schematic at typical. Its figures are listed below. At typical on the
-extracted core, measure.leeson stopped the run, because BODY's mean over
-660 to 700 ns, 0.3545 V, lay 15.6 mV above the ceiling held at DC. The
-testbench releases the preset 150 ns after ON, and the extracted core's
-swing at typical is smaller than the schematic's (1.99 against 2.14 V p-p
-in the detector testbench), so BODY follows a ceiling that is still
-falling there. Its mean over 600 to 640 ns was 1.0 mV higher. The
-schematic gives 0.3408 V in the same window, 2.0 mV above its ceiling at
-DC, which the check allows.
+The noise testbench was run the same way at typical and slow_hot on the
+core's extraction with XPR drawn as the lvt nfet. It now releases the
+preset 300 ns after ON and judges BODY after the filter's bypass opens, so
+it gives a figure at typical as well. Its figures are listed below with
+those of the schematic at typical, which were taken with the PMOS
+resistor and the earlier release at 150 ns. Every row is met. The goal of
+-115 dBc/Hz in all at typical is missed by 0.11 dB.
 
 .. list-table::
    :header-rows: 1
@@ -1122,24 +1145,24 @@ DC, which the check allows.
      - slow_hot, extracted
    * - noise.pn_1mhz_dbc
      - -117.69
-     - not measured
-     - -114.45
+     - -117.90
+     - -114.46
    * - noise.kbody_mhz_per_v
      - -111.2
-     - not measured
-     - -80.9
+     - -97.9
+     - -81.4
    * - noise.body_noise_1mhz_nv
      - 18.56
-     - not measured
-     - 17.09
+     - 18.39
+     - 18.51
    * - noise.pn_body_1mhz_dbc
      - -116.72
-     - not measured
-     - -120.20
+     - -117.90
+     - -119.45
    * - noise.pn_total_1mhz_dbc
      - -114.17
-     - not measured
-     - -113.43
+     - -114.89
+     - -113.26
 
 The core testbench holds the tank nodes at VDD through the coil model,
 whose halves are 3.19 ohm at DC, with ON high, PRESET and the band bits low

@@ -30,3 +30,8 @@ follow the filter's timing, and the testbenches are outside this change.
 The wake testbench, which takes its figures 2.0 to 2.2 us after EN, meets
 its rows at typical, slow, slow_hot and fast_cold, with 1.4 to 44.8 ppm of
 drift, the most at slow.
+
+The testbench was later changed to release the preset 300 ns after ON, as
+the sequencer does, and to judge BODY after the bypass opens. On the
+core's extraction with XPR drawn as the lvt nfet it then gives
+-114.89 dBc/Hz in all at typical and -113.26 dBc/Hz at slow_hot.
