@@ -3,7 +3,10 @@ hebvco model fit: core start-up, preset and body loop at one setting
 * model_core.spice    Core transient for the model fit
 * ==============================================================================
 * The core with its coil, ON and PRESET driven from sources as the sequencer
-* drives them: both rise at 10 ns, PRESET falls at 210 ns and ON at 560 ns.
+* drives them: both rise at 10 ns, PRESET falls 300 ns later, as the
+* sequencer releases it, and ON falls at 1560 ns. The detector's filter
+* bypass opens about 0.7 us after the release, and BODY then settles with
+* 0.2 to 0.5 us, so the loop is fitted over 1.25 us.
 * The model takes its growth rate, preset, body loop and power-down decay
 * from this run. The coil's noise is held for 1 ns, as in the wake bench.
 
@@ -45,8 +48,8 @@ Rb0         b0_src      b0          100
 * logic output.
 
 .param on_time      = 10n
-.param release_time = 210n
-.param off_time     = 560n
+.param release_time = 310n
+.param off_time     = 1560n
 
 Bon         on_src      0           V = {vddd}*0.25*(1 + tanh((time - on_time)/91p))*(1 - tanh((time - off_time)/91p))
 Ron         on_src      on          100
@@ -67,7 +70,7 @@ Coutn       outn        0           20f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 600n 0 9.9p
+tran 5p 1600n 0 9.9p
 let vdiff = v(tankp) - v(tankn)
 let body = v(xcore.body)
 let on = v(on)

@@ -267,16 +267,53 @@ codes 0 to 7 at VTUNE 0.1 V and at VDD - 0.1 V), and the junction current
 over the two B2 states. The tune bench reads frequencies about 0.18 % low
 because of its 9.9 ps maximum time step.
 
-The phase-noise row is a Leeson estimate, not a periodic noise analysis,
-which ngspice lacks. The noise bench first runs the extracted core closed
-loop from noise at code 3 and mid VTUNE, and takes the settled BODY, swing
-and frequency from that transient. BODY is the mean over the last 40 ns of
-a 700 ns run. The active devices' noise is then taken from a .noise of an
-open-loop copy of the leaves, whose pair cannot regenerate and whose BODY is
-held at the closed loop's settled value. The noise of the pair's devices at
-the tank, referred to a current, gives the noise factor, and AC gives the
-tank's Q. In the clean-clone sign-off run of commit 27306b2 BODY settled at
-0.349 V at typical, and the estimate was -118.6 dBc/Hz at 1 MHz.
+The phase-noise rows are estimates, not a periodic noise analysis, which
+ngspice lacks. The noise bench first runs the extracted core closed loop
+from noise at code 3 and mid VTUNE, with the preset released at 300 ns as
+the sequencer releases it, and takes the settled BODY, swing and frequency
+over 1160 to 1200 ns. The active devices' noise is then taken from a
+.noise of an open-loop copy of the leaves, whose pair cannot regenerate and
+whose BODY is held at the closed loop's settled value. The noise of the
+pair's devices at the tank, referred to a current, gives the noise factor,
+and AC gives the tank's Q. This Leeson term is the specification's
+phase_noise row, and its method is unchanged.
+
+BODY is a second tuning input, so its noise reaches the carrier as
+narrow-band FM, L(fm) = (K_body v_n)^2 / (2 fm^2). The same transient then
+forces BODY 20 mV below and above its settled value through a noiseless
+1 mS transconductor, and the carrier's change between the two levels,
+measured as in the tune bench, gives K_body. The core is then held at DC
+with ON high and PRESET low, and .noise of BODY gives its density. At DC
+the tank nodes sit at VDD and the sampler is off, so its conduction at the
+settled swing is represented by a noiseless conductance from BODY, the
+loop's conductance found from the forced levels less the ceiling's own,
+returned to a source that keeps BODY at its settled value. The sampler's
+own noise, folded down from the carrier, is left out. The body term is
+power-summed with the Leeson term into pn_total_1mhz_dbc, which the rows
+phase_noise_total (typical) and phase_noise_total_hot (slow_hot, stretch)
+hold to -112 dBc/Hz.
+
+The figures below are from the clean-clone sign-off run of commit 59039d8,
+on the extracted core.
+
+=================================  ==========  ==========
+Figure                             typical     slow_hot
+=================================  ==========  ==========
+BODY settled (V)                   0.345       0.349
+K_body (MHz/V)                     -103.2      -98.9
+BODY noise at 100 kHz (nV/√Hz)     71.9        130.5
+BODY noise at 1 MHz (nV/√Hz)       18.2        18.5
+BODY noise at 3 MHz (nV/√Hz)       6.3         5.9
+Body term at 100 kHz (dBc/Hz)      -85.6       -80.8
+Body term at 1 MHz (dBc/Hz)        -117.5      -117.8
+Leeson term at 1 MHz (dBc/Hz)      -117.8      -114.9
+Total at 1 MHz (dBc/Hz)            -114.7      -113.1
+=================================  ==========  ==========
+
+The body term at 1 MHz is set by the ceiling's output device XPO and the
+diode XMD. Below about 100 kHz the body path dominates, so a synthesiser
+loop of a few hundred kHz bandwidth is expected to suppress it. The goal of
+-115 dBc/Hz at typical is missed by 0.3 dB.
 
 5 Wake-up timing
 ================
@@ -489,11 +526,12 @@ in MHz, from the tune bench of the clean-clone sign-off run of commit
 
 .. generated band end
 
-The tuning curves are plotted below for typical, slow and fast, from the
-tune bench of the sign-off run named in each picture's title, on the
-extracted core. The bench sets VTUNE only to 0.1 V and to VDD - 0.1 V, so
-each code is drawn as a straight line between its two measured points, and
-the varactor's curvature between them is not shown.
+The tuning curves are plotted below for typical, slow and fast at seven
+VTUNE points from 0 to VDD, from the tune sweep of the characterisation
+(make characterise, named in the picture's title) on the extracted core.
+Kvco per code, K_body at five corners, supply pushing, temperature drift
+and the VTUNE pin's capacitance are given outside sign-off in "hebvco
+characterisation for the synthesiser".
 
 .. image:: tune_curves.png
 

@@ -89,9 +89,11 @@ the swing flatter than Rp across the band.
 Each parameter is listed below with the run that it comes from. The tank
 runs are AC analyses of the drawn tank with the coil and its feed, at the
 corner's temperature and 10 K above it (``bench/model_tank.spice``). The
-core run is a 600 ns transient of the drawn core with the coil at code 4
+core run is a 1.6 us transient of the drawn core with the coil at code 4
 and VTUNE VDD - 0.1 V, with ON and PRESET from sources: both rise at 10 ns,
-PRESET falls at 210 ns and ON at 560 ns (``bench/model_core.spice``).
+PRESET falls at 310 ns, as the sequencer releases it, and ON at 1560 ns
+(``bench/model_core.spice``). The run is that long because the detector's
+ceiling creeps for about a microsecond after its filter's bypass opens.
 
 =====================  ==========  ============================================
 Parameter              Run         Fit
@@ -110,9 +112,11 @@ PRESET_TAU             core        slope of ln of the remaining step while BODY
 GROWTH_RATE            core        slope of ln A while A is 0.01 % to 10 % of
                                    the preset swing
 START_SWING            core        that line taken back to ON
-SETTLED_BODY           core        final value of an exponential fitted to BODY
-                                   after the release (least squares over tau)
-LOOP_TAU               core        time constant of the same fit
+SETTLED_BODY           core        mean BODY over the last 100 ns before ON
+                                   falls
+LOOP_TAU               core        time constant of an exponential from the
+                                   release to SETTLED_BODY (least squares
+                                   over tau)
 FREQUENCY_BODY_SLOPE   core        cycle frequency against BODY, straight line,
                                    over the grown cycles
 SETTLED_SWING          core        cycle swing against BODY, at BODY_settled

@@ -20,6 +20,7 @@ GROWTH_LOW = 1e-4
 GROWTH_HIGH = 0.10
 LOOP_SKIP = 5e-9
 OFF_SPAN = 10e-9
+SETTLED_SPAN = 100e-9
 
 
 class FitError(MeasureError):
@@ -114,16 +115,23 @@ def exponential_tau(time, values, start, final):
     return -1.0 / slope
 
 
-def settling_fit(time, values, taus=None):
+def settling_fit(time, values, taus=None, final=None):
     # values = final + step exp(-(t - t0) / tau): linear in final and step at
-    # each trial tau, and the tau with the least squared error wins.
+    # each trial tau, and the tau with the least squared error wins. A given
+    # final is held, and only the step is fitted.
     if taus is None:
         taus = np.geomspace(2e-9, 2e-6, 400)
     t = time - time[0]
     best = None
     for tau in taus:
-        basis = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
-        coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+        if final is None:
+            basis = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
+            coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+        else:
+            basis = np.column_stack([np.exp(-t / tau)])
+            step = np.linalg.lstsq(basis, values - final, rcond=None)[0]
+            basis = np.column_stack([np.ones_like(t), basis])
+            coefficients = np.array([final, step[0]])
         error = float(np.sum((basis @ coefficients - values) ** 2))
         if best is None or error < best[0]:
             best = (error, tau, coefficients)
@@ -203,8 +211,12 @@ def fit_core(path):
     # Body loop after the release
     # ---------------------------------------------------------------------------
 
+    # BODY's last 100 ns before ON falls is its settled value. The ceiling
+    # keeps creeping for a microsecond after the filter's bypass opens, so a
+    # free final value ran the fit to the end of its search.
     loop = (time > release_time + LOOP_SKIP) & (time < off_time)
-    settled_body, loop_tau = settling_fit(time[loop], body[loop])
+    tail = (time > off_time - SETTLED_SPAN) & (time < off_time)
+    settled_body, loop_tau = settling_fit(time[loop], body[loop], final=float(np.mean(body[tail])))
 
     # Frequency and swing against BODY over the grown cycles, preset and loop.
     # The envelope still closes on its target for a few growth time constants

@@ -67,7 +67,7 @@ def test_tempco_sign_and_size():
 # Core run
 # ------------------------------------------------------------------------------
 
-TRUE = dict(on=10e-9, release=210e-9, off=560e-9, preset_body=0.32, preset_tau=20e-9,
+TRUE = dict(on=10e-9, release=310e-9, off=1560e-9, preset_body=0.32, preset_tau=20e-9,
             settled_body=0.35, loop_tau=80e-9, growth=2.5e8, start=1e-4, swing=1.8,
             swing_slope=-0.5, frequency=2.4e9, frequency_slope=-0.04, discharge_tau=3e-9,
             ringdown_tau=1.5e-9)
@@ -76,7 +76,7 @@ TRUE = dict(on=10e-9, release=210e-9, off=560e-9, preset_body=0.32, preset_tau=2
 def synthetic_core(path, **change):
     p = dict(TRUE, **change)
     step = 5e-12
-    time = np.arange(0, 600e-9, step)
+    time = np.arange(0, 1600e-9, step)
     body = np.zeros_like(time)
     swing = np.zeros_like(time)
     phase = np.zeros_like(time)
@@ -171,3 +171,14 @@ def test_parameter_not_finite_fails(tmp_path, core):
     scalars["LOOP_TAU"] = float("nan")
     with pytest.raises(FitError, match="LOOP_TAU"):
         fit.write_parameters(tmp_path / "params.svh", scalars, tank, "synthetic data")
+
+
+def test_settling_fit_holds_a_given_final():
+    # a fast 80 ns approach with a slow 1 us creep on top: the held final is
+    # kept, and the time constant stays inside the search
+    time = np.arange(0, 1250e-9, 1e-9)
+    values = 0.33 - 0.01 * np.exp(-time / 80e-9) - 0.004 * (1 - np.exp(-time / 1e-6))
+    final = float(np.mean(values[-100:]))
+    held, tau = fit.settling_fit(time, values, final=final)
+    assert held == pytest.approx(final)
+    assert 10e-9 < tau < 1.9e-6

@@ -52,24 +52,29 @@ BODY fell from 0.288 to 0.256 V between the release and 1.5 us with the
 ceiling's DC level at 0.354 V, and in the noise bench the settled BODY lay
 11 to 72 mV away from it.
 
-The resistor is now 5 um (about 0.7 Mohm, 1.1 us), and the switch is held
-on for about 0.7 us after the release by its own RC (two 20 um PMOS into a
-MOS capacitor, cleared by PRESET), so PGATE and the filter settle together
-before the filter takes over. On the schematic (noise bench, commit
-3948d59) the settled BODY lies within 2 mV of the ceiling's DC level at
-typical and slow_hot, and:
+The resistor was then cut to 5 um, and the switch is held on for about
+0.7 us after the release by its own RC (two 20 um PMOS into a MOS
+capacitor, cleared by PRESET), so PGATE and the filter settle together
+before the filter takes over. On the extraction the PMOS resistor proved
+nearly off at slow (77 Mohm with PGATE at 0.67 V), so the filter held a
+start-up error for tens of microseconds and the wake drift there was
+44.8 ppm. The resistor is now a 10 um lvt NMOS held on from VDDD, 0.33 to
+0.55 Mohm over the corners, and the drift at slow fell to 6.2 ppm.
+
+The figures below are from the clean-clone sign-off run of commit 59039d8,
+noise bench, extracted core.
 
 ==========  ==========  ===========  ===========  ===========  ===========
 Corner      K_body      BODY noise   Body term    Leeson term  Total
             (MHz/V)     1 MHz (nV)   (dBc/Hz)     (dBc/Hz)     (dBc/Hz)
 ==========  ==========  ===========  ===========  ===========  ===========
-typical     -111.2      18.6         -116.7       -117.7       -114.2
-slow_hot    -119.7      18.7         -116.0       -115.0       -112.5
+typical     -103.2      18.2         -117.5       -117.8       -114.7
+slow_hot    -98.9       18.5         -117.8       -114.9       -113.1
 ==========  ==========  ===========  ===========  ===========  ===========
 
-That meets the row at typical and the stretch row at slow_hot on the
-schematic. XPO's own channel noise (about 12.8 nV/sqrt(Hz)) and the diode
-XMD (6.0) are now the largest terms, so the goal of -115 would need a
-larger output current into a lower ceiling resistance, or more hold
-capacitance. At 100 kHz BODY's noise is 68 nV/sqrt(Hz) at typical, where
+That meets the row at typical and the stretch row at slow_hot. XPO's own
+channel noise (about 12.4 nV/sqrt(Hz) at 1 MHz on the schematic) and the
+diode XMD (5.9) are now the largest terms, so the goal of -115 would need
+a larger output current into a lower ceiling resistance, or more hold
+capacitance. At 100 kHz BODY's noise is 72 nV/sqrt(Hz) at typical, where
 the filter's resistor adds its own below the filter's pole.

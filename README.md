@@ -132,15 +132,18 @@ that a row does not reach.
 | model_coverage | at most 0 MHz | model | 0 | 0 | 0 | 0 | 0 |
 | body_ceiling_mismatch | at most 0.4 V | extracted | - | 0.3188 to 0.3539 | - | - | - |
 
-The band runs from 2213 to 2567 MHz at typical, 2185 to 2563 at slow, 2252
-to 2589 at fast, 2170 to 2558 at slow_hot and 2242 to 2567 at fast_cold
-(extracted, code 7 at VTUNE 0.1 V to code 0 at VDD - 0.1 V). The tune bench
-reads frequencies about 0.18 % low because of its 9.9 ps maximum time step
-(bench/timestep.spice). The junction current is the numerical residue of
-the junctions' charging current. The phase-noise figure is a Leeson
-estimate from .noise with BODY held at the closed loop's settled value
-(0.349 V at typical), not a periodic noise analysis. The stretch row
-band_overlap is missed at slow (14.9 %).
+The band runs from 2281 to 2581 MHz at typical, 2268 to 2579 at slow, 2312
+to 2601 at fast, 2253 to 2575 at slow_hot and 2302 to 2579 at fast_cold
+(extracted, code 7 at VTUNE 0.1 V to code 0 at VDD - 0.1 V), at least
+67.7 MHz beyond 2.38 and 2.50 GHz at every corner, and adjacent codes
+overlap by at least 39.4 % (slow). The tune bench reads frequencies about
+0.18 % low because of its 9.9 ps maximum time step (bench/timestep.spice).
+The junction current is the numerical residue of the junctions' charging
+current. The phase-noise figures are estimates, not a periodic noise
+analysis. phase_noise is the Leeson term from .noise with BODY held at the
+closed loop's settled value, and phase_noise_total adds BODY's own noise
+times K_body from forced BODY levels (datasheet section 4): -114.7 dBc/Hz
+at typical and -113.1 at slow_hot, against the goal of -115.
 
 The model's wake-up lies within 0.5 to 4.1 % of the transistors' at code 4
 and VTUNE VDD - 0.1 V (model 124.8, 402.6, 107.9, 503.5 and 341.8 ns
