@@ -97,7 +97,7 @@ row names fewer. VDDD takes the value of the standard cells' Liberty corner.
 
 .. generated conditions begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
 
 The macro is specified at the five corners below. Resistors and capacitors
 take the corner named in the last column.
@@ -164,12 +164,12 @@ core in each of those runs is its extraction.
 
 .. generated electrical begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
 
 The table below gives each row of the specification and of the project's own
-that is not a wake-up, power, model or logic figure, from the clean-clone
-sign-off run of commit 27306b2. Min and Max run over every corner, setting
-and sample of the row, and Typ over those at typical.
+that is not a wake-up, power, model or logic figure, from the sign-off run
+of commit 17dde25. Min and Max run over every corner, setting and sample of
+the row, and Typ over those at typical.
 
 .. list-table::
    :header-rows: 1
@@ -183,9 +183,9 @@ and sample of the row, and Typ over those at typical.
      - Corners
      - View
    * - loop_stability
-     - 0.02323
-     - 0.03054
-     - 0.03561
+     - 0.0229
+     - 0.0229
+     - 0.03633
      - at most 2 %
      - all five
      - extracted core
@@ -197,37 +197,37 @@ and sample of the row, and Typ over those at typical.
      - all five
      - extracted core
    * - swing
-     - 0.9834
-     - 1.8 to 2.018
-     - 2.698
+     - 1.114
+     - 1.842 to 2.084
+     - 2.75
      - 0.9 to 2.8 V
      - all five
      - extracted core
    * - drain_peak
-     - 0.9562
-     - 1.24 to 1.289
-     - 1.553
+     - 0.984
+     - 1.251 to 1.305
+     - 1.57
      - at most 1.8 V
      - all five
      - extracted core
    * - drain_peak_wake
-     - 0.9835
-     - 1.253
-     - 1.527
+     - 1.006
+     - 1.266
+     - 1.54
      - at most 1.8 V
      - all five
      - extracted core
    * - body_voltage
-     - 0.3419
-     - 0.3579
-     - 0.3878
+     - 0.3362
+     - 0.3514
+     - 0.3832
      - at most 0.4 V
      - all five
      - extracted core
    * - body_band
-     - 0.2992
-     - 0.3347 to 0.3516
-     - 0.38
+     - 0.2956
+     - 0.333 to 0.3463
+     - 0.3764
      - at most 0.4 V
      - all five
      - extracted core
@@ -239,23 +239,65 @@ and sample of the row, and Typ over those at typical.
      - all five
      - extracted leaves
    * - phase_noise
-     - -118.6
-     - -118.6
-     - -118.6
+     - -117.8
+     - -117.8
+     - -117.8
      - at most -112 dBc/Hz (stretch)
      - typical
      - extracted core and leaves
    * - band_overlap
-     - 14.93
-     - 33.93
-     - 51.29
+     - 39.42
+     - 53.57
+     - 67.51
      - at least 20 % (stretch)
      - all five
      - extracted core
-   * - body_ceiling_mismatch
-     - 0.3188
+   * - wake_settled_drift
+     - 1.141
      - -
-     - 0.3539
+     - 18.17
+     - at most 100 ppm
+     - slow, slow_hot, fast_cold
+     - extracted core
+   * - phase_noise_total
+     - -114.7
+     - -114.7
+     - -114.7
+     - at most -112 dBc/Hz
+     - typical
+     - extracted core and leaves
+   * - phase_noise_total_hot
+     - -113.1
+     - -
+     - -113.1
+     - at most -112 dBc/Hz (stretch)
+     - slow_hot
+     - extracted core and leaves
+   * - swing_weakest_mismatch
+     - 1.158
+     - -
+     - 1.169
+     - 0.9 to 2.8 V
+     - slow_hot, 8 samples (bit0=1 bit1=1 bit2=1 vtune_v=0.1)
+     - extracted core
+   * - swing_largest_mismatch
+     - 2.751
+     - -
+     - 2.759
+     - 0.9 to 2.8 V
+     - fast_cold, 8 samples (bit0=0 bit1=0 bit2=1 vtune_v=0.78)
+     - extracted core
+   * - band_margin
+     - 67.68
+     - 80.77
+     - 80.77
+     - at least 30 MHz
+     - all five
+     - extracted core
+   * - body_ceiling_mismatch
+     - 0.3135
+     - -
+     - 0.325
      - at most 0.4 V
      - slow, 8 samples (vddd=1.95)
      - extracted core
@@ -293,7 +335,7 @@ power-summed with the Leeson term into pn_total_1mhz_dbc, which the rows
 phase_noise_total (typical) and phase_noise_total_hot (slow_hot, stretch)
 hold to -112 dBc/Hz.
 
-The figures below are from the clean-clone sign-off run of commit 59039d8,
+The figures below are from the clean-clone sign-off run of commit 17dde25,
 on the extracted core.
 
 =================================  ==========  ==========
@@ -359,10 +401,10 @@ to the swing's first reaching 90 % of its settled value.
 
 .. generated wake begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
 
-The wake-up figures of the clean-clone sign-off run of commit 27306b2 are
-listed below, counted from the rising edge of EN.
+The wake-up figures of the sign-off run of commit 17dde25 are listed below,
+counted from the rising edge of EN.
 
 .. list-table::
    :header-rows: 1
@@ -376,23 +418,23 @@ listed below, counted from the rising edge of EN.
      - Corners
      - View
    * - wake_typical
-     - 314.4
-     - 314.4
-     - 314.4
+     - 308.2
+     - 308.2
+     - 308.2
      - at most 1500 ns
      - typical
      - extracted core
    * - wake_corners
-     - 139.5
-     - 314.4
-     - 523.7
+     - 221.5
+     - 308.2
+     - 603.7
      - at most 1500 ns
      - all five
      - extracted core
    * - wake_mismatch
-     - 135.2
-     - 135.2 to 340.2
-     - 340.2
+     - 225.5
+     - 225.5 to 335.5
+     - 335.5
      - at most 1500 ns
      - typical, 8 samples
      - extracted core
@@ -404,44 +446,44 @@ listed below, counted from the rising edge of EN.
      - all five
      - extracted core
    * - ready_swing
-     - 0.001919
-     - 0.002129
-     - 0.03975
+     - 0.002138
+     - 0.003268
+     - 0.115
      - at most 10 %
      - all five
      - extracted core
    * - ready_frequency
-     - 6.165
-     - 6.202
-     - 39.05
+     - 4.93
+     - 13.75
+     - 108.7
      - at most 1000 ppm
      - all five
      - extracted core
    * - startup
-     - 54.84
-     - 59.46
-     - 89.45
+     - 54.7
+     - 58.82
+     - 105.9
      - at most 1500 ns
      - all five
      - extracted core
    * - startup_mismatch
-     - 58.54
-     - 58.54 to 59.37
-     - 59.37
+     - 58.07
+     - 58.07 to 58.45
+     - 58.45
      - at most 1500 ns
      - typical, 8 samples
      - extracted core
    * - wake_weakest_start
-     - 105.9
+     - 122.3
      - -
-     - 105.9
+     - 122.3
      - at most 290 ns
      - slow_hot (bit0=1 bit1=1 bit2=1 vtune_v=0.1)
      - extracted core
    * - wake_weakest
-     - 115.8
+     - 382
      - -
-     - 115.8
+     - 382
      - at most 1500 ns
      - slow_hot (bit0=1 bit1=1 bit2=1 vtune_v=0.1)
      - extracted core
@@ -460,11 +502,10 @@ the commit that adds this datasheet, and is drawn by ``make plots``.
 
 .. generated band begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
 
 Each band code's frequency at VTUNE 0.1 V and at VDD - 0.1 V is given below
-in MHz, from the tune bench of the clean-clone sign-off run of commit
-27306b2.
+in MHz, from the tune bench of the sign-off run of commit 17dde25.
 
 .. list-table::
    :header-rows: 1
@@ -476,53 +517,53 @@ in MHz, from the tune bench of the clean-clone sign-off run of commit
      - slow_hot
      - fast_cold
    * - 0
-     - 2473 to 2567
-     - 2487 to 2563
-     - 2483 to 2589
-     - 2474 to 2558
-     - 2467 to 2567
+     - 2475 to 2581
+     - 2494 to 2579
+     - 2482 to 2601
+     - 2479 to 2575
+     - 2466 to 2579
    * - 1
-     - 2434 to 2524
-     - 2441 to 2515
-     - 2449 to 2551
-     - 2427 to 2509
-     - 2432 to 2529
+     - 2447 to 2551
+     - 2461 to 2546
+     - 2458 to 2574
+     - 2446 to 2539
+     - 2442 to 2553
    * - 2
-     - 2395 to 2481
-     - 2397 to 2468
-     - 2415 to 2513
-     - 2381 to 2460
-     - 2398 to 2491
+     - 2419 to 2519
+     - 2429 to 2512
+     - 2434 to 2547
+     - 2413 to 2503
+     - 2418 to 2526
    * - 3
-     - 2359 to 2442
-     - 2348 to 2424
-     - 2383 to 2478
-     - 2336 to 2415
-     - 2367 to 2457
+     - 2394 to 2491
+     - 2393 to 2479
+     - 2412 to 2522
+     - 2380 to 2470
+     - 2396 to 2501
    * - 4
-     - 2308 to 2385
-     - 2294 to 2358
-     - 2337 to 2424
-     - 2284 to 2354
-     - 2326 to 2410
+     - 2352 to 2443
+     - 2348 to 2422
+     - 2374 to 2477
+     - 2337 to 2418
+     - 2364 to 2463
    * - 5
-     - 2275 to 2349
-     - 2256 to 2318
-     - 2308 to 2392
-     - 2245 to 2313
-     - 2297 to 2378
+     - 2328 to 2416
+     - 2320 to 2393
+     - 2353 to 2453
+     - 2308 to 2388
+     - 2343 to 2439
    * - 6
-     - 2243 to 2314
-     - 2220 to 2280
-     - 2279 to 2361
-     - 2206 to 2273
-     - 2268 to 2346
+     - 2304 to 2390
+     - 2293 to 2365
+     - 2332 to 2430
+     - 2280 to 2358
+     - 2322 to 2416
    * - 7
-     - 2213 to 2282
-     - 2185 to 2244
-     - 2252 to 2331
-     - 2170 to 2235
-     - 2242 to 2317
+     - 2281 to 2365
+     - 2268 to 2337
+     - 2312 to 2408
+     - 2253 to 2330
+     - 2302 to 2394
 
 .. generated band end
 
@@ -550,10 +591,10 @@ REF running, with the sequencer as synthesised kit cells.
 
 .. generated power begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
 
-The supply power and the power-down current of the clean-clone sign-off run
-of commit 27306b2 are listed below.
+The supply power and the power-down current of the sign-off run of commit
+17dde25 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -567,22 +608,22 @@ of commit 27306b2 are listed below.
      - Corners
      - View
    * - power_enabled
-     - 2.124
-     - 2.124
-     - 2.124
+     - 2.132
+     - 2.132
+     - 2.132
      - at most 3 mW
      - typical
      - extracted core
    * - power_down
-     - 0.4437
+     - 0.4447
      - -
-     - 0.4437
+     - 0.4447
      - at most 5 uA
      - fast
      - extracted core
 
 The sequencer's own power is 19.2 uW by the OpenROAD flow's power report
-(flow.power_uw) in the clean-clone sign-off run of commit 27306b2.
+(flow.power_uw) in the sign-off run of commit 17dde25.
 
 .. generated power end
 
@@ -601,11 +642,11 @@ by ``make pictures``.
 
 .. generated misses begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
 
-The rows that the clean-clone sign-off run of commit 27306b2 does not meet,
-or does not measure, are listed below with the figure nearest to failing and
-the reason kept in the pending list.
+The rows that the sign-off run of commit 17dde25 does not meet, or does not
+measure, are listed below with the figure nearest to failing and the reason
+kept in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -616,11 +657,11 @@ the reason kept in the pending list.
      - Figure
      - Status
      - Reason
-   * - band_overlap
-     - at least 20 % (stretch)
-     - 14.93 at slow
-     - missed (stretch)
-     - the stretch row band_overlap is unmet at slow: 14.9 % against 20 % (typical 33.9, fast 46.7, slow_hot 25.8, fast_cold 51.3, from the sign-off runs of d805ad5 and 27306b2)
+   * - model_wake
+     - at most 15 %
+     - 16.29 at slow
+     - missed
+     - missed at slow, 16.3 % against 15 % (model 488.6 ns, transistors 420.2 ns, signoff sim model at slow on commit a77fba3 with the refit of the body loop; typical 0.7 %). The filtered detector's ceiling creeps for about a microsecond after the release, and the model's single-pole body loop settles to a BODY 2.7 mV above the transistors' 2.0 to 2.2 us level; one attempt recorded in the design note "Model wake-up with the filtered detector"
 
 The pending list also holds the parts and faults below.
 
@@ -632,8 +673,6 @@ The pending list also holds the parts and faults below.
      - Reason
    * - hebvco:faults:dnw_diode_reversed
      - the reversed deep n-well diode is forward biased from VDD to the substrate, and ngspice's power-down transient then takes femtosecond steps and times out, which is an error and not a failed row; the slip is not caught
-   * - band_overlap_stretch
-     - the stretch row band_overlap is unmet at slow: 14.9 % against 20 % (typical 33.9, fast 46.7, slow_hot 25.8, fast_cold 51.3, from the sign-off runs of d805ad5 and 27306b2)
 
 .. generated misses end
 
@@ -650,10 +689,10 @@ bench takes the sequencer through the stock OpenROAD flow on sky130hd
 
 .. generated later begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 27306b2; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
 
-The figures of the model, logic and flow benches in the clean-clone sign-off
-run of commit 27306b2 are listed below.
+The figures of the model, logic and flow benches in the sign-off run of
+commit 17dde25 are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -667,9 +706,9 @@ run of commit 27306b2 are listed below.
      - Corners
      - View
    * - model_wake
-     - 0.5236
-     - 2.353
-     - 4.063
+     - 0.7233
+     - 0.7233
+     - 16.29
      - at most 15 %
      - all five
      - model against extracted core

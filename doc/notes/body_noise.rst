@@ -61,7 +61,7 @@ start-up error for tens of microseconds and the wake drift there was
 44.8 ppm. The resistor is now a 10 um lvt NMOS held on from VDDD, 0.33 to
 0.55 Mohm over the corners, and the drift at slow fell to 6.2 ppm.
 
-The figures below are from the clean-clone sign-off run of commit 59039d8,
+The figures below are from the clean-clone sign-off run of commit 17dde25,
 noise bench, extracted core.
 
 ==========  ==========  ===========  ===========  ===========  ===========

@@ -56,81 +56,61 @@ The table gives each row of the specification and each row of the
 project's own with its limit at the five corners. The extracted, model and
 flow figures come from the sign-off run of the whole configuration
 (`make test` through `.ci/run`, empty HOME, CI=true) on a clean clone of
-commit 27306b2, whose verdict was SIGNOFF OPEN with every row met (28 of
-28) and the one uncaught planted fault below open. signoff's tables label
+commit 17dde25, whose verdict was SIGNOFF OPEN: 32 of 33 rows met, the row
+model_wake missed at slow (16.3 % against 15 %), and the one uncaught
+planted fault open, both listed in signoff/pending. signoff's tables label
 the wake, tune and power-down figures "schematic" because those benches
 also hold kit standard cells (sky130_fd_sc_hd__buf_1 and buf_2 as the READY
 load and the co-simulated sequencer's input and output stages, and the
 synthesised sequencer in the power-down bench). signoff simulates these from
 the kit's SPICE netlists with no layout extracted, as a note in its report
 says. The core in those runs is still its extraction, as each run's netlist
-(cells.spice in its folder) shows. The schematic
-figures come from `make schematic-view`: the wake and noise benches on
-commit 4f4fb4c, and the tune, junction and power-down benches on commit
-f9d4d98, whose circuits and benches are the same for those three. Every
-cell is its schematic there and no mismatch is run. The core's schematic
-carries none of the drawn wiring capacitance or the SRC path (the coil
-feed above the core is the same in both views), so there the band sits
-higher, 2.7 MHz at the bottom of the band is uncovered at fast, and six
-settings at fast_cold lie over 2.8 V p-p. The design is centred on the
-extracted core. Ranges run over the 16 tune settings, the two B2 states of
-the junction bench, or the mismatch samples, and a dash marks a corner
-that a row does not reach.
+(cells.spice in its folder) shows. The schematic view (`make
+schematic-view`) was not rerun for this design, the finer bank and the
+filtered detector, so the table gives no schematic rows. Ranges run over
+the 16 tune settings, the two B2 states of the junction bench, or the
+mismatch samples, and a dash marks a corner that a row does not reach.
 
 <!-- Table written by scripts/results_table.py (make results) from signoff's values.csv. -->
 
 | Row | Limit | View | typical | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|---|
-| wake_typical | at most 1500 ns | extracted | 314.4 | - | - | - | - |
-| wake_typical | at most 1500 ns | schematic | 125.3 | - | - | - | - |
-| wake_corners | at most 1500 ns | extracted | 314.4 | 510.6 | 139.5 | 523.7 | 312.4 |
-| wake_corners | at most 1500 ns | schematic | 125.3 | 514.4 | 107.7 | 554.2 | 335.3 |
-| wake_mismatch | at most 1500 ns | extracted | 135.2 to 340.2 | - | - | - | - |
+| wake_typical | at most 1500 ns | extracted | 308.2 | - | - | - | - |
+| wake_corners | at most 1500 ns | extracted | 308.2 | 536.7 | 221.5 | 603.7 | 359.2 |
+| wake_mismatch | at most 1500 ns | extracted | 225.5 to 335.5 | - | - | - | - |
 | ready_time | 47 to 48.1 REF periods | extracted | 47.57 | 47.58 | 47.57 | 47.58 | 47.57 |
-| ready_time | 47 to 48.1 REF periods | schematic | 47.57 | 47.58 | 47.57 | 47.58 | 47.57 |
-| ready_swing | at most 10 % | extracted | 0.002129 | 0.03902 | 0.003389 | 0.03975 | 0.001919 |
-| ready_swing | at most 10 % | schematic | 0.002287 | 0.01176 | 0.009376 | 0.005731 | 0.003007 |
-| ready_frequency | at most 1000 ppm | extracted | 6.202 | 39.05 | 10.23 | 23.18 | 6.165 |
-| ready_frequency | at most 1000 ppm | schematic | 5.86 | 24.19 | 11.44 | 11.41 | 8.597 |
-| startup | at most 1500 ns | extracted | 59.46 | 78.09 | 56.83 | 89.45 | 54.84 |
-| startup | at most 1500 ns | schematic | 58.76 | 69.45 | 56.66 | 73.82 | 54.45 |
-| startup_mismatch | at most 1500 ns | extracted | 58.54 to 59.37 | - | - | - | - |
-| loop_stability | at most 2 % | extracted | 0.03054 | 0.03561 | 0.03352 | 0.02323 | 0.0255 |
-| loop_stability | at most 2 % | schematic | 0.02794 | 0.03952 | 0.02822 | 0.03126 | 0.03891 |
+| ready_swing | at most 10 % | extracted | 0.003268 | 0.009766 | 0.002167 | 0.115 | 0.002138 |
+| ready_frequency | at most 1000 ppm | extracted | 13.75 | 15.61 | 9.274 | 108.7 | 4.93 |
+| startup | at most 1500 ns | extracted | 58.82 | 79.78 | 56.65 | 105.9 | 54.7 |
+| startup_mismatch | at most 1500 ns | extracted | 58.07 to 58.45 | - | - | - | - |
+| loop_stability | at most 2 % | extracted | 0.0229 | 0.03347 | 0.03279 | 0.03633 | 0.03109 |
 | tuning_coverage | at most 0 MHz | extracted | 0 | 0 | 0 | 0 | 0 |
-| tuning_coverage | at most 0 MHz | schematic | 0 | 0 | 2.688 | 0 | 0 |
-| swing | 0.9 to 2.8 V | extracted | 1.8 to 2.018 | 1.207 to 1.582 | 2.019 to 2.265 | 0.9834 to 1.394 | 2.499 to 2.698 |
-| swing | 0.9 to 2.8 V | schematic | 1.974 to 2.199 | 1.412 to 1.762 | 2.203 to 2.437 | 1.188 to 1.584 | 2.692 to 2.869 |
-| drain_peak | at most 1.8 V | extracted | 1.24 to 1.289 | 1.009 to 1.093 | 1.38 to 1.437 | 0.9562 to 1.05 | 1.512 to 1.553 |
-| drain_peak | at most 1.8 V | schematic | 1.292 to 1.342 | 1.065 to 1.142 | 1.433 to 1.485 | 1.008 to 1.099 | 1.57 to 1.61 |
-| drain_peak_wake | at most 1.8 V | extracted | 1.253 | 1.034 | 1.398 | 0.9835 | 1.527 |
-| drain_peak_wake | at most 1.8 V | schematic | 1.304 | 1.085 | 1.454 | 1.037 | 1.588 |
-| body_voltage | at most 0.4 V | extracted | 0.3579 | 0.3419 | 0.3878 | 0.365 | 0.3689 |
-| body_voltage | at most 0.4 V | schematic | 0.3483 | 0.3416 | 0.3795 | 0.3665 | 0.3745 |
-| body_band | at most 0.4 V | extracted | 0.3347 to 0.3516 | 0.3304 to 0.3391 | 0.36 to 0.38 | 0.3584 to 0.3633 | 0.2992 to 0.3275 |
-| body_band | at most 0.4 V | schematic | 0.3172 to 0.3419 | 0.3168 to 0.3374 | 0.3461 to 0.3696 | 0.3523 to 0.3628 | 0.2787 to 0.3078 |
+| swing | 0.9 to 2.8 V | extracted | 1.842 to 2.084 | 1.308 to 1.605 | 2.056 to 2.326 | 1.114 to 1.409 | 2.531 to 2.75 |
+| drain_peak | at most 1.8 V | extracted | 1.251 to 1.305 | 1.028 to 1.098 | 1.391 to 1.454 | 0.984 to 1.054 | 1.523 to 1.57 |
+| drain_peak_wake | at most 1.8 V | extracted | 1.266 | 1.055 | 1.41 | 1.006 | 1.54 |
+| body_voltage | at most 0.4 V | extracted | 0.3514 | 0.3362 | 0.3832 | 0.3596 | 0.3611 |
+| body_band | at most 0.4 V | extracted | 0.333 to 0.3463 | 0.329 to 0.3344 | 0.359 to 0.3764 | 0.3506 to 0.3593 | 0.2956 to 0.3202 |
 | body_current | at most 1 uA | extracted | -0.03836 to -0.03483 | -0.06302 to -0.05809 | -0.02184 to -0.01901 | 0.01223 to 0.0126 | -0.0373 to -0.03332 |
-| body_current | at most 1 uA | schematic | -0.04532 to -0.04241 | -0.09358 to -0.08878 | -0.02555 to -0.02338 | 0.002671 to 0.004144 | -0.04253 to -0.03947 |
-| power_enabled | at most 3 mW | extracted | 2.124 | - | - | - | - |
-| power_enabled | at most 3 mW | schematic | 2.126 | - | - | - | - |
-| power_down | at most 5 uA | extracted | - | - | 0.4437 | - | - |
-| power_down | at most 5 uA | schematic | - | - | 0.4428 | - | - |
-| model_wake | at most 15 % | model | 2.353 | 4.063 | 1.289 | 1.017 | 0.5236 |
+| power_enabled | at most 3 mW | extracted | 2.132 | - | - | - | - |
+| power_down | at most 5 uA | extracted | - | - | 0.4447 | - | - |
+| model_wake | at most 15 % | model | 0.7233 | 16.29 | 1.521 | 8.2 | 3.079 |
 | logic_bench | at most 0 | model | 0 | - | - | - | - |
 | logic_reset | at most 0 | model | 0 | - | - | - | - |
 | flow_routing | at most 0 | flow | 0 | - | - | - | - |
 | flow_setup | at least 0 ns | flow | 0.284 | - | - | - | - |
 | flow_hold | at least 0 ns | flow | 0.109 | - | - | - | - |
-| phase_noise | at most -112 dBc/Hz (stretch) | extracted | -118.6 | - | - | - | - |
-| phase_noise | at most -112 dBc/Hz (stretch) | schematic | -118.2 | - | - | - | - |
-| band_overlap | at least 20 % (stretch) | extracted | 33.93 | 14.93 | 46.69 | 25.81 | 51.29 |
-| band_overlap | at least 20 % (stretch) | schematic | 36.82 | 13.35 | 49.16 | 20.97 | 53.2 |
-| wake_weakest_start | at most 290 ns | extracted | - | - | - | 105.9 | - |
-| wake_weakest_start | at most 290 ns | schematic | - | - | - | 83.87 | - |
-| wake_weakest | at most 1500 ns | extracted | - | - | - | 115.8 | - |
-| wake_weakest | at most 1500 ns | schematic | - | - | - | 412.4 | - |
+| phase_noise | at most -112 dBc/Hz (stretch) | extracted | -117.8 | - | - | - | - |
+| band_overlap | at least 20 % (stretch) | extracted | 53.57 | 39.42 | 62.91 | 46.95 | 67.51 |
+| wake_weakest_start | at most 290 ns | extracted | - | - | - | 122.3 | - |
+| wake_weakest | at most 1500 ns | extracted | - | - | - | 382 | - |
+| wake_settled_drift | at most 100 ppm | extracted | - | 5.761 | - | 18.17 | 1.141 |
+| phase_noise_total | at most -112 dBc/Hz | extracted | -114.7 | - | - | - | - |
+| phase_noise_total_hot | at most -112 dBc/Hz (stretch) | extracted | - | - | - | -113.1 | - |
+| swing_weakest_mismatch | 0.9 to 2.8 V | extracted | - | - | - | 1.158 to 1.169 | - |
+| swing_largest_mismatch | 0.9 to 2.8 V | extracted | - | - | - | - | 2.751 to 2.759 |
 | model_coverage | at most 0 MHz | model | 0 | 0 | 0 | 0 | 0 |
-| body_ceiling_mismatch | at most 0.4 V | extracted | - | 0.3188 to 0.3539 | - | - | - |
+| band_margin | at least 30 MHz | extracted | 80.77 | 79.12 | 67.68 | 74.87 | 77.52 |
+| body_ceiling_mismatch | at most 0.4 V | extracted | - | 0.3135 to 0.325 | - | - | - |
 
 The band runs from 2281 to 2581 MHz at typical, 2268 to 2579 at slow, 2312
 to 2601 at fast, 2253 to 2575 at slow_hot and 2302 to 2579 at fast_cold
@@ -145,14 +125,14 @@ closed loop's settled value, and phase_noise_total adds BODY's own noise
 times K_body from forced BODY levels (datasheet section 4): -114.7 dBc/Hz
 at typical and -113.1 at slow_hot, against the goal of -115.
 
-The model's wake-up lies within 0.5 to 4.1 % of the transistors' at code 4
-and VTUNE VDD - 0.1 V (model 124.8, 402.6, 107.9, 503.5 and 341.8 ns
-against 121.9, 419.6, 106.5, 508.7 and 340.0 ns at typical, slow, fast,
-slow_hot and fast_cold). The model's band covers 2.38 to 2.50 GHz at every
-corner. Against the tune bench's 16 settings its frequency is within
-0.1 % at the fit point and up to 1.42 % low at VTUNE 0.1 V (doc/model_sweep.rst,
-17 of 80 settings over 1 %). The logic bench made 46 checks with no
-failure and the reset bench found no unknown output. The routed sequencer
+The model's wake-up lies within 0.7 to 16.3 % of the transistors' at code
+4 and VTUNE VDD - 0.1 V (model 180.1, 488.6, 150.8, 615.8 and 404.1 ns
+against 178.8, 420.2, 153.1, 569.1 and 416.9 ns at typical, slow, fast,
+slow_hot and fast_cold), so the row model_wake is missed at slow (design
+note "Model wake-up with the filtered detector"). The model's band covers
+2.38 to 2.50 GHz at every corner, and doc/model_sweep.rst compares it with
+the tune bench's 16 settings. The logic bench and the reset bench found no
+failure and no unknown output. The routed sequencer
 has no routing violation, 0.284 ns of setup slack (slow) and 0.109 ns of
 hold slack (fast), and draws 19.2 uW at 32 MHz by the flow's power report,
 which the enabled power above leaves out.
@@ -167,24 +147,24 @@ by row logic_bench. The reversed deep n-well diode was not: it makes the
 power-down transient time out, and it stands in signoff/pending.
 
 Each bench's time for one run in that sign-off run is listed below, with
-eight configurations running side by side on the 8-core machine, one
-thread an ngspice run.
+the macro's configuration on all eight cores of the machine, one thread an
+ngspice run.
 
 | Bench | Time of one run | Time-out (minutes) |
 |---|---|---|
-| tune (5.7 us) | 9.1 to 11.6 min | 26 |
-| wake (2.26 us) | 3.4 to 6.5 min | 16 |
-| model (fit, model and transistor wake-up) | 4.7 to 5.6 min | 12 |
-| detector (1.2 us) | 1.4 to 1.6 min | 5 |
-| logic (fit and two Icarus benches) | 1.6 min | 4 |
-| flow | 1.3 min | 4 |
-| model_band (fit and model band) | 0.7 to 0.9 min | 3 |
-| noise | 0.8 min | 2 |
-| powerdown (0.63 us, fast) | 0.8 min | 2 |
+| tune (5.7 us) | 8.9 to 12.0 min | 26 |
+| model (fit, model and transistor wake-up) | 5.6 to 7.0 min | 12 |
+| wake (2.26 us) | 3.4 to 5.2 min | 16 |
+| logic (fit and two Icarus benches) | 2.8 min | 4 |
+| model_band (fit and model band) | 2.1 to 2.5 min | 3 |
+| noise (1.6 us) | 1.9 min | 5 |
+| detector (1.2 us) | 1.3 to 1.9 min | 5 |
+| flow | 1.2 min | 4 |
+| powerdown (0.63 us, fast) | 0.7 min | 2 |
 | junction | under 0.1 min | 1 |
 
-The whole of `.ci/run` took 25.1 minutes on that clean clone: the
-macro's spec check 1299 s and its faults 156 s.
+The whole of `.ci/run` took 33.4 minutes on that clean clone: the
+macro's spec check 1516 s and its faults 388 s.
 
 The bench runs of a sign-off run, planted faults' reruns included, must
 take at most 200 CPU minutes in all, so that CI fits its 120 minutes on a
@@ -195,7 +175,11 @@ because each run is one single-threaded process on a core of its own, which
 `make test` keeps true (section 3).
 
 <!-- CPU minutes: filled from make cpu-minutes on the final sign-off run. -->
-CPU minutes of the bench runs: **not yet measured on the final sign-off run**
+CPU minutes of the bench runs: **210.3** in the clean-clone sign-off run of
+commit 17dde25 (make cpu-minutes), 10 over the budget. The model's longer
+core run (model, model_band and logic, with their planted faults' reruns)
+and the 24 mismatch runs of the detector bench took it over. It is listed
+in signoff/pending.
 
 ## 2 Sign-off
 
