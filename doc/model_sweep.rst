@@ -6,14 +6,14 @@ Model frequency against the transistors
 
 The model's settled frequency at the 16 tune settings (code 0 to 7, VTUNE
 0.1 V and VDD - 0.1 V) is compared here with the tune bench's transistor
-frequency at every corner. The model figures come from make model-sweep on commit 4f4fb4c, the
-transistor figures from the clean-clone sign-off run of commit 27306b2. A setting whose model frequency
+frequency at every corner. The model figures come from make model-sweep on commit 17dde25, the
+transistor figures from the sign-off run of commit 17dde25. A setting whose model frequency
 differs by more than 1 % is marked as a miss.
 
 typical
 -------
 
-The largest error at typical is 1.22 %.
+The largest error at typical is 1.45 %.
 
 .. list-table::
    :header-rows: 1
@@ -26,105 +26,105 @@ The largest error at typical is 1.22 %.
      - Result
    * - 0
      - hi
-     - 2567.2
-     - 2565.0
-     - -0.09
+     - 2580.8
+     - 2573.4
+     - -0.29
      - within
    * - 0
      - lo
-     - 2473.2
-     - 2448.9
-     - -0.98
-     - within
+     - 2474.9
+     - 2442.6
+     - -1.30
+     - miss
    * - 1
      - hi
-     - 2524.0
-     - 2517.9
-     - -0.24
+     - 2550.5
+     - 2540.3
+     - -0.40
      - within
    * - 1
      - lo
-     - 2433.7
-     - 2407.7
-     - -1.07
+     - 2447.2
+     - 2414.2
+     - -1.35
      - miss
    * - 2
      - hi
-     - 2481.0
-     - 2471.4
-     - -0.39
-     - within
-   * - 2
-     - lo
-     - 2394.8
-     - 2366.9
-     - -1.17
-     - miss
-   * - 3
-     - hi
-     - 2441.8
-     - 2429.4
+     - 2519.4
+     - 2506.9
      - -0.50
      - within
+   * - 2
+     - lo
+     - 2419.4
+     - 2385.4
+     - -1.41
+     - miss
+   * - 3
+     - hi
+     - 2490.7
+     - 2476.6
+     - -0.57
+     - within
    * - 3
      - lo
-     - 2358.7
-     - 2329.9
-     - -1.22
+     - 2394.0
+     - 2359.2
+     - -1.45
      - miss
    * - 4
      - hi
-     - 2384.9
-     - 2385.6
-     - +0.03
+     - 2442.8
+     - 2443.7
+     - +0.04
      - within
    * - 4
      - lo
-     - 2307.8
-     - 2291.0
-     - -0.73
+     - 2351.7
+     - 2330.7
+     - -0.89
      - within
    * - 5
      - hi
-     - 2349.2
-     - 2347.4
-     - -0.08
+     - 2416.3
+     - 2415.3
+     - -0.04
      - within
    * - 5
      - lo
-     - 2275.2
-     - 2257.1
-     - -0.79
+     - 2327.7
+     - 2305.9
+     - -0.94
      - within
    * - 6
      - hi
-     - 2314.4
-     - 2310.0
-     - -0.19
+     - 2390.2
+     - 2386.9
+     - -0.14
      - within
    * - 6
      - lo
-     - 2243.2
-     - 2223.7
-     - -0.87
+     - 2303.9
+     - 2281.1
+     - -0.99
      - within
    * - 7
      - hi
-     - 2281.9
-     - 2275.5
-     - -0.28
+     - 2365.5
+     - 2360.6
+     - -0.21
      - within
    * - 7
      - lo
-     - 2213.3
-     - 2192.8
-     - -0.92
-     - within
+     - 2281.3
+     - 2258.1
+     - -1.02
+     - miss
 
 slow
 ----
 
-The largest error at slow is 0.77 %.
+The largest error at slow is 1.04 %.
 
 .. list-table::
    :header-rows: 1
@@ -137,105 +137,105 @@ The largest error at slow is 0.77 %.
      - Result
    * - 0
      - hi
-     - 2562.6
-     - 2567.8
-     - +0.21
+     - 2579.1
+     - 2577.1
+     - -0.08
      - within
    * - 0
      - lo
-     - 2487.3
-     - 2476.0
+     - 2493.9
+     - 2473.4
+     - -0.82
+     - within
+   * - 1
+     - hi
+     - 2545.6
+     - 2538.1
+     - -0.30
+     - within
+   * - 1
+     - lo
+     - 2460.5
+     - 2438.7
+     - -0.89
+     - within
+   * - 2
+     - hi
+     - 2511.5
+     - 2499.1
+     - -0.50
+     - within
+   * - 2
+     - lo
+     - 2429.2
+     - 2404.0
+     - -1.04
+     - miss
+   * - 3
+     - hi
+     - 2479.2
+     - 2463.7
+     - -0.63
+     - within
+   * - 3
+     - lo
+     - 2393.0
+     - 2372.4
+     - -0.86
+     - within
+   * - 4
+     - hi
+     - 2422.4
+     - 2426.0
+     - +0.15
+     - within
+   * - 4
+     - lo
+     - 2347.9
+     - 2338.6
+     - -0.40
+     - within
+   * - 5
+     - hi
+     - 2392.9
+     - 2393.2
+     - +0.02
+     - within
+   * - 5
+     - lo
+     - 2320.0
+     - 2309.2
      - -0.46
      - within
-   * - 1
-     - hi
-     - 2515.3
-     - 2512.9
-     - -0.10
-     - within
-   * - 1
-     - lo
-     - 2440.7
-     - 2426.5
-     - -0.58
-     - within
-   * - 2
-     - hi
-     - 2468.3
-     - 2459.4
-     - -0.36
-     - within
-   * - 2
-     - lo
-     - 2396.6
-     - 2378.2
-     - -0.77
-     - within
-   * - 3
-     - hi
-     - 2424.1
-     - 2411.3
-     - -0.53
-     - within
-   * - 3
-     - lo
-     - 2348.1
-     - 2334.6
-     - -0.58
-     - within
-   * - 4
-     - hi
-     - 2357.5
-     - 2361.8
-     - +0.18
-     - within
-   * - 4
-     - lo
-     - 2294.4
-     - 2289.5
-     - -0.21
-     - within
-   * - 5
-     - hi
-     - 2318.0
-     - 2318.7
-     - +0.03
-     - within
-   * - 5
-     - lo
-     - 2256.5
-     - 2250.1
-     - -0.28
-     - within
    * - 6
      - hi
-     - 2280.5
-     - 2276.8
-     - -0.16
+     - 2365.0
+     - 2360.8
+     - -0.18
      - within
    * - 6
      - lo
-     - 2220.1
-     - 2211.7
-     - -0.38
+     - 2293.4
+     - 2280.0
+     - -0.58
      - within
    * - 7
      - hi
-     - 2243.9
-     - 2238.3
-     - -0.25
+     - 2337.2
+     - 2330.9
+     - -0.27
      - within
    * - 7
      - lo
-     - 2185.2
-     - 2176.3
-     - -0.40
+     - 2267.8
+     - 2252.9
+     - -0.65
      - within
 
 fast
 ----
 
-The largest error at fast is 1.42 %.
+The largest error at fast is 1.66 %.
 
 .. list-table::
    :header-rows: 1
@@ -248,105 +248,105 @@ The largest error at fast is 1.42 %.
      - Result
    * - 0
      - hi
-     - 2588.9
-     - 2583.2
-     - -0.22
+     - 2600.8
+     - 2590.0
+     - -0.42
      - within
    * - 0
      - lo
-     - 2483.4
-     - 2452.2
-     - -1.26
+     - 2481.8
+     - 2442.8
+     - -1.57
      - miss
    * - 1
      - hi
-     - 2550.6
-     - 2542.2
-     - -0.33
+     - 2574.2
+     - 2561.6
+     - -0.49
      - within
    * - 1
      - lo
-     - 2449.0
-     - 2416.9
-     - -1.31
+     - 2458.0
+     - 2418.9
+     - -1.59
      - miss
    * - 2
      - hi
-     - 2513.0
-     - 2501.3
-     - -0.46
+     - 2547.2
+     - 2532.6
+     - -0.57
      - within
    * - 2
      - lo
-     - 2415.0
-     - 2381.6
-     - -1.38
+     - 2434.2
+     - 2394.4
+     - -1.63
      - miss
    * - 3
      - hi
-     - 2478.1
-     - 2464.3
-     - -0.56
+     - 2522.1
+     - 2506.3
+     - -0.63
      - within
    * - 3
      - lo
-     - 2383.5
-     - 2349.5
-     - -1.42
+     - 2412.2
+     - 2372.1
+     - -1.66
      - miss
    * - 4
      - hi
-     - 2424.3
-     - 2425.1
-     - +0.03
+     - 2476.9
+     - 2477.4
+     - +0.02
      - within
    * - 4
      - lo
-     - 2336.8
-     - 2315.4
-     - -0.92
-     - within
+     - 2374.0
+     - 2347.5
+     - -1.12
+     - miss
    * - 5
      - hi
-     - 2392.2
-     - 2390.9
-     - -0.05
+     - 2453.4
+     - 2452.5
+     - -0.04
      - within
    * - 5
      - lo
-     - 2307.6
-     - 2285.5
-     - -0.96
-     - within
+     - 2353.0
+     - 2326.2
+     - -1.14
+     - miss
    * - 6
      - hi
-     - 2361.0
-     - 2357.2
-     - -0.16
+     - 2430.3
+     - 2427.4
+     - -0.12
      - within
    * - 6
      - lo
-     - 2279.0
-     - 2256.0
-     - -1.01
+     - 2332.1
+     - 2304.7
+     - -1.18
      - miss
    * - 7
      - hi
-     - 2331.5
-     - 2326.1
-     - -0.23
+     - 2408.3
+     - 2404.2
+     - -0.17
      - within
    * - 7
      - lo
-     - 2252.2
-     - 2228.6
-     - -1.05
+     - 2312.3
+     - 2284.7
+     - -1.19
      - miss
 
 slow_hot
 --------
 
-The largest error at slow_hot is 0.73 %.
+The largest error at slow_hot is 0.94 %.
 
 .. list-table::
    :header-rows: 1
@@ -359,105 +359,105 @@ The largest error at slow_hot is 0.73 %.
      - Result
    * - 0
      - hi
-     - 2558.2
-     - 2557.4
-     - -0.03
+     - 2574.9
+     - 2568.5
+     - -0.25
      - within
    * - 0
      - lo
-     - 2474.2
-     - 2459.6
-     - -0.59
+     - 2479.2
+     - 2457.8
+     - -0.86
      - within
    * - 1
      - hi
-     - 2508.9
-     - 2503.3
-     - -0.22
+     - 2539.1
+     - 2529.9
+     - -0.36
      - within
    * - 1
      - lo
-     - 2427.5
-     - 2411.2
-     - -0.67
+     - 2446.0
+     - 2423.9
+     - -0.91
      - within
    * - 2
      - hi
-     - 2459.9
-     - 2450.5
-     - -0.38
+     - 2503.2
+     - 2491.4
+     - -0.47
      - within
    * - 2
      - lo
-     - 2381.1
-     - 2363.8
-     - -0.73
+     - 2412.6
+     - 2389.8
+     - -0.94
      - within
    * - 3
      - hi
-     - 2414.7
-     - 2403.0
-     - -0.48
+     - 2470.3
+     - 2456.4
+     - -0.56
      - within
    * - 3
      - lo
-     - 2335.6
-     - 2321.0
-     - -0.62
+     - 2380.1
+     - 2358.9
+     - -0.89
      - within
    * - 4
      - hi
-     - 2353.6
-     - 2354.0
+     - 2418.5
+     - 2419.0
      - +0.02
      - within
    * - 4
      - lo
-     - 2283.9
-     - 2276.7
-     - -0.31
+     - 2336.8
+     - 2325.7
+     - -0.48
      - within
    * - 5
      - hi
-     - 2313.0
-     - 2311.4
+     - 2388.2
+     - 2386.6
      - -0.07
      - within
    * - 5
      - lo
-     - 2244.9
-     - 2238.0
-     - -0.31
+     - 2308.4
+     - 2296.8
+     - -0.50
      - within
    * - 6
      - hi
-     - 2272.7
-     - 2270.0
-     - -0.12
+     - 2358.1
+     - 2354.5
+     - -0.15
      - within
    * - 6
      - lo
-     - 2206.3
-     - 2200.3
-     - -0.27
+     - 2280.0
+     - 2268.1
+     - -0.52
      - within
    * - 7
      - hi
-     - 2234.7
-     - 2231.9
-     - -0.13
-     - within
-   * - 7
-     - lo
-     - 2170.0
-     - 2165.5
+     - 2329.8
+     - 2324.9
      - -0.21
+     - within
+   * - 7
+     - lo
+     - 2253.3
+     - 2241.5
+     - -0.53
      - within
 
 fast_cold
 ---------
 
-The largest error at fast_cold is 1.38 %.
+The largest error at fast_cold is 1.64 %.
 
 .. list-table::
    :header-rows: 1
@@ -470,99 +470,99 @@ The largest error at fast_cold is 1.38 %.
      - Result
    * - 0
      - hi
-     - 2567.1
-     - 2565.8
-     - -0.05
+     - 2578.9
+     - 2573.4
+     - -0.21
      - within
    * - 0
      - lo
-     - 2466.6
-     - 2435.1
-     - -1.28
+     - 2465.6
+     - 2426.5
+     - -1.59
      - miss
    * - 1
      - hi
-     - 2529.1
-     - 2525.5
+     - 2552.6
+     - 2545.5
+     - -0.28
+     - within
+   * - 1
+     - lo
+     - 2442.0
+     - 2403.0
+     - -1.60
+     - miss
+   * - 2
+     - hi
+     - 2525.6
+     - 2517.0
+     - -0.34
+     - within
+   * - 2
+     - lo
+     - 2418.1
+     - 2378.9
+     - -1.62
+     - miss
+   * - 3
+     - hi
+     - 2500.8
+     - 2491.1
+     - -0.39
+     - within
+   * - 3
+     - lo
+     - 2396.2
+     - 2357.0
+     - -1.64
+     - miss
+   * - 4
+     - hi
+     - 2462.8
+     - 2462.7
+     - -0.00
+     - within
+   * - 4
+     - lo
+     - 2364.2
+     - 2332.8
+     - -1.33
+     - miss
+   * - 5
+     - hi
+     - 2439.3
+     - 2438.2
+     - -0.05
+     - within
+   * - 5
+     - lo
+     - 2343.2
+     - 2311.9
+     - -1.34
+     - miss
+   * - 6
+     - hi
+     - 2416.2
+     - 2413.5
+     - -0.11
+     - within
+   * - 6
+     - lo
+     - 2322.2
+     - 2290.8
+     - -1.36
+     - miss
+   * - 7
+     - hi
+     - 2394.2
+     - 2390.7
      - -0.15
      - within
-   * - 1
-     - lo
-     - 2432.4
-     - 2400.4
-     - -1.31
-     - miss
-   * - 2
-     - hi
-     - 2491.3
-     - 2485.3
-     - -0.24
-     - within
-   * - 2
-     - lo
-     - 2398.2
-     - 2365.8
-     - -1.35
-     - miss
-   * - 3
-     - hi
-     - 2456.6
-     - 2448.9
-     - -0.31
-     - within
-   * - 3
-     - lo
-     - 2367.0
-     - 2334.3
-     - -1.38
-     - miss
-   * - 4
-     - hi
-     - 2409.9
-     - 2410.4
-     - +0.02
-     - within
-   * - 4
-     - lo
-     - 2326.2
-     - 2300.8
-     - -1.09
-     - miss
-   * - 5
-     - hi
-     - 2377.8
-     - 2376.8
-     - -0.04
-     - within
-   * - 5
-     - lo
-     - 2297.1
-     - 2271.4
-     - -1.12
-     - miss
-   * - 6
-     - hi
-     - 2346.4
-     - 2343.6
-     - -0.12
-     - within
-   * - 6
-     - lo
-     - 2268.4
-     - 2242.4
-     - -1.15
-     - miss
-   * - 7
-     - hi
-     - 2317.0
-     - 2313.0
-     - -0.17
-     - within
    * - 7
      - lo
-     - 2241.5
-     - 2215.4
-     - -1.16
+     - 2302.5
+     - 2271.1
+     - -1.36
      - miss
 
-17 of 80 settings are misses.
+22 of 80 settings are misses.

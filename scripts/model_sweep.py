@@ -68,7 +68,7 @@ def main():
     ]
     misses = 0
     for corner in CORNERS:
-        rows = compare(os.path.join(args.band, corner, "band.log"),
+        rows = compare(os.path.join(args.band, corner, "hebvco_model_band_tb.log"),
                        os.path.join(args.tune, corner, "post.log"))
         errors = np.array([row[4] for row in rows])
         lines += [corner, "-" * len(corner), "",
