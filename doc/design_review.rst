@@ -417,8 +417,9 @@ here are in the README's results table and the datasheet.
        bench, and the divider runs in its own short bench and in the wake
        bench only.
      - the CPU minutes of the bench runs in the README (make cpu-minutes,
-       at most 200) from the final sign-off run; steps 2 and 3 keep to the
-       fix
+       at most 200). The clean-clone sign-off run of commit 17dde25 took
+       210.3, over the budget, which stands in signoff/pending; steps 2
+       and 3 keep to the fix
 
 Step 1 also adds rows that answer none of these cases. The band_margin row
 (30 MHz) on the tune bench and the swing rows on mismatch samples of the
