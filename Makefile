@@ -123,10 +123,10 @@ unit: sequencer-tb
 # every time-out is wall-clock, so no two configurations may share a core.
 # CORES is the count that signoff itself takes, the process's CPU affinity.
 # The macro's configuration runs first, on every core. The drawn cells'
-# configurations take under two minutes in all on one core, so they run
-# beside the macro on a core of their own only from BESIDE_CORES up, where
-# the macro loses less by giving that core up, and after it otherwise. Each
-# log is printed whole once its run is over.
+# configurations and the crossings' take about 12 minutes in all on one
+# core, so they run beside the macro on a core of their own only from
+# BESIDE_CORES up, where the macro loses less by giving that core up, and
+# after it otherwise. Each log is printed whole once its run is over.
 
 ifndef CORES
 CORES := $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")

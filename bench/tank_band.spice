@@ -39,14 +39,13 @@ xcoil       coilp coiln vdd                             vco_coil
 * Rest of the core
 * ------------------------------------------------------------------------------
 * Fixed capacitors stand for the cells that are not simulated here. cpair is
-* the budget of the pair and its segment. It is set where the drawn tank's
-* extracted band has equal margins at its highest bottom edge and its lowest
-* top edge over the five corners and the corner crossings (16 MHz at
-* slow_passives_low and 18 MHz at slow_hot). A fixed budget follows no
-* corner, so this band moves over the five corners two to five times as far
-* as the tune bench's, and the crossings with low MIM capacitance set how
-* wide the band must be. The pair's coupling across the tank is 12 fF, the buffer's
-* gates 25 fF a side, the detector 5 fF and the core wiring 15 fF.
+* the budget of the pair and its segment. A fixed budget follows neither the
+* transistor corner nor the swing, so this band moves over the five corners
+* two to five times as far as the tune bench's, and at the crossings of
+* passives against transistors it moves the wrong way. The band at those
+* crossings is judged on the oscillating core (band_ends bench). The
+* pair's coupling across the tank is 12 fF, the buffer's gates 25 fF a
+* side, the detector 5 fF and the core wiring 15 fF.
 
 .param cpair = 595f
 Cpair_p     tankp       0           {cpair}

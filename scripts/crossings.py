@@ -7,14 +7,18 @@ import concurrent.futures
 import re
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 CONFIG = "bench/crossings.toml"
 CORNERS = {
-    "fast_low_hot":       "ff, 0.72 V, 70 C, res and cap low, VDDD 1.60 V",
-    "fast_low_cold":      "ff, 0.72 V, 0 C, res and cap low, VDDD 1.60 V",
-    "fast_passives_high": "ff, 0.88 V, 70 C, res and cap high, VDDD 1.95 V",
-    "slow_passives_low":  "ss, 0.72 V, 0 C, res and cap low, VDDD 1.60 V",
+    "fast_low_hot":            "ff, 0.72 V, 70 C, res and cap low, VDDD 1.60 V",
+    "fast_low_cold":           "ff, 0.72 V, 0 C, res and cap low, VDDD 1.60 V",
+    "slow_high_hot":           "ss, 0.88 V, 70 C, res and cap high, VDDD 1.95 V",
+    "fast_passives_high":      "ff, 0.88 V, 70 C, res and cap high, VDDD 1.95 V",
+    "fast_passives_high_cold": "ff, 0.88 V, 0 C, res and cap high, VDDD 1.95 V",
+    "slow_passives_low":       "ss, 0.72 V, 0 C, res and cap low, VDDD 1.60 V",
+    "slow_passives_low_hot":   "ss, 0.72 V, 70 C, res and cap low, VDDD 1.60 V",
 }
 
 # bench, setting, --at values, figures kept, limits (low, high) by figure
@@ -26,7 +30,11 @@ CASES = [
      ["swing_final_vpp", "body_max_v", "body_final_v", "body_ripple_v"],
      {"swing_final_vpp": (0.9, 2.8), "body_max_v": (None, 0.40)}),
     ("ceiling", "ON from power-down", {}, ["ceiling_v", "ceiling_err250_mv"], {}),
-    ("band", "16 settings, AC", {}, ["uncovered_mhz"], {"uncovered_mhz": (None, 0)}),
+    ("band_ends", "code 7, VTUNE 0.1 V, then code 0, VTUNE VDD - 0.1 V", {},
+     ["freq_c7_lo_mhz", "freq_c0_hi_mhz", "uncovered_mhz", "swing_c7_lo_vpp", "swing_c0_hi_vpp",
+      "drain_peak_v", "body_c7_lo_v", "body_c0_hi_v"],
+     {"uncovered_mhz": (None, 0), "swing_c7_lo_vpp": (0.9, 2.8), "swing_c0_hi_vpp": (0.9, 2.8),
+      "drain_peak_v": (None, 1.8), "body_c7_lo_v": (None, 0.40), "body_c0_hi_v": (None, 0.40)}),
     ("drive", "2 V p-p tank", {}, ["out_vpp"], {}),
     ("junction", "BODY 0.40 V, 2.8 V p-p", {}, ["body_ua"], {"body_ua": (None, 1.0)}),
     ("powerdown", "EN low, REF running", {}, ["idd_ua"], {"idd_ua": (None, 5.0)}),
@@ -34,7 +42,8 @@ CASES = [
 
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
-VDD = {"fast_low_hot": 0.72, "fast_low_cold": 0.72, "fast_passives_high": 0.88, "slow_passives_low": 0.72}
+VDD = {"fast_low_hot": 0.72, "fast_low_cold": 0.72, "slow_high_hot": 0.88, "fast_passives_high": 0.88,
+       "fast_passives_high_cold": 0.88, "slow_passives_low": 0.72, "slow_passives_low_hot": 0.72}
 
 
 # ------------------------------------------------------------------------------
@@ -89,6 +98,26 @@ def verdict(case, figures, problem):
 # Report
 # ------------------------------------------------------------------------------
 
+def band_sentence(results):
+    missed, unread = [], []
+    for (case, corner), (figures, problem) in results:
+        if case[0] != "band_ends":
+            continue
+        if problem or "uncovered_mhz" not in figures:
+            unread.append(corner)
+        elif float(figures["uncovered_mhz"]) > 0:
+            missed.append(f"{corner} ({float(figures['uncovered_mhz']):.1f} MHz)")
+    if not missed and not unread:
+        return ["The band reaches past 2.38 and 2.50 GHz at every crossing below."]
+    words = []
+    if missed:
+        words.append("The band fails to cover 2.38 to 2.50 GHz at " + ", ".join(missed) +
+                     ", and stays failed there until the tank is mended.")
+    if unread:
+        words.append("The band ends gave no figure at " + ", ".join(unread) + ".")
+    return textwrap.wrap(" ".join(words), 78)
+
+
 def report(results, path):
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
@@ -98,6 +127,13 @@ def report(results, path):
              "Each block's shortest bench runs once, outside sign-off, at the corners",
              "that the five sign-off corners leave out. The crossings are listed below.", ""]
     lines += [f"* ``{name}``: {text}" for name, text in CORNERS.items()]
+    lines += ["", "The five sign-off corners pair slow transistors with high MIM capacitance and",
+              "fast ones with low, so the two shifts of the band cancel there. The crossings",
+              "of passives against transistors join them the other way, where the shifts add.",
+              "The band ends are taken on the oscillating extracted core (band_ends bench),",
+              "because the tank's own AC bench holds the rest of the core as fixed",
+              "capacitors that follow neither the transistor corner nor the swing.", ""]
+    lines += band_sentence(results)
     lines += ["", "2 Results", "=========", "",
               "The figures below come from ``signoff sim bench/crossings.toml`` on commit",
               f"{commit}, with the drawn core extracted and the coil feed and sequencer as schematics. The last column judges",

@@ -201,9 +201,9 @@ calls it from `.ci/run`, which installs what it uses first.
 signoff runs as many simulations at once as it is given cores, and every
 time-out is wall-clock, so `make test` never lets two configurations share
 a core. The macro's configuration runs first on every core the process may
-use, and the drawn cells' configurations follow it. From 16 cores up
-(`BESIDE_CORES`) the cells run one after another on a core of their own
-beside the macro, which takes the rest. `CORES=N` sets the count.
+use, and the drawn cells' configurations and the crossings' configuration
+follow it. From 16 cores up (`BESIDE_CORES`) these run one after another on
+a core of their own beside the macro, which takes the rest. `CORES=N` sets the count.
 
 | Command | What it does |
 |---|---|
@@ -243,5 +243,5 @@ matplotlib, which CI does not install.
 | measure/ | the post scripts that take frequency, swing and settling from the transients, and the flow's report reader |
 | scripts/ | the flow script, the gate netlist writer, the finger merge and wiring steps of the extraction, the crossings runner, the results and datasheet tables, the run's commit, the model sweep, the plots and the CPU minutes |
 | tests/ | tests of the measurement, fit and flow code, their cases, and the planted faults (tests/faults/) |
-| signoff/ | the macro's sign-off configuration, one configuration for each drawn cell, the five corners they share, the specification's limits and the pending list |
+| signoff/ | the macro's sign-off configuration, one configuration for each drawn cell, the five corners they share, the band ends at the corner crossings, the specification's limits and the pending list |
 | doc/ | the datasheet, the model, block datasheets, the layout, the crossings, the design review table, design notes and plots |
