@@ -13,67 +13,62 @@
 * ------------------------------------------------------------------------------
 * Inversion-mode nfet_01v8 with the gate on the tank (DC at VDD) and the
 * channel on VTUNE, so a higher VTUNE depletes it and raises the frequency.
-* L 0.5 keeps the overlap share low for a 3:1 ratio. 18 x 4 um gives every
-* code at least 2.4 LSB of range at every corner in the tune bench
-* (extracted), and the band that the tank band bench needs at the corner
-* crossings with low MIM capacitance. It was 16 x 4 um with the 71 fF unit.
+* L 0.5 keeps the overlap share low for a 3:1 ratio. 18 x 5.8 um widens
+* each code with the 71 fF unit, so adjacent codes keep their overlap, and
+* gives the band the range that the corner crossings of MIM capacitance
+* against the transistor corner need (band_ends bench, extracted).
 
-xvarp   VTUNE TANKP VTUNE VSS  sky130_fd_pr__nfet_01v8  w=72 l=0.5 nf=18
-+       ad=10.44 as=11.6 pd=77.22 ps=85.8
-xvarn   VTUNE TANKN VTUNE VSS  sky130_fd_pr__nfet_01v8  w=72 l=0.5 nf=18
-+       ad=10.44 as=11.6 pd=77.22 ps=85.8
+xvarp   VTUNE TANKP VTUNE VSS  sky130_fd_pr__nfet_01v8  w=104.4 l=0.5 nf=18
++       ad=15.138 as=16.82 pd=109.62 ps=121.8
+xvarn   VTUNE TANKN VTUNE VSS  sky130_fd_pr__nfet_01v8  w=104.4 l=0.5 nf=18
++       ad=15.138 as=16.82 pd=109.62 ps=121.8
 
 * ------------------------------------------------------------------------------
 * Fixed capacitance
 * ------------------------------------------------------------------------------
-* 0.56 pF each side tops up the pair, detector, buffer, wiring, varactor
+* 0.45 pF each side tops up the pair, detector, buffer, wiring, varactor
 * and off bank. It is the knob that centres the band, and the layout script
-* holds the same side as FIXED_MIM_SIDE, so a change is made in both. It
-* went from 17.5 to 16.85 um when the tank's straps on met4 and met5 added
-* their own capacitance to the tank nodes, and to 16.6 um with the 53 fF
-* unit and the larger varactor, where the tune bench (extracted) has at
-* least 69 MHz of band margin at both ends at every corner.
+* holds the same side as FIXED_MIM_SIDE, so a change is made in both. MIM
+* capacitance moves the band against the transistor corner, so the fixed
+* MIM is kept small and the range is carried by the bank and the varactor.
 
-xfixp   TANKP VSS  sky130_fd_pr__cap_mim_m3_1  w=16.6 l=16.6
-xfixn   TANKN VSS  sky130_fd_pr__cap_mim_m3_1  w=16.6 l=16.6
+xfixp   TANKP VSS  sky130_fd_pr__cap_mim_m3_1  w=14.85 l=14.85
+xfixn   TANKN VSS  sky130_fd_pr__cap_mim_m3_1  w=14.85 l=14.85
 
 * ------------------------------------------------------------------------------
 * Bank capacitors
 * ------------------------------------------------------------------------------
-* One unit is 5.0 x 5.0 um (53 fF) on each side of its switch. The off
-* switch's junctions leave about 21 fF differential of step per LSB. Higher
-* bits repeat the unit so that the edge share, and the ratio, stay exact.
-* The unit came down from 5.83 um (71 fF), where adjacent codes overlapped
-* by 14.9 % at slow. The step from code 3 to code 4 (the MSB and the
-* segment together) is the largest, and it now leaves 39.8 % of overlap at
-* slow in the tune bench (extracted). A 4.7 um unit left the tank band
-* bench short of 2.38 GHz at a crossing. The switches keep their widths, so
-* the bits' Q rises with the smaller unit.
+* One unit is 5.8 x 5.8 um (71 fF) on each side of its switch. Higher bits
+* repeat the unit so that the edge share, and the ratio, stay exact. The
+* step from code 3 to code 4 (the MSB and the segment together) is the
+* largest, and the larger varactor keeps it inside the codes' overlap. The
+* switches keep the widths that they had with the 53 fF unit, because
+* wider ones took more of the band's top in their off capacitance than
+* their Q gave back.
 
-xc0p    TANKP BP0  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
-xc0n    TANKN BN0  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
+xc0p    TANKP BP0  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
+xc0n    TANKN BN0  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
 
-xc1pa   TANKP BP1  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
-xc1pb   TANKP BP1  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
-xc1na   TANKN BN1  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
-xc1nb   TANKN BN1  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
+xc1pa   TANKP BP1  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
+xc1pb   TANKP BP1  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
+xc1na   TANKN BN1  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
+xc1nb   TANKN BN1  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
 
-xc2pa   TANKP BP2  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
-xc2pb   TANKP BP2  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
-xc2pc   TANKP BP2  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
-xc2pd   TANKP BP2  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
-xc2na   TANKN BN2  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
-xc2nb   TANKN BN2  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
-xc2nc   TANKN BN2  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
-xc2nd   TANKN BN2  sky130_fd_pr__cap_mim_m3_1  w=5.0 l=5.0
+xc2pa   TANKP BP2  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
+xc2pb   TANKP BP2  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
+xc2pc   TANKP BP2  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
+xc2pd   TANKP BP2  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
+xc2na   TANKN BN2  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
+xc2nb   TANKN BN2  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
+xc2nc   TANKN BN2  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
+xc2nd   TANKN BN2  sky130_fd_pr__cap_mim_m3_1  w=5.8 l=5.8
 
 * ------------------------------------------------------------------------------
 * Bank switches
 * ------------------------------------------------------------------------------
 * Floating switches between the bottom plates, scaled with the bit so every
 * bit has the same Q. The 90 um MSB switch gave its bit a Q of 45 at the
-* slow corner with its gate at VDDD and the 71 fF unit, and the 53 fF unit
-* raises that in proportion.
+* slow corner with its gate at VDDD and the 71 fF unit.
 
 xsw0    BP0 G0 BN0 VSS  sky130_fd_pr__nfet_01v8  w=22.5 l=0.15 nf=9
 +       ad=3.625 as=3.625 pd=27.9 ps=27.9

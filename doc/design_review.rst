@@ -133,7 +133,7 @@ of each in this design.
 ===============================
 
 The first circuit was read against its own sign-off run, and the plan was
-changed after these findings and reviewed again (cases V1 to V6 below). The
+changed after these findings and reviewed again (cases V1 to V7 below). The
 table gives each case, its severity, the fix and the row or run that now
 covers it. Figures named "final run" come from the sign-off run of the whole
 configuration that the README's results table gives.
@@ -236,6 +236,12 @@ configuration that the README's results table gives.
      - The junction bench holds the pair, the segment and their footers in
        both B2 states, each with its own body source, and prints both.
      - row body_current
+   * - V7
+     - At crossings of passives against transistors the band's two shifts
+       add, and the oscillating core missed 12 to 38 MHz at four.
+     - serious
+     - Larger bank unit and varactor, smaller fixed MIM.
+     - row band_crossings at six crossings
 
 4 Cases on the model, the logic and the flow
 ============================================

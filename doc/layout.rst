@@ -66,11 +66,8 @@ half and TANKN on the right. The capacitors fill the upper 18 um. From the
 axis outwards each half holds the bit 0 unit, the two bit 1 units, the 2 x 2
 bit 2 units and the fixed MIM. Each bit's units share one met3 bottom plate,
 and the met4 top plates of a half are joined by a met4 bus above the bank.
-The fixed MIM and the varactor below it keep the place that they had with
-the 5.83 um unit, 30.82 um from the axis, so a 4.8 um gap lies between the
-bit 2 plate and the fixed MIM's plate. Moved inwards with the smaller bank,
-the varactor's inner end would lie over the met1 columns that rise from the
-bit 0 drivers.
+The fixed MIM's plate begins 30.82 um from the axis, 1.62 um beyond the bit
+2 plate, and the varactor lies below it.
 Met4 covers only the capacitors and their straps, because Magic adds met4 to
 met3 coupling wherever met4 lies over a plate.
 
@@ -92,6 +89,9 @@ over its whole length, and one met4 plate over the varactor joins both bars
 to the fixed MIM's top plate. The cuts of each strap alternate between the
 two halves of the bar, because Magic's resistance extraction loses a licon
 that has an mcon stacked on it. The stripes are on a 3.4 um met2 VTUNE bus.
+The fingers are 5.8 um wide. The upper gate bar and the VTUNE bus, pads and
+straps keep the places that they had with 4 um fingers, and the wider
+fingers and the lower bar reach down from there.
 The body tap strip under each varactor is strapped in met1 out to the ring.
 The nine switch drivers are in the lower left corner: stages a and b in an
 n-well on VDDD, and stage c in a separate n-well on VDD. A substrate tap
@@ -791,18 +791,18 @@ configuration after `make layout`. Mismatch was not simulated.
 
 The band testbench takes the AC resonance of the tank alone with the coil
 model, and fixed capacitors stand for the rest of the core. Its cpair of
-595 fF a side is the budget of the pair and its segment, set where the
-extracted band has equal margins at its highest bottom edge and its lowest
-top edge over the five corners and the four corner crossings. With the
-5.0 um unit, the 18-finger varactor and the fixed MIM at 16.6 um, the
-extracted band has 16 MHz of margin at the bottom at slow_passives_low and
-18 MHz at the top at slow_hot. A fixed budget follows no corner, so this
-band moves over the corners two to five times as far as the tune bench's
-band on the extracted core, and the margins of the specification are
-judged by the tune bench. The band edges are given below (code 0 with
-VTUNE at VDD - 0.1 V, and code 7 with VTUNE at 0.1 V), from `signoff sim`
-of that testbench on Magic's capacitance-only extraction, the crossings
-through bench/crossings.toml.
+595 fF a side is the budget of the pair and its segment. A fixed budget
+follows neither the transistor corner nor the swing, so this band moves
+over the five corners two to five times as far as the tune bench's band on
+the extracted core, and at the crossings of passives against transistors
+it moves the wrong way. The specification's band rows are therefore judged
+by the tune bench at the five corners and by the band_ends bench at the
+crossings (signoff/hebvco_crossings.toml), both on the oscillating
+extracted core. The band edges of this testbench are given below (code 0
+with VTUNE at VDD - 0.1 V, and code 7 with VTUNE at 0.1 V), from `signoff
+sim` on the tank's extraction with the 5.8 um unit, the 18 x 5.8 um
+varactor and the 14.85 um fixed MIM, the crossings through
+bench/crossings.toml.
 
 .. list-table::
    :header-rows: 1
@@ -813,44 +813,56 @@ through bench/crossings.toml.
      - Code 0, VDD - 0.1 V (GHz)
      - Uncovered (MHz)
    * - typical, schematic
-     - 2.331
-     - 2.698
+     - 2.255
+     - 2.773
      - 0
    * - typical, extracted
-     - 2.266
-     - 2.586
+     - 2.193
+     - 2.648
      - 0
    * - slow, extracted
-     - 2.214
-     - 2.519
+     - 2.152
+     - 2.588
      - 0
    * - slow_hot, extracted
-     - 2.207
-     - 2.518
+     - 2.144
+     - 2.586
      - 0
    * - fast, extracted
-     - 2.327
-     - 2.653
+     - 2.245
+     - 2.707
      - 0
    * - fast_cold, extracted
-     - 2.326
-     - 2.654
+     - 2.244
+     - 2.710
      - 0
    * - fast_low_hot, extracted
-     - 2.349
-     - 2.649
+     - 2.274
+     - 2.701
      - 0
    * - fast_low_cold, extracted
-     - 2.354
-     - 2.651
+     - 2.281
+     - 2.704
+     - 0
+   * - slow_high_hot, extracted
+     - 2.117
+     - 2.592
      - 0
    * - fast_passives_high, extracted
-     - 2.183
-     - 2.525
+     - 2.112
+     - 2.596
+     - 0
+   * - fast_passives_high_cold, extracted
+     - 2.111
+     - 2.598
      - 0
    * - slow_passives_low, extracted
-     - 2.364
-     - 2.646
+     - 2.293
+     - 2.699
+     - 0
+   * - slow_passives_low_hot, extracted
+     - 2.283
+     - 2.697
      - 0
 
 The buffer testbench drives the inputs with a 2 V p-p differential sine at

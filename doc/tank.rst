@@ -40,13 +40,13 @@ switch width scales with its capacitance.
      - Size
    * - Varactor, each side
      - nfet_01v8
-     - W 72 um (18 x 4 um), L 0.5 um
+     - W 104.4 um (18 x 5.8 um), L 0.5 um
    * - Fixed capacitor, each side
      - cap_mim_m3_1
-     - 16.6 x 16.6 um, 0.56 pF
+     - 14.85 x 14.85 um, 0.45 pF
    * - Bank unit
      - cap_mim_m3_1
-     - 5.0 x 5.0 um, 53 fF; bit k has 2^k units on each side
+     - 5.8 x 5.8 um, 71 fF; bit k has 2^k units on each side
    * - Bank switches B0, B1, B2
      - nfet_01v8
      - W 22.5, 45 and 90 um, L 0.15 um

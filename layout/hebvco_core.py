@@ -11,7 +11,7 @@ import klayout.db as db
 # and xfixn, so a change is made in both files. The tank's outline and pins
 # are drawn for a fixed MIM of FIXED_MIM_ROOM, so a smaller one leaves them
 # where they are.
-FIXED_MIM_SIDE = 16.6
+FIXED_MIM_SIDE = 14.85
 FIXED_MIM_ROOM = 17.5
 
 # ------------------------------------------------------------------------------
@@ -420,12 +420,13 @@ def ring(d, x1, y1, x2, y2, stacks):
 # ==============================================================================
 # The left half carries TANKP and the right half, its mirror image, TANKN.
 
-UNIT_SIDE = 5.0        # bank unit, as in the circuit (53 fF)
+UNIT_SIDE = 5.8        # bank unit, as in the circuit (71 fF)
 PLATE_GAP = 1.50       # met3 plates of different nets
 UNIT_GAP  = 1.00       # capm to capm on one plate
 BANK_RES  = 25.0       # each plate resistor is two segments in series
 VARACTOR_BAR = 0.69    # two rows of poly contacts
-VARACTOR_FINGERS = 18  # 4 um each, as in the circuit
+VARACTOR_FINGERS = 18  # as in the circuit
+VARACTOR_FINGER  = 5.8   # finger width, as in the circuit
 FIXED_X   = 30.82      # inner edge of the fixed MIM's plate
 
 
@@ -470,11 +471,14 @@ def draw_tank(layout):
 
     # met5 straps across the cell: VSS between the fixed MIM plates, VTUNE
     # between the varactors
-    var_y = y_cap - 6.6
+    # The varactor's upper gate bar and its VTUNE wiring are placed from
+    # var_ref, and fingers wider than 4 um grow downwards from there.
+    var_ref = y_cap - 6.6
+    var_y = var_ref - (VARACTOR_FINGER - 4.0)
     vss_pad = (y_cap + 1.0, y_cap + 9.0)
     vss_strap = vss_pad
-    vtune_bus = (var_y + 0.3, var_y + 3.7)
-    vtune_pad = var_y + 2.36
+    vtune_bus = (var_ref + 0.3, var_ref + 3.7)
+    vtune_pad = var_ref + 2.36
     var_width = (VARACTOR_FINGERS + 1) * STRIPE + VARACTOR_FINGERS * 0.5
     var_a = fixed[0] + (room - var_width) / 2
     d.box("met5", -edge, vss_strap[0], edge, vss_strap[1])
@@ -536,7 +540,7 @@ def draw_tank(layout):
         # the li strap between sparse stacks had made most of the tank
         # nodes' wiring loss.
         var = d.mos(min(h.x(var_a), h.x(var_a + var_width)), var_y,
-                    "nfet_01v8", 4.0, 0.5, VARACTOR_FINGERS, bar="both",
+                    "nfet_01v8", VARACTOR_FINGER, 0.5, VARACTOR_FINGERS, bar="both",
                     bar_height=VARACTOR_BAR)
         for bar, near in zip(var["bars"], (1, -1)):
             d.strap_bar(bar, near)
@@ -562,9 +566,9 @@ def draw_tank(layout):
         pad_x = sorted((h.x(var_a - 4.0), h.x(var_a - 0.15)))
         d.cuts("via4", pad_x[0], vtune_pad, pad_x[1], vtune_pad + 3.04, 0.3)
         vt_a = fixed[0] + room - 0.2
-        h.box("met2", var_a + var_width - 0.2, var_y + 1.25, vt_a + 0.25, var_y + 1.75)
-        d.stack(h.x(vt_a), var_y + 1.5, "met2", "met3")
-        h.box("met3", vt_a - 0.3, vtune_y[0], vt_a + 0.3, var_y + 1.75)
+        h.box("met2", var_a + var_width - 0.2, var_ref + 1.25, vt_a + 0.25, var_ref + 1.75)
+        d.stack(h.x(vt_a), var_ref + 1.5, "met2", "met3")
+        h.box("met3", vt_a - 0.3, vtune_y[0], vt_a + 0.3, var_ref + 1.75)
         if side > 0:
             d.pin("met3", "VTUNE", -vt_a - 0.3, vtune_y[0], vt_a + 0.3, vtune_y[1])
 

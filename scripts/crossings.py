@@ -90,7 +90,12 @@ def verdict(case, figures, problem):
             continue
         values = [float(part) for part in re.split(r"\.\.", figures[name])]
         if low is not None and min(values) < low or high is not None and max(values) > high:
-            missed.append(f"{name} outside {low} to {high}")
+            if low is None:
+                missed.append(f"{name} above {high}")
+            elif high is None:
+                missed.append(f"{name} below {low}")
+            else:
+                missed.append(f"{name} outside {low} to {high}")
     return "; ".join(missed) if missed else "met"
 
 

@@ -34,3 +34,14 @@ model settles to 0.3303 V and the transistors to 0.3276 V over 2.0 to
 2.2 us, and the 0.1 % band spans only 23 mV of BODY, so the model crosses
 it later. The row stays open at slow in signoff/pending. A second pole for
 the ceiling's creep in the model is the next step.
+
+Row met with the redrawn tank
+-----------------------------
+
+With the tank of the design note "Band at the crossings of passives
+against transistors" (71 fF unit, 18 x 5.8 um varactor, 14.85 um fixed
+MIM) and the model unchanged, signoff sim model at each corner gave
+13.9 % at slow (model 495.2 ns, transistors 434.9 ns), 0.4 % at typical,
+1.6 % at fast, 7.9 % at slow_hot and 3.7 % at fast_cold. The row is met,
+with 1.1 % to spare at slow, and the second pole is still the step that
+would widen that margin.
