@@ -97,7 +97,7 @@ row names fewer. VDDD takes the value of the standard cells' Liberty corner.
 
 .. generated conditions begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 8443e3c; make datasheet rewrites it.
 
 The macro is specified at the five corners below. Resistors and capacitors
 take the corner named in the last column.
@@ -144,6 +144,9 @@ take the corner named in the last column.
 
 .. generated conditions end
 
+The band ends are also judged at six crossings of these ranges that the
+five corners leave out (section 6).
+
 4 Electrical characteristics
 ============================
 
@@ -164,11 +167,11 @@ core in each of those runs is its extraction.
 
 .. generated electrical begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 8443e3c; make datasheet rewrites it.
 
 The table below gives each row of the specification and of the project's own
 that is not a wake-up, power, model or logic figure, from the sign-off run
-of commit 17dde25. Min and Max run over every corner, setting and sample of
+of commit 8443e3c. Min and Max run over every corner, setting and sample of
 the row, and Typ over those at typical.
 
 .. list-table::
@@ -183,9 +186,9 @@ the row, and Typ over those at typical.
      - Corners
      - View
    * - loop_stability
-     - 0.0229
-     - 0.0229
-     - 0.03633
+     - 0.02524
+     - 0.02524
+     - 0.03971
      - at most 2 %
      - all five
      - extracted core
@@ -197,37 +200,37 @@ the row, and Typ over those at typical.
      - all five
      - extracted core
    * - swing
-     - 1.114
-     - 1.842 to 2.084
-     - 2.75
+     - 0.996
+     - 1.781 to 2.064
+     - 2.728
      - 0.9 to 2.8 V
      - all five
      - extracted core
    * - drain_peak
-     - 0.984
-     - 1.251 to 1.305
-     - 1.57
+     - 0.9624
+     - 1.244 to 1.303
+     - 1.563
      - at most 1.8 V
      - all five
      - extracted core
    * - drain_peak_wake
-     - 1.006
+     - 0.9995
      - 1.266
-     - 1.54
+     - 1.541
      - at most 1.8 V
      - all five
      - extracted core
    * - body_voltage
-     - 0.3362
-     - 0.3514
-     - 0.3832
+     - 0.3377
+     - 0.3567
+     - 0.3883
      - at most 0.4 V
      - all five
      - extracted core
    * - body_band
-     - 0.2956
-     - 0.333 to 0.3463
-     - 0.3764
+     - 0.2994
+     - 0.3335 to 0.3522
+     - 0.3808
      - at most 0.4 V
      - all five
      - extracted core
@@ -239,65 +242,65 @@ the row, and Typ over those at typical.
      - all five
      - extracted leaves
    * - phase_noise
-     - -117.8
-     - -117.8
-     - -117.8
+     - -117.6
+     - -117.6
+     - -117.6
      - at most -112 dBc/Hz (stretch)
      - typical
      - extracted core and leaves
    * - band_overlap
-     - 39.42
-     - 53.57
-     - 67.51
+     - 50.11
+     - 60.94
+     - 71.29
      - at least 20 % (stretch)
      - all five
      - extracted core
    * - wake_settled_drift
-     - 1.141
+     - 2.461
      - -
-     - 18.17
+     - 17.15
      - at most 100 ppm
      - slow, slow_hot, fast_cold
      - extracted core
    * - phase_noise_total
-     - -114.7
-     - -114.7
-     - -114.7
+     - -114.4
+     - -114.4
+     - -114.4
      - at most -112 dBc/Hz
      - typical
      - extracted core and leaves
    * - phase_noise_total_hot
-     - -113.1
+     - -112.8
      - -
-     - -113.1
+     - -112.8
      - at most -112 dBc/Hz (stretch)
      - slow_hot
      - extracted core and leaves
    * - swing_weakest_mismatch
-     - 1.158
+     - 0.9855
      - -
-     - 1.169
+     - 1.001
      - 0.9 to 2.8 V
      - slow_hot, 8 samples (bit0=1 bit1=1 bit2=1 vtune_v=0.1)
      - extracted core
    * - swing_largest_mismatch
-     - 2.751
+     - 2.728
      - -
-     - 2.759
+     - 2.737
      - 0.9 to 2.8 V
      - fast_cold, 8 samples (bit0=0 bit1=0 bit2=1 vtune_v=0.78)
      - extracted core
    * - band_margin
-     - 67.68
-     - 80.77
-     - 80.77
+     - 118.9
+     - 134.5
+     - 145.4
      - at least 30 MHz
      - all five
      - extracted core
    * - body_ceiling_mismatch
-     - 0.3135
+     - 0.3196
      - -
-     - 0.325
+     - 0.3326
      - at most 0.4 V
      - slow, 8 samples (vddd=1.95)
      - extracted core
@@ -335,27 +338,27 @@ power-summed with the Leeson term into pn_total_1mhz_dbc, which the rows
 phase_noise_total (typical) and phase_noise_total_hot (slow_hot, stretch)
 hold to -112 dBc/Hz.
 
-The figures below are from the clean-clone sign-off run of commit 17dde25,
+The figures below are from the clean-clone sign-off run of commit 8443e3c,
 on the extracted core.
 
 =================================  ==========  ==========
 Figure                             typical     slow_hot
 =================================  ==========  ==========
-BODY settled (V)                   0.345       0.349
-K_body (MHz/V)                     -103.2      -98.9
-BODY noise at 100 kHz (nV/√Hz)     71.9        130.5
-BODY noise at 1 MHz (nV/√Hz)       18.2        18.5
-BODY noise at 3 MHz (nV/√Hz)       6.3         5.9
-Body term at 100 kHz (dBc/Hz)      -85.6       -80.8
-Body term at 1 MHz (dBc/Hz)        -117.5      -117.8
-Leeson term at 1 MHz (dBc/Hz)      -117.8      -114.9
-Total at 1 MHz (dBc/Hz)            -114.7      -113.1
+BODY settled (V)                   0.349       0.349
+K_body (MHz/V)                     -106.1      -97.8
+BODY noise at 100 kHz (nV/√Hz)     72.4        133.0
+BODY noise at 1 MHz (nV/√Hz)       18.3        18.5
+BODY noise at 3 MHz (nV/√Hz)       6.4         5.9
+Body term at 100 kHz (dBc/Hz)      -85.3       -80.7
+Body term at 1 MHz (dBc/Hz)        -117.2      -117.9
+Leeson term at 1 MHz (dBc/Hz)      -117.6      -114.5
+Total at 1 MHz (dBc/Hz)            -114.4      -112.8
 =================================  ==========  ==========
 
 The body term at 1 MHz is set by the ceiling's output device XPO and the
 diode XMD. Below about 100 kHz the body path dominates, so a synthesiser
 loop of a few hundred kHz bandwidth is expected to suppress it. The goal of
--115 dBc/Hz at typical is missed by 0.3 dB.
+-115 dBc/Hz at typical is missed by 0.6 dB.
 
 5 Wake-up timing
 ================
@@ -401,9 +404,9 @@ to the swing's first reaching 90 % of its settled value.
 
 .. generated wake begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 8443e3c; make datasheet rewrites it.
 
-The wake-up figures of the sign-off run of commit 17dde25 are listed below,
+The wake-up figures of the sign-off run of commit 8443e3c are listed below,
 counted from the rising edge of EN.
 
 .. list-table::
@@ -418,23 +421,23 @@ counted from the rising edge of EN.
      - Corners
      - View
    * - wake_typical
-     - 308.2
-     - 308.2
-     - 308.2
+     - 333.2
+     - 333.2
+     - 333.2
      - at most 1500 ns
      - typical
      - extracted core
    * - wake_corners
-     - 221.5
-     - 308.2
-     - 603.7
+     - 308.5
+     - 333.2
+     - 602.4
      - at most 1500 ns
      - all five
      - extracted core
    * - wake_mismatch
-     - 225.5
-     - 225.5 to 335.5
-     - 335.5
+     - 315.7
+     - 315.7 to 351.1
+     - 351.1
      - at most 1500 ns
      - typical, 8 samples
      - extracted core
@@ -446,44 +449,44 @@ counted from the rising edge of EN.
      - all five
      - extracted core
    * - ready_swing
-     - 0.002138
-     - 0.003268
-     - 0.115
+     - 0.001338
+     - 0.001458
+     - 0.1413
      - at most 10 %
      - all five
      - extracted core
    * - ready_frequency
-     - 4.93
-     - 13.75
-     - 108.7
+     - 4.153
+     - 6.05
+     - 111.1
      - at most 1000 ppm
      - all five
      - extracted core
    * - startup
-     - 54.7
-     - 58.82
-     - 105.9
+     - 54.72
+     - 58.81
+     - 116.4
      - at most 1500 ns
      - all five
      - extracted core
    * - startup_mismatch
-     - 58.07
-     - 58.07 to 58.45
-     - 58.45
+     - 58.06
+     - 58.06 to 58.75
+     - 58.75
      - at most 1500 ns
      - typical, 8 samples
      - extracted core
    * - wake_weakest_start
-     - 122.3
+     - 156.2
      - -
-     - 122.3
+     - 156.2
      - at most 290 ns
      - slow_hot (bit0=1 bit1=1 bit2=1 vtune_v=0.1)
      - extracted core
    * - wake_weakest
-     - 382
+     - 166.2
      - -
-     - 382
+     - 166.2
      - at most 1500 ns
      - slow_hot (bit0=1 bit1=1 bit2=1 vtune_v=0.1)
      - extracted core
@@ -502,10 +505,10 @@ the commit that adds this datasheet, and is drawn by ``make plots``.
 
 .. generated band begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 8443e3c; make datasheet rewrites it.
 
 Each band code's frequency at VTUNE 0.1 V and at VDD - 0.1 V is given below
-in MHz, from the tune bench of the sign-off run of commit 17dde25.
+in MHz, from the tune bench of the sign-off run of commit 8443e3c.
 
 .. list-table::
    :header-rows: 1
@@ -517,55 +520,96 @@ in MHz, from the tune bench of the sign-off run of commit 17dde25.
      - slow_hot
      - fast_cold
    * - 0
-     - 2475 to 2581
-     - 2494 to 2579
-     - 2482 to 2601
-     - 2479 to 2575
-     - 2466 to 2579
+     - 2476 to 2635
+     - 2515 to 2645
+     - 2466 to 2642
+     - 2495 to 2641
+     - 2452 to 2619
    * - 1
-     - 2447 to 2551
-     - 2461 to 2546
-     - 2458 to 2574
-     - 2446 to 2539
-     - 2442 to 2553
+     - 2436 to 2589
+     - 2467 to 2595
+     - 2433 to 2603
+     - 2447 to 2588
+     - 2418 to 2580
    * - 2
-     - 2419 to 2519
-     - 2429 to 2512
-     - 2434 to 2547
-     - 2413 to 2503
-     - 2418 to 2526
+     - 2397 to 2544
+     - 2421 to 2545
+     - 2399 to 2563
+     - 2399 to 2536
+     - 2385 to 2540
    * - 3
-     - 2394 to 2491
-     - 2393 to 2479
-     - 2412 to 2522
-     - 2380 to 2470
-     - 2396 to 2501
+     - 2362 to 2503
+     - 2371 to 2498
+     - 2369 to 2527
+     - 2353 to 2488
+     - 2355 to 2505
    * - 4
-     - 2352 to 2443
-     - 2348 to 2422
-     - 2374 to 2477
-     - 2337 to 2418
-     - 2364 to 2463
+     - 2311 to 2441
+     - 2316 to 2426
+     - 2324 to 2470
+     - 2301 to 2421
+     - 2315 to 2455
    * - 5
-     - 2328 to 2416
-     - 2320 to 2393
-     - 2353 to 2453
-     - 2308 to 2388
-     - 2343 to 2439
+     - 2278 to 2404
+     - 2277 to 2384
+     - 2295 to 2437
+     - 2261 to 2379
+     - 2287 to 2421
    * - 6
-     - 2304 to 2390
-     - 2293 to 2365
-     - 2332 to 2430
-     - 2280 to 2358
-     - 2322 to 2416
+     - 2247 to 2368
+     - 2240 to 2344
+     - 2267 to 2404
+     - 2222 to 2337
+     - 2259 to 2389
    * - 7
-     - 2281 to 2365
-     - 2268 to 2337
-     - 2312 to 2408
-     - 2253 to 2330
-     - 2302 to 2394
+     - 2217 to 2334
+     - 2205 to 2306
+     - 2241 to 2374
+     - 2186 to 2297
+     - 2233 to 2359
 
 .. generated band end
+
+The five corners pair slow transistors with high MIM capacitance and fast
+ones with low, so the band's two shifts cancel there. Where the crossings
+join them the other way, the band ends are judged by the row band_crossings
+(at most 0 MHz of 2.38 to 2.50 GHz outside code 7 at VTUNE 0.1 V and code 0
+at VDD - 0.1 V) on the band_ends bench, which runs the oscillating
+extracted core. Its figures in the clean-clone sign-off run of commit
+8443e3c are given below in MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 18 18
+
+   * - Crossing
+     - Corner
+     - Code 7, VTUNE 0.1 V
+     - Code 0, VTUNE VDD - 0.1 V
+   * - fast_passives_high
+     - ff, 0.88 V, 70 C, passives high, VDDD 1.95 V
+     - 2115.1
+     - 2545.0
+   * - fast_passives_high_cold
+     - ff, 0.88 V, 0 C, passives high, VDDD 1.95 V
+     - 2106.3
+     - 2522.2
+   * - slow_passives_low
+     - ss, 0.72 V, 0 C, passives low, VDDD 1.60 V
+     - 2352.1
+     - 2745.6
+   * - slow_passives_low_hot
+     - ss, 0.72 V, 70 C, passives low, VDDD 1.60 V
+     - 2334.8
+     - 2745.3
+   * - fast_low_hot
+     - ff, 0.72 V, 70 C, passives low, VDDD 1.60 V
+     - 2303.0
+     - 2706.8
+   * - slow_high_hot
+     - ss, 0.88 V, 70 C, passives high, VDDD 1.95 V
+     - 2138.7
+     - 2575.4
 
 The tuning curves are plotted below for typical, slow and fast at seven
 VTUNE points from 0 to VDD, from the tune sweep of the characterisation
@@ -591,10 +635,10 @@ REF running, with the sequencer as synthesised kit cells.
 
 .. generated power begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 8443e3c; make datasheet rewrites it.
 
 The supply power and the power-down current of the sign-off run of commit
-17dde25 are listed below.
+8443e3c are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -608,9 +652,9 @@ The supply power and the power-down current of the sign-off run of commit
      - Corners
      - View
    * - power_enabled
-     - 2.132
-     - 2.132
-     - 2.132
+     - 2.138
+     - 2.138
+     - 2.138
      - at most 3 mW
      - typical
      - extracted core
@@ -623,7 +667,7 @@ The supply power and the power-down current of the sign-off run of commit
      - extracted core
 
 The sequencer's own power is 19.2 uW by the OpenROAD flow's power report
-(flow.power_uw) in the sign-off run of commit 17dde25.
+(flow.power_uw) in the sign-off run of commit 8443e3c.
 
 .. generated power end
 
@@ -642,28 +686,11 @@ by ``make pictures``.
 
 .. generated misses begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 8443e3c; make datasheet rewrites it.
 
-The rows that the sign-off run of commit 17dde25 does not meet, or does not
-measure, are listed below with the figure nearest to failing and the reason
-kept in the pending list.
+Every row of the sign-off run of commit 8443e3c is met.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 14 12 12 40
-
-   * - Row
-     - Limit
-     - Figure
-     - Status
-     - Reason
-   * - model_wake
-     - at most 15 %
-     - 16.29 at slow
-     - missed
-     - missed at slow, 16.3 % against 15 % (model 488.6 ns, transistors 420.2 ns, signoff sim model at slow on commit a77fba3 with the refit of the body loop; typical 0.7 %). The filtered detector's ceiling creeps for about a microsecond after the release, and the model's single-pole body loop settles to a BODY 2.7 mV above the transistors' 2.0 to 2.2 us level; one attempt recorded in the design note "Model wake-up with the filtered detector"
-
-The pending list also holds the parts and faults below.
+The pending list holds the parts and faults below.
 
 .. list-table::
    :header-rows: 1
@@ -673,6 +700,8 @@ The pending list also holds the parts and faults below.
      - Reason
    * - hebvco:faults:dnw_diode_reversed
      - the reversed deep n-well diode is forward biased from VDD to the substrate, and ngspice's power-down transient then takes femtosecond steps and times out, which is an error and not a failed row; the slip is not caught
+   * - cpu_budget
+     - the bench runs of the clean-clone sign-off run of commit 8443e3c took 227.8 CPU minutes against 200 (make cpu-minutes); the wake bench's 14 runs (65.0), the tune bench (54.1), the detector bench's 24 mismatch runs (34.0) and the model bench (31.8) are the largest, and the six band_ends runs of the crossings configuration add 10.2
 
 .. generated misses end
 
@@ -689,10 +718,10 @@ bench takes the sequencer through the stock OpenROAD flow on sky130hd
 
 .. generated later begin
 
-.. Written by scripts/datasheet_tables.py from the sign-off run of commit 17dde25; make datasheet rewrites it.
+.. Written by scripts/datasheet_tables.py from the sign-off run of commit 8443e3c; make datasheet rewrites it.
 
 The figures of the model, logic and flow benches in the sign-off run of
-commit 17dde25 are listed below.
+commit 8443e3c are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -706,9 +735,9 @@ commit 17dde25 are listed below.
      - Corners
      - View
    * - model_wake
-     - 0.7233
-     - 0.7233
-     - 16.29
+     - 0.3843
+     - 0.3843
+     - 13.88
      - at most 15 %
      - all five
      - model against extracted core

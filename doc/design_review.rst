@@ -192,9 +192,9 @@ configuration that the README's results table gives.
      - The tap is fed from a current that VDDD does not set, and its level
        is a resistor ratio, so the resistor corner moves it by a few mV.
      - row body_ceiling_mismatch (slow, VDDD 1.95 V, 8 samples, at most
-       0.353 V in the final run); the crossings in doc/crossings.rst,
-       whose highest BODY is 0.396 V at ff, 70 C with res and cap high
-       (code 7, VTUNE 0.1 V)
+       0.333 V in the final run); the crossings in doc/crossings.rst,
+       whose highest BODY is 0.395 V at ss, 0.88 V, 70 C with res and cap
+       high (code 7, VTUNE 0.1 V)
    * - V2
      - A ceiling that falls with temperature takes body away from slow_hot,
        which sets the swing's low end.
@@ -214,8 +214,8 @@ configuration that the README's results table gives.
        setting (359 ns after EN on the first circuit).
      - moderate
      - The long pair starts within about 60 ns of ON at slow_hot with code 7
-       and VTUNE 0.1 V (start_ns 106.3 after EN on the drawn core, against
-       the preset's end at 298.8 ns).
+       and VTUNE 0.1 V (start_ns 156.2 after EN on the drawn core in the
+       final run, against the preset's end at 298.8 ns).
      - rows wake_weakest_start and wake_weakest of the project's own
    * - V5
      - The CPU budget was counted on schematics, and a coarse time step
@@ -423,8 +423,8 @@ here are in the README's results table and the datasheet.
        bench, and the divider runs in its own short bench and in the wake
        bench only.
      - the CPU minutes of the bench runs in the README (make cpu-minutes,
-       at most 200). The clean-clone sign-off run of commit 17dde25 took
-       210.3, over the budget, which stands in signoff/pending; steps 2
+       at most 200). The clean-clone sign-off run of commit 8443e3c took
+       227.8, over the budget, which stands in signoff/pending; steps 2
        and 3 keep to the fix
 
 Step 1 also adds rows that answer none of these cases. The band_margin row

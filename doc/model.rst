@@ -171,29 +171,30 @@ doc/model_sweep.rst, misses included.
 =========
 
 The model bench's figures from the clean-clone sign-off run of commit
-27306b2 are listed below, at code 4 with VTUNE at VDD - 0.1 V.
+8443e3c are listed below, at code 4 with VTUNE at VDD - 0.1 V.
 
 ==========  ==============  ===================  ==========
 Corner      Model (ns)      Transistors (ns)     Error (%)
 ==========  ==============  ===================  ==========
-typical     124.8           121.9                2.35
-slow        402.6           419.6                4.06
-fast        107.9           106.5                1.29
-slow_hot    503.5           508.7                1.02
-fast_cold   341.8           340.0                0.52
+typical     183.9           184.6                0.38
+slow        495.2           434.9                13.88
+fast        154.9           157.4                1.56
+slow_hot    614.2           569.4                7.88
+fast_cold   398.2           413.6                3.72
 ==========  ==============  ===================  ==========
 
 The model band bench in the same run found no uncovered part of 2.38 to
-2.50 GHz at any corner. The model's band ran from 2193 to 2565 MHz at
-typical, 2176 to 2568 at slow, 2229 to 2583 at fast, 2166 to 2557 at
-slow_hot and 2215 to 2566 at fast_cold, and the tuning gain from 119 to
-194 MHz/V over the codes and corners.
+2.50 GHz at any corner. The model's band ran from 2185 to 2633 MHz at
+typical, 2189 to 2652 at slow, 2205 to 2636 at fast, 2176 to 2642 at
+slow_hot and 2191 to 2617 at fast_cold, and the tuning gain from 208 to
+330 MHz/V over the codes and corners.
 
-Against the tune bench's transistors (doc/model_sweep.rst) the model is
-within 0.1 % at the fit point and lies low at every code with VTUNE at
-0.1 V, by up to 1.42 % at fast. The tank's capacitance is taken from a
-small-signal AC run, while in the oscillating core the varactor sees about
-0.5 V of swing on each side, which averages its capacitance over a wide
-part of its C-V curve and flattens it most where VTUNE is low. The model
-leaves that large-signal flattening out, so 17 of the 80 settings lie more
-than 1 % from the transistors there.
+Against the tune bench's transistors (doc/model_sweep.rst, make
+model-sweep on commit 8443e3c) the model is within 0.2 % at the fit point
+and lies low at every code with VTUNE at 0.1 V, by up to 2.18 % at
+fast_cold. The tank's capacitance is taken from a small-signal AC run,
+while in the oscillating core the varactor sees about 0.5 V of swing on
+each side, which averages its capacitance over a wide part of its C-V curve
+and flattens it most where VTUNE is low. The model leaves that large-signal
+flattening out, so 28 of the 80 settings lie more than 1 % from the
+transistors there.

@@ -6,14 +6,14 @@ Model frequency against the transistors
 
 The model's settled frequency at the 16 tune settings (code 0 to 7, VTUNE
 0.1 V and VDD - 0.1 V) is compared here with the tune bench's transistor
-frequency at every corner. The model figures come from make model-sweep on commit 17dde25, the
-transistor figures from the sign-off run of commit 17dde25. A setting whose model frequency
+frequency at every corner. The model figures come from make model-sweep on commit 8443e3c, the
+transistor figures from the sign-off run of commit 8443e3c. A setting whose model frequency
 differs by more than 1 % is marked as a miss.
 
 typical
 -------
 
-The largest error at typical is 1.45 %.
+The largest error at typical is 1.81 %.
 
 .. list-table::
    :header-rows: 1
@@ -26,105 +26,105 @@ The largest error at typical is 1.45 %.
      - Result
    * - 0
      - hi
-     - 2580.8
-     - 2573.4
-     - -0.29
+     - 2634.5
+     - 2632.9
+     - -0.06
      - within
    * - 0
      - lo
-     - 2474.9
-     - 2442.6
-     - -1.30
+     - 2475.8
+     - 2434.9
+     - -1.65
      - miss
    * - 1
      - hi
-     - 2550.5
-     - 2540.3
-     - -0.40
+     - 2589.5
+     - 2582.7
+     - -0.26
      - within
    * - 1
      - lo
-     - 2447.2
-     - 2414.2
-     - -1.35
+     - 2436.3
+     - 2394.8
+     - -1.70
      - miss
    * - 2
      - hi
-     - 2519.4
-     - 2506.9
-     - -0.50
+     - 2544.2
+     - 2533.2
+     - -0.43
      - within
    * - 2
      - lo
-     - 2419.4
-     - 2385.4
-     - -1.41
+     - 2397.4
+     - 2355.1
+     - -1.76
      - miss
    * - 3
      - hi
-     - 2490.7
-     - 2476.6
-     - -0.57
+     - 2502.6
+     - 2488.7
+     - -0.55
      - within
    * - 3
      - lo
-     - 2394.0
-     - 2359.2
-     - -1.45
+     - 2361.7
+     - 2319.1
+     - -1.81
      - miss
    * - 4
      - hi
-     - 2442.8
-     - 2443.7
+     - 2441.3
+     - 2442.2
      - +0.04
      - within
    * - 4
      - lo
-     - 2351.7
-     - 2330.7
-     - -0.89
-     - within
+     - 2310.7
+     - 2281.2
+     - -1.28
+     - miss
    * - 5
      - hi
-     - 2416.3
-     - 2415.3
-     - -0.04
+     - 2403.9
+     - 2401.8
+     - -0.09
      - within
    * - 5
      - lo
-     - 2327.7
-     - 2305.9
-     - -0.94
-     - within
+     - 2278.3
+     - 2248.1
+     - -1.33
+     - miss
    * - 6
      - hi
-     - 2390.2
-     - 2386.9
-     - -0.14
+     - 2367.6
+     - 2362.3
+     - -0.22
      - within
    * - 6
      - lo
-     - 2303.9
-     - 2281.1
-     - -0.99
-     - within
+     - 2246.5
+     - 2215.5
+     - -1.38
+     - miss
    * - 7
      - hi
-     - 2365.5
-     - 2360.6
-     - -0.21
+     - 2333.5
+     - 2326.0
+     - -0.32
      - within
    * - 7
      - lo
-     - 2281.3
-     - 2258.1
-     - -1.02
+     - 2216.7
+     - 2185.3
+     - -1.41
      - miss
 
 slow
 ----
 
-The largest error at slow is 1.04 %.
+The largest error at slow is 1.18 %.
 
 .. list-table::
    :header-rows: 1
@@ -137,105 +137,105 @@ The largest error at slow is 1.04 %.
      - Result
    * - 0
      - hi
-     - 2579.1
-     - 2577.1
-     - -0.08
+     - 2645.4
+     - 2652.4
+     - +0.26
      - within
    * - 0
      - lo
-     - 2493.9
-     - 2473.4
-     - -0.82
+     - 2515.0
+     - 2490.4
+     - -0.98
      - within
    * - 1
      - hi
-     - 2545.6
-     - 2538.1
-     - -0.30
+     - 2595.0
+     - 2592.7
+     - -0.09
      - within
    * - 1
      - lo
-     - 2460.5
-     - 2438.7
-     - -0.89
-     - within
+     - 2466.6
+     - 2440.7
+     - -1.05
+     - miss
    * - 2
      - hi
-     - 2511.5
-     - 2499.1
-     - -0.50
+     - 2544.7
+     - 2534.9
+     - -0.39
      - within
    * - 2
      - lo
-     - 2429.2
-     - 2404.0
-     - -1.04
+     - 2420.7
+     - 2392.1
+     - -1.18
      - miss
    * - 3
      - hi
-     - 2479.2
-     - 2463.7
-     - -0.63
+     - 2497.7
+     - 2483.0
+     - -0.59
      - within
    * - 3
      - lo
-     - 2393.0
-     - 2372.4
-     - -0.86
+     - 2370.6
+     - 2348.3
+     - -0.94
      - within
    * - 4
      - hi
-     - 2422.4
-     - 2426.0
-     - +0.15
+     - 2425.6
+     - 2429.7
+     - +0.17
      - within
    * - 4
      - lo
-     - 2347.9
+     - 2315.9
+     - 2302.9
+     - -0.56
+     - within
+   * - 5
+     - hi
+     - 2383.8
+     - 2383.4
+     - -0.02
+     - within
+   * - 5
+     - lo
+     - 2277.2
+     - 2263.3
+     - -0.61
+     - within
+   * - 6
+     - hi
+     - 2344.3
      - 2338.6
-     - -0.40
-     - within
-   * - 5
-     - hi
-     - 2392.9
-     - 2393.2
-     - +0.02
-     - within
-   * - 5
-     - lo
-     - 2320.0
-     - 2309.2
-     - -0.46
-     - within
-   * - 6
-     - hi
-     - 2365.0
-     - 2360.8
-     - -0.18
+     - -0.25
      - within
    * - 6
      - lo
-     - 2293.4
-     - 2280.0
-     - -0.58
+     - 2240.1
+     - 2224.7
+     - -0.69
      - within
    * - 7
      - hi
-     - 2337.2
-     - 2330.9
-     - -0.27
+     - 2305.9
+     - 2297.5
+     - -0.37
      - within
    * - 7
      - lo
-     - 2267.8
-     - 2252.9
-     - -0.65
+     - 2204.6
+     - 2189.1
+     - -0.70
      - within
 
 fast
 ----
 
-The largest error at fast is 1.66 %.
+The largest error at fast is 2.06 %.
 
 .. list-table::
    :header-rows: 1
@@ -248,105 +248,105 @@ The largest error at fast is 1.66 %.
      - Result
    * - 0
      - hi
-     - 2600.8
-     - 2590.0
-     - -0.42
+     - 2642.1
+     - 2635.6
+     - -0.24
      - within
    * - 0
      - lo
-     - 2481.8
-     - 2442.8
-     - -1.57
+     - 2466.1
+     - 2417.5
+     - -1.97
      - miss
    * - 1
      - hi
-     - 2574.2
-     - 2561.6
-     - -0.49
+     - 2602.7
+     - 2592.6
+     - -0.39
      - within
    * - 1
      - lo
-     - 2458.0
-     - 2418.9
-     - -1.59
+     - 2432.6
+     - 2384.0
+     - -1.99
      - miss
    * - 2
      - hi
-     - 2547.2
-     - 2532.6
-     - -0.57
+     - 2563.5
+     - 2549.9
+     - -0.53
      - within
    * - 2
      - lo
-     - 2434.2
-     - 2394.4
-     - -1.63
+     - 2399.4
+     - 2350.5
+     - -2.04
      - miss
    * - 3
      - hi
-     - 2522.1
-     - 2506.3
+     - 2527.2
+     - 2511.2
      - -0.63
      - within
    * - 3
      - lo
-     - 2412.2
-     - 2372.1
-     - -1.66
+     - 2368.9
+     - 2320.0
+     - -2.06
      - miss
    * - 4
      - hi
-     - 2476.9
-     - 2477.4
+     - 2469.7
+     - 2470.3
      - +0.02
      - within
    * - 4
      - lo
-     - 2374.0
-     - 2347.5
-     - -1.12
+     - 2323.6
+     - 2287.5
+     - -1.55
      - miss
    * - 5
      - hi
-     - 2453.4
-     - 2452.5
-     - -0.04
+     - 2436.5
+     - 2434.7
+     - -0.08
      - within
    * - 5
      - lo
-     - 2353.0
-     - 2326.2
-     - -1.14
+     - 2295.2
+     - 2259.1
+     - -1.57
      - miss
    * - 6
      - hi
-     - 2430.3
-     - 2427.4
-     - -0.12
+     - 2404.4
+     - 2399.6
+     - -0.20
      - within
    * - 6
      - lo
-     - 2332.1
-     - 2304.7
-     - -1.18
+     - 2267.3
+     - 2230.9
+     - -1.61
      - miss
    * - 7
      - hi
-     - 2408.3
-     - 2404.2
-     - -0.17
+     - 2373.9
+     - 2367.2
+     - -0.28
      - within
    * - 7
      - lo
-     - 2312.3
-     - 2284.7
-     - -1.19
+     - 2241.0
+     - 2204.7
+     - -1.62
      - miss
 
 slow_hot
 --------
 
-The largest error at slow_hot is 0.94 %.
+The largest error at slow_hot is 1.03 %.
 
 .. list-table::
    :header-rows: 1
@@ -359,105 +359,105 @@ The largest error at slow_hot is 0.94 %.
      - Result
    * - 0
      - hi
-     - 2574.9
-     - 2568.5
-     - -0.25
+     - 2640.8
+     - 2642.0
+     - +0.05
      - within
    * - 0
      - lo
-     - 2479.2
-     - 2457.8
-     - -0.86
+     - 2495.1
+     - 2470.6
+     - -0.98
      - within
    * - 1
      - hi
-     - 2539.1
-     - 2529.9
-     - -0.36
+     - 2588.1
+     - 2583.2
+     - -0.19
      - within
    * - 1
      - lo
-     - 2446.0
-     - 2423.9
+     - 2447.0
+     - 2422.2
+     - -1.02
+     - miss
+   * - 2
+     - hi
+     - 2535.8
+     - 2526.0
+     - -0.38
+     - within
+   * - 2
+     - lo
+     - 2399.4
+     - 2374.7
+     - -1.03
+     - miss
+   * - 3
+     - hi
+     - 2488.0
+     - 2474.8
+     - -0.53
+     - within
+   * - 3
+     - lo
+     - 2353.2
+     - 2331.9
      - -0.91
      - within
-   * - 2
-     - hi
-     - 2503.2
-     - 2491.4
-     - -0.47
-     - within
-   * - 2
-     - lo
-     - 2412.6
-     - 2389.8
-     - -0.94
-     - within
-   * - 3
-     - hi
-     - 2470.3
-     - 2456.4
-     - -0.56
-     - within
-   * - 3
-     - lo
-     - 2380.1
-     - 2358.9
-     - -0.89
-     - within
    * - 4
      - hi
-     - 2418.5
-     - 2419.0
-     - +0.02
+     - 2421.4
+     - 2422.1
+     - +0.03
      - within
    * - 4
      - lo
-     - 2336.8
-     - 2325.7
-     - -0.48
+     - 2301.0
+     - 2287.5
+     - -0.59
      - within
    * - 5
      - hi
-     - 2388.2
-     - 2386.6
-     - -0.07
+     - 2378.7
+     - 2376.3
+     - -0.10
      - within
    * - 5
      - lo
-     - 2308.4
-     - 2296.8
-     - -0.50
+     - 2261.5
+     - 2248.7
+     - -0.57
      - within
    * - 6
      - hi
-     - 2358.1
-     - 2354.5
-     - -0.15
+     - 2336.6
+     - 2331.9
+     - -0.20
      - within
    * - 6
      - lo
-     - 2280.0
-     - 2268.1
+     - 2222.5
+     - 2210.9
      - -0.52
      - within
    * - 7
      - hi
-     - 2329.8
-     - 2324.9
-     - -0.21
+     - 2297.1
+     - 2291.2
+     - -0.25
      - within
    * - 7
      - lo
-     - 2253.3
-     - 2241.5
-     - -0.53
+     - 2185.9
+     - 2176.0
+     - -0.45
      - within
 
 fast_cold
 ---------
 
-The largest error at fast_cold is 1.64 %.
+The largest error at fast_cold is 2.18 %.
 
 .. list-table::
    :header-rows: 1
@@ -470,99 +470,99 @@ The largest error at fast_cold is 1.64 %.
      - Result
    * - 0
      - hi
-     - 2578.9
-     - 2573.4
-     - -0.21
+     - 2618.9
+     - 2616.7
+     - -0.08
      - within
    * - 0
      - lo
-     - 2465.6
-     - 2426.5
-     - -1.59
+     - 2451.8
+     - 2399.3
+     - -2.14
      - miss
    * - 1
      - hi
-     - 2552.6
-     - 2545.5
-     - -0.28
+     - 2579.9
+     - 2574.6
+     - -0.21
      - within
    * - 1
      - lo
-     - 2442.0
-     - 2403.0
-     - -1.60
+     - 2418.5
+     - 2366.6
+     - -2.15
      - miss
    * - 2
      - hi
-     - 2525.6
-     - 2517.0
-     - -0.34
+     - 2540.5
+     - 2532.6
+     - -0.31
      - within
    * - 2
      - lo
-     - 2418.1
-     - 2378.9
-     - -1.62
+     - 2385.3
+     - 2333.7
+     - -2.16
      - miss
    * - 3
      - hi
-     - 2500.8
-     - 2491.1
-     - -0.39
+     - 2504.6
+     - 2494.7
+     - -0.40
      - within
    * - 3
      - lo
-     - 2396.2
-     - 2357.0
-     - -1.64
+     - 2355.1
+     - 2303.8
+     - -2.18
      - miss
    * - 4
      - hi
-     - 2462.8
-     - 2462.7
+     - 2454.6
+     - 2454.5
      - -0.00
      - within
    * - 4
      - lo
-     - 2364.2
-     - 2332.8
-     - -1.33
+     - 2315.1
+     - 2271.9
+     - -1.86
      - miss
    * - 5
      - hi
-     - 2439.3
-     - 2438.2
-     - -0.05
+     - 2421.5
+     - 2419.5
+     - -0.08
      - within
    * - 5
      - lo
-     - 2343.2
-     - 2311.9
-     - -1.34
+     - 2286.8
+     - 2244.0
+     - -1.87
      - miss
    * - 6
      - hi
-     - 2416.2
-     - 2413.5
-     - -0.11
+     - 2389.2
+     - 2385.0
+     - -0.18
      - within
    * - 6
      - lo
-     - 2322.2
-     - 2290.8
-     - -1.36
+     - 2258.9
+     - 2216.3
+     - -1.89
      - miss
    * - 7
      - hi
-     - 2394.2
-     - 2390.7
-     - -0.15
+     - 2358.8
+     - 2353.2
+     - -0.24
      - within
    * - 7
      - lo
-     - 2302.5
-     - 2271.1
-     - -1.36
+     - 2232.7
+     - 2190.6
+     - -1.89
      - miss
 
-22 of 80 settings are misses.
+28 of 80 settings are misses.

@@ -349,12 +349,15 @@ def misses(run, pending):
         reason = reasons.get(row["name"]) or next(
             (text for key, text in entries if key.startswith(row["name"] + "_")), "")
         lines.append([row["name"], limit_text(row), figure, state, reason])
-    text = ["The rows that %s does not meet, or does not measure, are listed below with the "
-            "figure nearest to failing and the reason kept in the pending list." % run.name, ""]
-    text += list_table(["Row", "Limit", "Figure", "Status", "Reason"], lines, [14, 14, 12, 12, 40])
+    if lines:
+        text = ["The rows that %s does not meet, or does not measure, are listed below with the "
+                "figure nearest to failing and the reason kept in the pending list." % run.name, ""]
+        text += list_table(["Row", "Limit", "Figure", "Status", "Reason"], lines, [14, 14, 12, 12, 40])
+    else:
+        text = ["Every row of %s is met." % run.name]
     others = [[key, reason] for key, reason in entries if ":spec:" not in key]
     if others:
-        text += ["", "The pending list also holds the parts and faults below.", ""]
+        text += ["", "The pending list holds the parts and faults below.", ""]
         text += list_table(["Item", "Reason"], others, [22, 60])
     return text
 

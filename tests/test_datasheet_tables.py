@@ -148,6 +148,19 @@ def test_misses_list_the_unmet_rows_with_their_worst_figure(repository):
     assert "* - swing" not in misses
 
 
+def test_misses_when_every_row_is_met(repository):
+    values = ["swing,typical,1.8,V,schematic", "wake_corners,typical,315,ns,schematic",
+              "power_down,slow,0.44,uA,schematic", "band_overlap,typical,33.9,%,schematic",
+              "model_wake,typical,3.1,%,schematic"]
+    folder = project(repository, values=values)
+    (folder / "pending").write_text("# budgets\ncpu_budget  over by 10 minutes\n")
+    repository.commit("pending")
+    misses = block(generate(folder), "misses")
+    assert "Every row of the sign-off run of commit" in " ".join(misses.split())
+    assert "* - Row" not in misses
+    assert "cpu_budget" in misses and "over by 10 minutes" in misses
+
+
 def test_run_is_named_by_its_commit_and_never_by_its_folder(repository):
     folder = project(repository)
     commit = repository.git("rev-parse", "--short=7", "HEAD")

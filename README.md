@@ -56,9 +56,8 @@ The table gives each row of the specification and each row of the
 project's own with its limit at the five corners. The extracted, model and
 flow figures come from the sign-off run of the whole configuration
 (`make test` through `.ci/run`, empty HOME, CI=true) on a clean clone of
-commit 17dde25, whose verdict was SIGNOFF OPEN: 32 of 33 rows met, the row
-model_wake missed at slow (16.3 % against 15 %), and the one uncaught
-planted fault open, both listed in signoff/pending. signoff's tables label
+commit 8443e3c, whose verdict was SIGNOFF OPEN: all 33 rows met, and the
+one uncaught planted fault open, listed in signoff/pending. signoff's tables label
 the wake, tune and power-down figures "schematic" because those benches
 also hold kit standard cells (sky130_fd_sc_hd__buf_1 and buf_2 as the READY
 load and the co-simulated sequencer's input and output stages, and the
@@ -66,7 +65,7 @@ synthesised sequencer in the power-down bench). signoff simulates these from
 the kit's SPICE netlists with no layout extracted, as a note in its report
 says. The core in those runs is still its extraction, as each run's netlist
 (cells.spice in its folder) shows. The schematic view (`make
-schematic-view`) was not rerun for this design, the finer bank and the
+schematic-view`) was not rerun for this design, the widened band and the
 filtered detector, so the table gives no schematic rows. Ranges run over
 the 16 tune settings, the two B2 states of the junction bench, or the
 mismatch samples, and a dash marks a corner that a row does not reach.
@@ -75,61 +74,68 @@ mismatch samples, and a dash marks a corner that a row does not reach.
 
 | Row | Limit | View | typical | slow | fast | slow_hot | fast_cold |
 |---|---|---|---|---|---|---|---|
-| wake_typical | at most 1500 ns | extracted | 308.2 | - | - | - | - |
-| wake_corners | at most 1500 ns | extracted | 308.2 | 536.7 | 221.5 | 603.7 | 359.2 |
-| wake_mismatch | at most 1500 ns | extracted | 225.5 to 335.5 | - | - | - | - |
+| wake_typical | at most 1500 ns | extracted | 333.2 | - | - | - | - |
+| wake_corners | at most 1500 ns | extracted | 333.2 | 559.8 | 308.5 | 602.4 | 316.9 |
+| wake_mismatch | at most 1500 ns | extracted | 315.7 to 351.1 | - | - | - | - |
 | ready_time | 47 to 48.1 REF periods | extracted | 47.57 | 47.58 | 47.57 | 47.58 | 47.57 |
-| ready_swing | at most 10 % | extracted | 0.003268 | 0.009766 | 0.002167 | 0.115 | 0.002138 |
-| ready_frequency | at most 1000 ppm | extracted | 13.75 | 15.61 | 9.274 | 108.7 | 4.93 |
-| startup | at most 1500 ns | extracted | 58.82 | 79.78 | 56.65 | 105.9 | 54.7 |
-| startup_mismatch | at most 1500 ns | extracted | 58.07 to 58.45 | - | - | - | - |
-| loop_stability | at most 2 % | extracted | 0.0229 | 0.03347 | 0.03279 | 0.03633 | 0.03109 |
+| ready_swing | at most 10 % | extracted | 0.001458 | 0.01614 | 0.003329 | 0.1413 | 0.001338 |
+| ready_frequency | at most 1000 ppm | extracted | 6.05 | 21.66 | 16.12 | 111.1 | 4.153 |
+| startup | at most 1500 ns | extracted | 58.81 | 86.86 | 56.69 | 116.4 | 54.72 |
+| startup_mismatch | at most 1500 ns | extracted | 58.06 to 58.75 | - | - | - | - |
+| loop_stability | at most 2 % | extracted | 0.02524 | 0.03434 | 0.0334 | 0.03971 | 0.02571 |
 | tuning_coverage | at most 0 MHz | extracted | 0 | 0 | 0 | 0 | 0 |
-| swing | 0.9 to 2.8 V | extracted | 1.842 to 2.084 | 1.308 to 1.605 | 2.056 to 2.326 | 1.114 to 1.409 | 2.531 to 2.75 |
-| drain_peak | at most 1.8 V | extracted | 1.251 to 1.305 | 1.028 to 1.098 | 1.391 to 1.454 | 0.984 to 1.054 | 1.523 to 1.57 |
-| drain_peak_wake | at most 1.8 V | extracted | 1.266 | 1.055 | 1.41 | 1.006 | 1.54 |
-| body_voltage | at most 0.4 V | extracted | 0.3514 | 0.3362 | 0.3832 | 0.3596 | 0.3611 |
-| body_band | at most 0.4 V | extracted | 0.333 to 0.3463 | 0.329 to 0.3344 | 0.359 to 0.3764 | 0.3506 to 0.3593 | 0.2956 to 0.3202 |
+| swing | 0.9 to 2.8 V | extracted | 1.781 to 2.064 | 1.199 to 1.647 | 1.996 to 2.299 | 0.996 to 1.463 | 2.477 to 2.728 |
+| drain_peak | at most 1.8 V | extracted | 1.244 to 1.303 | 1.009 to 1.11 | 1.38 to 1.448 | 0.9624 to 1.067 | 1.519 to 1.563 |
+| drain_peak_wake | at most 1.8 V | extracted | 1.266 | 1.051 | 1.409 | 0.9995 | 1.541 |
+| body_voltage | at most 0.4 V | extracted | 0.3567 | 0.3377 | 0.3883 | 0.3597 | 0.3612 |
+| body_band | at most 0.4 V | extracted | 0.3335 to 0.3522 | 0.3281 to 0.3339 | 0.3627 to 0.3808 | 0.3496 to 0.3588 | 0.2994 to 0.3277 |
 | body_current | at most 1 uA | extracted | -0.03836 to -0.03483 | -0.06302 to -0.05809 | -0.02184 to -0.01901 | 0.01223 to 0.0126 | -0.0373 to -0.03332 |
-| power_enabled | at most 3 mW | extracted | 2.132 | - | - | - | - |
+| power_enabled | at most 3 mW | extracted | 2.138 | - | - | - | - |
 | power_down | at most 5 uA | extracted | - | - | 0.4447 | - | - |
-| model_wake | at most 15 % | model | 0.7233 | 16.29 | 1.521 | 8.2 | 3.079 |
+| model_wake | at most 15 % | model | 0.3843 | 13.88 | 1.562 | 7.876 | 3.721 |
 | logic_bench | at most 0 | model | 0 | - | - | - | - |
 | logic_reset | at most 0 | model | 0 | - | - | - | - |
 | flow_routing | at most 0 | flow | 0 | - | - | - | - |
 | flow_setup | at least 0 ns | flow | 0.284 | - | - | - | - |
 | flow_hold | at least 0 ns | flow | 0.109 | - | - | - | - |
-| phase_noise | at most -112 dBc/Hz (stretch) | extracted | -117.8 | - | - | - | - |
-| band_overlap | at least 20 % (stretch) | extracted | 53.57 | 39.42 | 62.91 | 46.95 | 67.51 |
-| wake_weakest_start | at most 290 ns | extracted | - | - | - | 122.3 | - |
-| wake_weakest | at most 1500 ns | extracted | - | - | - | 382 | - |
-| wake_settled_drift | at most 100 ppm | extracted | - | 5.761 | - | 18.17 | 1.141 |
-| phase_noise_total | at most -112 dBc/Hz | extracted | -114.7 | - | - | - | - |
-| phase_noise_total_hot | at most -112 dBc/Hz (stretch) | extracted | - | - | - | -113.1 | - |
-| swing_weakest_mismatch | 0.9 to 2.8 V | extracted | - | - | - | 1.158 to 1.169 | - |
-| swing_largest_mismatch | 0.9 to 2.8 V | extracted | - | - | - | - | 2.751 to 2.759 |
+| phase_noise | at most -112 dBc/Hz (stretch) | extracted | -117.6 | - | - | - | - |
+| band_overlap | at least 20 % (stretch) | extracted | 60.94 | 50.11 | 68.95 | 56.67 | 71.29 |
+| wake_weakest_start | at most 290 ns | extracted | - | - | - | 156.2 | - |
+| wake_weakest | at most 1500 ns | extracted | - | - | - | 166.2 | - |
+| wake_settled_drift | at most 100 ppm | extracted | - | 6.447 | - | 17.15 | 2.461 |
+| phase_noise_total | at most -112 dBc/Hz | extracted | -114.4 | - | - | - | - |
+| phase_noise_total_hot | at most -112 dBc/Hz (stretch) | extracted | - | - | - | -112.8 | - |
+| swing_weakest_mismatch | 0.9 to 2.8 V | extracted | - | - | - | 0.9855 to 1.001 | - |
+| swing_largest_mismatch | 0.9 to 2.8 V | extracted | - | - | - | - | 2.728 to 2.737 |
 | model_coverage | at most 0 MHz | model | 0 | 0 | 0 | 0 | 0 |
-| band_margin | at least 30 MHz | extracted | 80.77 | 79.12 | 67.68 | 74.87 | 77.52 |
-| body_ceiling_mismatch | at most 0.4 V | extracted | - | 0.3135 to 0.325 | - | - | - |
+| band_margin | at least 30 MHz | extracted | 134.5 | 145.4 | 139 | 140.8 | 118.9 |
+| body_ceiling_mismatch | at most 0.4 V | extracted | - | 0.3196 to 0.3326 | - | - | - |
 
-The band runs from 2281 to 2581 MHz at typical, 2268 to 2579 at slow, 2312
-to 2601 at fast, 2253 to 2575 at slow_hot and 2302 to 2579 at fast_cold
+The band runs from 2217 to 2635 MHz at typical, 2205 to 2645 at slow, 2241
+to 2642 at fast, 2186 to 2641 at slow_hot and 2233 to 2619 at fast_cold
 (extracted, code 7 at VTUNE 0.1 V to code 0 at VDD - 0.1 V), at least
-67.7 MHz beyond 2.38 and 2.50 GHz at every corner, and adjacent codes
-overlap by at least 39.4 % (slow). The tune bench reads frequencies about
+118.9 MHz beyond 2.38 and 2.50 GHz at every corner, and adjacent codes
+overlap by at least 50.1 % (slow). The crossings' configuration
+(signoff/hebvco_crossings.toml) runs the band ends at the six crossings of
+passives against transistors and of supply that the five corners leave out,
+where the MIM corner and the transistor corner move the band the same way.
+Its row band_crossings (at most 0 MHz uncovered) was met in the same run,
+with the band reaching at least 22.2 MHz above 2.50 GHz
+(fast_passives_high_cold) and 27.9 MHz below 2.38 GHz (slow_passives_low),
+and the configuration ended in SIGNOFF PASS (datasheet section 6). The tune bench reads frequencies about
 0.18 % low because of its 9.9 ps maximum time step (bench/timestep.spice).
 The junction current is the numerical residue of the junctions' charging
 current. The phase-noise figures are estimates, not a periodic noise
 analysis. phase_noise is the Leeson term from .noise with BODY held at the
 closed loop's settled value, and phase_noise_total adds BODY's own noise
-times K_body from forced BODY levels (datasheet section 4): -114.7 dBc/Hz
-at typical and -113.1 at slow_hot, against the goal of -115.
+times K_body from forced BODY levels (datasheet section 4): -114.4 dBc/Hz
+at typical and -112.8 at slow_hot, against the goal of -115.
 
-The model's wake-up lies within 0.7 to 16.3 % of the transistors' at code
-4 and VTUNE VDD - 0.1 V (model 180.1, 488.6, 150.8, 615.8 and 404.1 ns
-against 178.8, 420.2, 153.1, 569.1 and 416.9 ns at typical, slow, fast,
-slow_hot and fast_cold), so the row model_wake is missed at slow (design
-note "Model wake-up with the filtered detector"). The model's band covers
+The model's wake-up lies within 0.4 to 13.9 % of the transistors' at code
+4 and VTUNE VDD - 0.1 V (model 183.9, 495.2, 154.9, 614.2 and 398.2 ns
+against 184.6, 434.9, 157.4, 569.4 and 413.6 ns at typical, slow, fast,
+slow_hot and fast_cold), so the row model_wake is met, with 1.1 % to spare
+at slow (design note "Model wake-up with the filtered detector"). The model's band covers
 2.38 to 2.50 GHz at every corner, and doc/model_sweep.rst compares it with
 the tune bench's 16 settings. The logic bench and the reset bench found no
 failure and no unknown output. The routed sequencer
@@ -152,19 +158,21 @@ ngspice run.
 
 | Bench | Time of one run | Time-out (minutes) |
 |---|---|---|
-| tune (5.7 us) | 8.9 to 12.0 min | 26 |
-| model (fit, model and transistor wake-up) | 5.6 to 7.0 min | 12 |
-| wake (2.26 us) | 3.4 to 5.2 min | 16 |
-| logic (fit and two Icarus benches) | 2.8 min | 4 |
-| model_band (fit and model band) | 2.1 to 2.5 min | 3 |
-| noise (1.6 us) | 1.9 min | 5 |
-| detector (1.2 us) | 1.3 to 1.9 min | 5 |
-| flow | 1.2 min | 4 |
-| powerdown (0.63 us, fast) | 0.7 min | 2 |
+| tune (5.7 us) | 9.4 to 12.9 min | 26 |
+| model (fit, model and transistor wake-up) | 5.8 to 7.4 min | 12 |
+| wake (2.26 us) | 3.6 to 6.2 min | 16 |
+| logic (fit and two Icarus benches) | 3.1 min | 4 |
+| model_band (fit and model band) | 1.9 to 2.1 min | 3 |
+| noise (1.6 us) | 2.0 min | 5 |
+| band_ends (1.45 us, crossings' configuration) | 1.6 to 1.7 min | 6 |
+| detector (1.2 us) | 1.3 to 1.5 min | 5 |
+| flow | 1.3 min | 4 |
+| powerdown (0.63 us, fast) | 0.9 min | 2 |
 | junction | under 0.1 min | 1 |
 
-The whole of `.ci/run` took 33.4 minutes on that clean clone: the
-macro's spec check 1516 s and its faults 388 s.
+The whole of `.ci/run` took 36.3 minutes on that clean clone: the
+macro's spec check 1579 s and its faults 361 s, and the crossings'
+configuration 106 s.
 
 The bench runs of a sign-off run, planted faults' reruns included, must
 take at most 200 CPU minutes in all, so that CI fits its 120 minutes on a
@@ -175,11 +183,12 @@ because each run is one single-threaded process on a core of its own, which
 `make test` keeps true (section 3).
 
 <!-- CPU minutes: filled from make cpu-minutes on the final sign-off run. -->
-CPU minutes of the bench runs: **210.3** in the clean-clone sign-off run of
-commit 17dde25 (make cpu-minutes), 10 over the budget. The model's longer
-core run (model, model_band and logic, with their planted faults' reruns)
-and the 24 mismatch runs of the detector bench took it over. It is listed
-in signoff/pending.
+CPU minutes of the bench runs: **227.8** in the clean-clone sign-off run of
+commit 8443e3c (make cpu-minutes), 27.8 over the budget. The wake bench's
+14 runs (65.0), the tune bench (54.1), the detector bench's 24 mismatch
+runs (34.0) and the model bench (31.8) are the largest, and the six
+band_ends runs of the crossings' configuration add 10.2. It is listed in
+signoff/pending.
 
 ## 2 Sign-off
 
