@@ -75,7 +75,8 @@ The macro's pins are listed below.
    * - EN
      - in, VDDD
      - asynchronous
-     - wake when high, power-down when low
+     - wake when high, power-down when low. It must be low until VDDD is
+       within its range, and the schedule starts at its rising edge.
    * - REF
      - in, VDDD
      - 32 MHz

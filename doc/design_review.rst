@@ -320,6 +320,12 @@ row or run that covers it.
        edge for EN in either REF phase is shown by the logic bench and the
        sequencer testbench.
      - rows logic_bench, flow_setup and flow_hold
+   * - L3
+     - EN tied high at power-up resets no flop, so READY can start high
+       before any carrier.
+     - moderate
+     - EN must be low until VDDD is in range (datasheet, sequencer ports).
+     - none, as a transistor run starts every latch at 0 V
 
 5 Cases on the plan after the specification
 ============================================
