@@ -448,9 +448,9 @@ def draw_tank(layout):
     bit_span[1] = (bit_span[0][1] + PLATE_GAP, bit_span[0][1] + PLATE_GAP + plate)
     bit_span[2] = (bit_span[1][1] + PLATE_GAP,
                    bit_span[1][1] + PLATE_GAP + 2 * UNIT_SIDE + UNIT_GAP + 2 * CAPM_M3)
-    # The fixed MIM, and the varactor under it, stay where they were drawn
-    # for the 5.83 um unit: the drivers' met1 columns for bit 0 rise under
-    # the varactor's inner end if it moves in with the smaller bank.
+    # The fixed MIM, and the varactor under it, stay at FIXED_X: the drivers'
+    # met1 columns for bit 0 rise under the varactor's inner end if it moves
+    # in. The bank therefore takes a unit of at most 5.83 um.
     assert bit_span[2][1] + PLATE_GAP <= FIXED_X
     fixed = (FIXED_X, FIXED_X + fixed_plate)
     edge = snap(fixed[0] + room + 1.7)
