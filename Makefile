@@ -132,7 +132,7 @@ ifndef CORES
 CORES := $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 endif
 BESIDE_CORES ?= 16
-CELL_CONFIGS := $(filter-out $(CONFIG) %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+CELL_CONFIGS := $(filter-out $(CONFIG) %.limits.toml signoff/corners.toml signoff/crossing_corners.toml signoff/macro.toml,$(wildcard signoff/*.toml))
 
 test: rtl extracted unit
 	mkdir -p build/logs

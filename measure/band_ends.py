@@ -8,15 +8,15 @@ from measure.tune import BAND_HIGH_MHZ, BAND_LOW_MHZ, band_code
 
 COLUMNS = ["vdiff", "tankp", "tankn", "body", "b2", "b1", "b0", "vtune", "phase"]
 
-# setting, band code, VTUNE end
-SCHEDULE = [(0, 7, "low"), (1, 0, "high")]
+# band code of each setting: code 7 at VTUNE 0.1 V, then code 0 at VDD - 0.1 V
+CODES = [7, 0]
 
 
 def measure(path):
     data = read_wrdata(path, COLUMNS)
-    found = spans(data, len(SCHEDULE))
+    found = spans(data, len(CODES))
     code = band_code(data)
-    for setting, expected, _ in SCHEDULE:
+    for setting, expected in enumerate(CODES):
         seen = int(code[found[setting][1] - 1])
         if seen != expected:
             raise MeasureError(f"setting {setting} runs at code {seen}, expected code {expected}")
@@ -30,13 +30,11 @@ def measure(path):
                            f"so the ends are swapped")
 
     # The codes between the ends overlap (row band_overlap), so the band is
-    # taken as whole from code 7's bottom to code 0's top.
+    # taken as whole from code 7's bottom to code 0's top. Ends that cross
+    # leave at least the whole target uncovered, which the cap reports.
     low = BAND_LOW_MHZ - bottom.frequency / 1e6
     high = top.frequency / 1e6 - BAND_HIGH_MHZ
-    if top.frequency <= bottom.frequency:
-        uncovered = BAND_HIGH_MHZ - BAND_LOW_MHZ
-    else:
-        uncovered = min(BAND_HIGH_MHZ - BAND_LOW_MHZ, max(0.0, -low) + max(0.0, -high))
+    uncovered = min(BAND_HIGH_MHZ - BAND_LOW_MHZ, max(0.0, -low) + max(0.0, -high))
     return [("freq_c7_lo_mhz", bottom.frequency / 1e6),
             ("freq_c0_hi_mhz", top.frequency / 1e6),
             ("vtune_c7_lo_v", bottom.vtune),

@@ -88,6 +88,12 @@ def test_band_that_misses_the_target_entirely(tmp_path):
     assert figures["uncovered_mhz"] == pytest.approx(120.0)
 
 
+@pytest.mark.parametrize("low, high", [(2450.0, 2440.0), (2390.0, 2385.0), (2530.0, 2510.0)])
+def test_crossed_ends_leave_the_whole_target_uncovered(tmp_path, low, high):
+    figures = named(measure(ends_file(tmp_path, low, high)))
+    assert figures["uncovered_mhz"] == pytest.approx(120.0)
+
+
 # ------------------------------------------------------------------------------
 # Runs that must fail
 # ------------------------------------------------------------------------------

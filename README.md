@@ -279,5 +279,5 @@ matplotlib, which CI does not install.
 | measure/ | the post scripts that take frequency, swing and settling from the transients, and the flow's report reader |
 | scripts/ | the flow script, the gate netlist writer, the finger merge and wiring steps of the extraction, the crossings runner, the results and datasheet tables, the run's commit, the model sweep, the plots and the CPU minutes |
 | tests/ | tests of the measurement, fit and flow code, their cases, and the planted faults (tests/faults/) |
-| signoff/ | the macro's sign-off configuration, one configuration for each drawn cell, the five corners they share, the band ends at the corner crossings, the specification's limits and the pending list |
+| signoff/ | the macro's sign-off configuration, one configuration for each drawn cell, the five corners they share, the band ends at the corner crossings with their corners, the cells and bench that the macro's two configurations share, the specification's limits and the pending list |
 | doc/ | the datasheet, the model, block datasheets, the layout, the crossings, the design review table, design notes and plots |
